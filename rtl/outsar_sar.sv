@@ -1,0 +1,177 @@
+// outsar_sar: SAR logic of the Outsar 10.5-bit, 1 MS/s differential SAR ADC with MSB compensation.
+//
+// Synchronous to CLK (16 MHz), 16 cycles k = 0..15 a conversion. DAC states are written in bottom-plate
+// levels BP/BN (1 = VREFP); the DAC drivers invert, so the outputs are DP = ~BP, DN = ~BN (review R1).
+// Array bit order per side: [9] MSBH 256u, [8] MSBL 256u, [7:0] 256u, 128u, ..., 2u.
+//
+//   k        phase     what the logic does
+//   0..3     track     SMP = 1; both sides at the reset state (1,0), lower bits 0
+//   3 rise   polarity  CMPCLK high: the comparator sees the tracking top plates
+//   3 fall   pre-set   p = CMPP; p = 1: BP[8] = 1, BN[9] = 0; p = 0: BP[9] = 0, BN[8] = 1
+//   4 rise   sample    SMP = 0
+//   4 fall   reset     both sides back to (1,0): held input shifted by -Vref/2 (p = 1) or +Vref/2 (p = 0)
+//   5..14    convert   CMPCLK = CLK (high half of the cycle); on the falling edge the decision is captured
+//                      and the DAC switched: decision 1 (k = 5) positive: P -> (0,0), N -> (1,1), negative
+//                      the reverse; decisions 2..9 (k = 6..13) set bit 13-k of N (positive) or of P
+//                      (negative); decision 10 (k = 14) switches nothing
+//   15       output    D and VALID change at the rising edge; the DAC returns to its reset state on the
+//                      falling edge of cycle 15
+//
+// Clocking: rising-edge flops hold the cycle count, SMP, D and VALID; falling-edge flops hold the captured
+// decisions, the DAC state and the comparator-clock enable. CMPCLK = CLK & cmp_en, where cmp_en comes from a
+// falling-edge flop: it changes only while CLK is low, so the AND cannot glitch (no latch needed).
+// CMPP/CMPN come from the comparator's SR output latch, which holds the last decision through the
+// comparator's reset, so capturing on the falling edge that ends CMPCLK is safe (review R8). Only CMPP is
+// used for decisions; CMPN is its complement from the latch and is left unused.
+//
+// Reset: RST_N asserts asynchronously and releases synchronously (two-flop synchroniser on the rising
+// edge). While reset: SMP = 0, CMPCLK = 0, DAC at its reset state (DP = ~BP), VALID = 0, D = 0. The first
+// conversion starts (SMP rises) at the third rising CLK edge after RST_N goes high (two edges through the
+// synchroniser, then cycle 0). The first conversion after reset is not flagged VALID (its boost capacitors
+// may start empty, review R6); D holds the last valid code and changes only at the start of a valid
+// cycle 15.
+`timescale 1ns/1ps
+module outsar_sar (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        CMPP,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic        CMPN,       // complement of CMPP from the SR latch, unused
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic        SMP,
+    output logic        CMPCLK,
+    output logic [9:0]  DP,
+    output logic [9:0]  DN,
+    output logic [10:0] D,
+    output logic        VALID
+);
+
+    // Digital gain G = alpha = C_T / (C_T + Cp), in Q1.15.
+    // Top-plate parasitic Cp (to fixed nodes while holding) divides every DAC step and the compensation
+    // shift by the same factor alpha, while the sampled input is not attenuated. The held difference is
+    // Vin - alpha*(2p-1)*Vref/2 and the comparison thresholds are alpha*(c-512)*LSB, so
+    //   c + 512p - 768 = Vin / (alpha * LSB)   (to quantisation),
+    // i.e. the raw code is too large by 1/alpha, and multiplying by G = alpha gives Vin/LSB.
+    // Value: the tt schematic, from the top-plate bench (benches/cp.sp, signoff sim ... cp --corner tt):
+    // C_T = 6146.6 fF, Cp = 45.85 fF (switch junctions, comparator input, 20 fF wire estimate),
+    // alpha = 0.992595, GAIN_Q = round(alpha * 2^15) = round(32525.4) = 32525. It follows the extracted Cp
+    // once the core is drawn. The switch's later revision reads Cp = 45.83 fF, alpha = 0.992599 at tt (CI's
+    // signoff run): the same GAIN_Q, 0.011 LSB from it at +-0.88 V.
+    localparam int GAIN_FRAC = 15;
+    localparam int GAIN_Q    = 32525;
+    localparam int GAIN_C    = (1 << GAIN_FRAC) - GAIN_Q;   // 243
+
+    localparam logic [9:0]  DAC_RST = 10'b10_0000_0000;  // MSBH = 1, MSBL = 0, lower bits 0 (BP/BN)
+    localparam logic [10:0] D_MAX   = 11'd1535;
+
+    // ---- reset: asynchronous assert, synchronous release ----
+    logic [1:0] rst_sync;
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) rst_sync <= 2'b00;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+    // RST_N also acts directly, so an RST_N that is low from time 0 (no falling edge) still holds the
+    // outputs at their reset values (below); the flops take their reset values at the first CLK edge.
+    wire rst_n = rst_sync[1] & RST_N;
+
+    // ---- rising edge: cycle count, SMP, D, VALID ----
+    logic [3:0] k;          // cycle of the conversion; 15 while in reset so that the first edge starts k = 0
+    logic       first;      // the first conversion after reset is not flagged VALID
+    logic [9:0] c;          // the ten decisions, decision 1 in c[9]
+    logic       p;          // polarity decision
+    logic [10:0] d_new, d_q;
+    logic       smp_q, valid_q;
+
+    wire [3:0] k_next = k + 4'd1;
+
+    always_ff @(posedge CLK or negedge rst_n)
+        if (!rst_n) begin
+            k       <= 4'd15;
+            smp_q   <= 1'b0;
+            valid_q <= 1'b0;
+            d_q     <= '0;
+            first   <= 1'b1;
+        end else begin
+            k       <= k_next;
+            smp_q   <= (k_next <= 4'd3);            // high for cycles 0..3
+            valid_q <= (k == 4'd14) && !first;      // high for cycle 15 of every conversion but the first
+            if (k == 4'd14) begin
+                first   <= 1'b0;
+                if (!first) d_q <= d_new;           // D changes at the start of cycle 15, holds otherwise
+            end
+        end
+
+    // ---- falling edge: comparator-clock enable, decisions, DAC ----
+    logic       cmp_en;
+    logic [9:0] bp, bn;
+
+    always_ff @(negedge CLK or negedge rst_n)
+        if (!rst_n) begin
+            cmp_en <= 1'b0;
+            p      <= 1'b0;
+            c      <= '0;
+            bp     <= DAC_RST;
+            bn     <= DAC_RST;
+        end else begin
+            // enable for the next cycle: polarity in cycle 3, decisions in cycles 5..14
+            cmp_en <= (k == 4'd2) || ((k >= 4'd4) && (k <= 4'd13));
+            case (k)
+                4'd3: begin                                 // pre-set from the polarity
+                    p <= CMPP;
+                    if (CMPP) begin bp[8] <= 1'b1; bn[9] <= 1'b0; end
+                    else      begin bp[9] <= 1'b0; bn[8] <= 1'b1; end
+                end
+                4'd4: begin                                 // reset after sampling: the range shift
+                    bp <= DAC_RST;
+                    bn <= DAC_RST;
+                end
+                4'd5: begin                                 // decision 1: +-Vref/2 with the MSB halves
+                    c[9] <= CMPP;
+                    if (CMPP) begin bp[9:8] <= 2'b00; bn[9:8] <= 2'b11; end
+                    else      begin bp[9:8] <= 2'b11; bn[9:8] <= 2'b00; end
+                end
+                4'd6, 4'd7, 4'd8, 4'd9, 4'd10, 4'd11, 4'd12, 4'd13: begin   // decisions 2..9: bits 7..0
+                    c[4'd14 - k] <= CMPP;
+                    if (CMPP) bn[4'd13 - k] <= 1'b1;
+                    else      bp[4'd13 - k] <= 1'b1;
+                end
+                4'd14: c[0] <= CMPP;                        // decision 10: no switching
+                default: begin                              // 15 (back to reset), 0..2 (track)
+                    bp <= DAC_RST;
+                    bn <= DAC_RST;
+                end
+            endcase
+        end
+
+    // Outputs. rst_n also forces them to their reset values combinationally: the flops already hold those
+    // values in reset, so this changes nothing in operation, but the outputs are defined from the moment
+    // RST_N is low, before any edge (a simulator may start with RST_N low and give no reset edge).
+    // CMPCLK: cmp_en changes only while CLK is low, so CLK & cmp_en cannot glitch; rst_n rises only while
+    // cmp_en is 0, and a falling rst_n (asynchronous reset) may only cut a CMPCLK pulse short.
+    assign SMP    = smp_q & rst_n;
+    assign CMPCLK = CLK & cmp_en & rst_n;
+    assign VALID  = valid_q & rst_n;
+    assign D      = d_q & {11{rst_n}};
+    assign DP     = rst_n ? ~bp : ~DAC_RST;
+    assign DN     = rst_n ? ~bn : ~DAC_RST;
+
+    // ---- output code: D = 768 + G (c + 1/2 + 512p - 768), rounded, saturation detected before scaling ----
+    // The SAR result is a floor: the held input lies in [x, x + 1) LSB/alpha with x = c + 512p - 768, so its
+    // best estimate is the middle of that bin, x + 1/2; scaled by G = alpha and rounded, the code then lies
+    // within alpha/2 of Vin/LSB instead of being biased half a LSB low (a plain floor reads -1.5..+0.5 LSB).
+    // With x2 = 2x + 1 (odd): G (x + 1/2) = x2 GAIN_Q / 2^16 and x2 GAIN_Q = x2 2^15 - x2 GAIN_C, where
+    // GAIN_C = 2^15 - GAIN_Q (= 243, a small constant), so
+    //   floor((x2 GAIN_Q + 2^15) / 2^16) = x + floor((2^16 - x2 GAIN_C) / 2^16),  bit for bit:
+    // only the small product is built, which keeps the logic (and its toggling while c settles) small.
+    wire signed [11:0] x    = $signed({2'b00, c}) + (p ? 12'sd512 : 12'sd0) - 12'sd768;  // -768..767
+    wire signed [12:0] x2   = {x, 1'b1};                                                  // 2x + 1
+    wire signed [23:0] corr = 24'sd65536 - x2 * $signed(24'(GAIN_C));
+    wire signed [13:0] y    = 14'sd768 + 14'(x) + 14'(corr >>> (GAIN_FRAC + 1));
+    wire               sat_lo = !p && (c == 10'd0);       // below the range: saturate before scaling
+    wire               sat_hi =  p && (c == 10'd1023);    // above the range
+
+    assign d_new = sat_lo          ? 11'd0 :
+                   sat_hi          ? D_MAX :
+                   (y < 0)         ? 11'd0 :
+                   (y > 14'sd1535) ? D_MAX : y[10:0];
+
+endmodule
