@@ -1,0 +1,41 @@
+Outsar power bench: supply and reference power of the whole ADC on transistors at 1 MS/s over varied codes
+* The analog blocks (switches, comparator, drivers and arrays, and the buffers that stand in for the logic's
+* output cells) on transistors; the SAR logic itself runs in d_cosim and draws nothing here: its power comes
+* from OpenSTA on the routed netlist, which is not built yet, so this bench prints analog_uw only and the
+* specification's total stays pending until logic_uw exists.
+* Power is averaged over four conversions after the first, with inputs of -0.7, +0.2, +0.55 and -0.1 V, taken
+* from a transient (a failed operating point would silently become one; design review note on idle current).
+* Sources drive through 100 ohm a side. Power = -(V I) summed over VDD, VREFP and VREFN.
+.include spice/outsar_adc.spice
+.param t0=250n tc=1u ts=20n
+VDD vdd 0 {vdd}
+VREFP vrefp 0 {vrefp}
+VREFN vrefn 0 {vrefn}
+VCLK clk 0 PULSE(0 {vdd} 62.5n 0.2n 0.2n 31.05n 62.5n)
+VRST rst_n 0 PWL(0 0 105n 0 105.2n {vdd})
+VD vd 0 PWL(0 0 {t0+600n} 0 {t0+600n+ts} -0.7 {t0+tc+600n} -0.7 {t0+tc+600n+ts} 0.2
++ {t0+2*tc+600n} 0.2 {t0+2*tc+600n+ts} 0.55 {t0+3*tc+600n} 0.55 {t0+3*tc+600n+ts} -0.1)
+BINP srcp 0 V = {vcm} + 0.5*v(vd)
+BINN srcn 0 V = {vcm} - 0.5*v(vd)
+RSP srcp vinp 100
+RSN srcn vinn 100
+XADC vinp vinn vrefp vrefn clk rst_n d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 outsar_adc
+.tran 0.2n {t0+5*tc+50n}
+.control
+set num_threads=1
+save i(vdd) i(vrefp) i(vrefn) v(vdd) v(vrefp) v(vrefn)
+run
+let pw = -(v(vdd)*i(vdd) + v(vrefp)*i(vrefp) + v(vrefn)*i(vrefn))
+let pvdd = -v(vdd)*i(vdd)
+let pref = -(v(vrefp)*i(vrefp) + v(vrefn)*i(vrefn))
+meas tran pavg avg pw from=1.25u to=5.25u
+meas tran pvddavg avg pvdd from=1.25u to=5.25u
+meas tran prefavg avg pref from=1.25u to=5.25u
+let analog_uw = pavg*1e6
+let vdd_uw = pvddavg*1e6
+let ref_uw = prefavg*1e6
+echo "analog_uw = $&analog_uw"
+echo "supply_uw = $&vdd_uw"
+echo "reference_uw = $&ref_uw"
+.endc
+.end
