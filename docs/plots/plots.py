@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's plots (docs/plots/*.png) from the logs of the last `signoff run signoff/outsar.toml`.
+
+Generated files: static_error.png (code error of the eight static inputs at each corner, from the static
+bench's runs) and offset.png (the comparator's offset over its 30 seeded samples at each corner, from the
+cmp_offset runs). Run `python3 docs/plots/plots.py` after a signoff run; needs matplotlib. Each PNG names the
+run it was drawn from.
+"""
+import glob
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+RUN = "build/signoff/outsar/spec"
+OUT = os.path.dirname(os.path.abspath(__file__))
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+SOURCE = "signoff run signoff/outsar.toml, schematic"
+
+
+def static_error():
+    plt.figure(figsize=(6, 3.6), dpi=100)
+    for corner in CORNERS:
+        log = os.path.join(RUN, "static", corner, "run.log")
+        pts = []
+        for line in open(log):
+            m = re.match(r"conversion (\d+): input (\S+) mV, code (\S+), ideal (\S+)", line)
+            if m and int(m.group(1)) <= 8:
+                pts.append((float(m.group(2)), float(m.group(3)) - float(m.group(4))))
+        if len(pts) != 8:
+            sys.exit(f"plots: {log} holds {len(pts)} of the eight static codes")
+        plt.plot([p[0] for p in pts], [p[1] for p in pts], "o-", label=corner, ms=4)
+    plt.axhspan(-2, 2, color="0.9", zorder=0, label="tt limit +-2 LSB")
+    plt.xlabel("differential input (mV)")
+    plt.ylabel("code - ideal code (LSB)")
+    plt.title("Static code error, whole ADC on transistors", fontsize=10)
+    plt.figtext(0.01, 0.01, SOURCE + ", bench static", fontsize=7)
+    plt.legend(fontsize=7, ncol=3)
+    plt.ylim(-4.5, 4.5)
+    plt.tight_layout(rect=(0, 0.03, 1, 1))
+    plt.savefig(os.path.join(OUT, "static_error.png"))
+
+
+def offset():
+    plt.figure(figsize=(6, 3.2), dpi=100)
+    for i, corner in enumerate(CORNERS):
+        vals = []
+        for log in glob.glob(os.path.join(RUN, "cmp_offset", f"{corner}_sample_*", "run.log")):
+            found = [float(m.group(1)) for m in
+                     (re.match(r"\s*offset_mv\s*=\s*(\S+)", l) for l in open(log)) if m]
+            if not found:
+                sys.exit(f"plots: {log} has no offset_mv")
+            vals.append(found[-1])
+        if len(vals) != 30:
+            sys.exit(f"plots: {len(vals)} offset samples at {corner}, not 30")
+        mean = sum(vals) / len(vals)
+        sigma = (sum((v - mean) ** 2 for v in vals) / (len(vals) - 1)) ** 0.5
+        plt.plot([i] * len(vals), vals, "o", alpha=0.5, ms=4)
+        plt.text(i, max(vals) + 1, f"{sigma:.2f}", ha="center", fontsize=8)
+    plt.xticks(range(len(CORNERS)), CORNERS)
+    plt.ylabel("offset (mV)")
+    plt.title("Comparator offset, 30 seeded samples a corner (sigma above)", fontsize=10)
+    plt.figtext(0.01, 0.01, SOURCE + ", bench cmp_offset", fontsize=7)
+    plt.tight_layout(rect=(0, 0.03, 1, 1))
+    plt.savefig(os.path.join(OUT, "offset.png"))
+
+
+static_error()
+offset()

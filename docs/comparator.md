@@ -1,0 +1,121 @@
+# outsar_comparator
+
+Schematic leaf `xschem/outsar_comparator.sch`, ports `INP INN CLK OUTP OUTN VDD VSS`. Benches
+`benches/cmp_offset.sp`, `benches/cmp_noise.sp`, `benches/cmp_speed.sp`. All figures below are schematic
+(no extraction), from the named deck and corner, with the kit's combined library.
+
+## Topology
+
+Double-tail dynamic comparator (Schinkel et al., ISSCC 2007) with an output SR latch (R8).
+
+- CLK low (reset): MP1/MP2 precharge FN/FP to VDD; MR1/MR2 (gates FN/FP) hold the latch nodes LP/LN at 0;
+  MT2 is off (CLKB high). LP = LN = 0 give SB = RB = 1, so the NAND latch holds OUTP/OUTN.
+- CLK high (compare): MT1 turns on and the input pair MIP/MIN discharges FN/FP (no added capacitor: the
+  pair's drains and the MR gates, about 28 fF a side, integrate); the side with the higher input falls faster. When FN/FP approach Vthn, MR1/MR2 release LP/LN, MT2 (via CLKB) feeds the
+  cross-coupled latch, and it regenerates. INP > INN: FN falls first, LP rises, SB falls, OUTP = 1, OUTN = 0.
+- SR latch: two NAND gates (OUTP = NAND(SB, OUTN), OUTN = NAND(RB, OUTP)) fed by two skewed inverters
+  (LP to SB, LN to RB, PMOS W=2 against NMOS W=0.5, high trip point), so a latch sitting near its metastable
+  point does not set it. The outputs change only when a decision is reached; a decision not reached before
+  the falling edge leaves the previous one, and the logic captures on the falling edge that resets the core.
+
+## Sizes and reasons
+
+| device | size (um) | reason |
+|---|---|---|
+| MIP, MIN | nfet_01v8_lvt W=12 L=0.5 nf=4 | 6 um2 for offset (3.15 mV, see below); W/L = 24 puts the pair in moderate inversion (gm/I about 9 /V, low noise per fF of integration capacitance); lvt so CM 0.6 V works at ss_cold and for the lvt's better total mismatch (no voff slope) |
+| MT1 | nfet W=0.42 L=0.15 | first-stage tail switch, minimum width: FN/FP fall slowly against the second stage, so the latch PMOS share of the offset falls (sensitivity at ss_cold 0.31 with W=1, 0.13 with W=0.5); T about 1.1 ns at ss_hot |
+| MP1, MP2 | pfet W=1 | precharge in the 31 ns reset, small so they add little to FN/FP |
+| (CFN, CFP) | removed | the 2.2x2.2 MIM (12 fF a side) went to pay for the stronger MT2: FN/FP keep about 28 fF (pair drains, MR gates, MP drains); noise 0.33 mV at ss_hot, within 0.45 |
+| MR1, MR2 | nfet_01v8_lvt W=2 L=0.5 | hold LP/LN low in reset; lvt releases late (first-stage gain 13.9 at ss_hot); W=2 lowers the latch PMOS share at tt (W=4 raised it at ss_cold, 0.31 to 0.36) |
+| MT2 | pfet W=0.85 | second-stage tail: the latch PMOS run at a higher overdrive (lower gm/I) when the latch takes over, so their mismatch reaches the input less (sensitivity at ss_cold 0.31 with W=0.5, 0.16 with W=1, 0.11 with W=2, first stage unchanged); its crowbar through MR costs energy (W=1 with the old first stage: 0.536 pJ at tt), limited to 0.48 pJ |
+| MLP1/2, MLN1/2 | pfet W=1, nfet W=1, L=0.15 | latch; fast regeneration at ss_cold (longer PMOS was too slow, docs/failures.md); wider or longer PMOS raise the sensitivity more than they cut the mismatch (ss_cold: W=4 0.66, L=0.3 0.47, W=2 L=0.3 0.63, against 0.31) |
+| MCKP, MCKN | pfet W=2, nfet W=2 | CLKB inverter for MT2 |
+| MSP/MRP, MSN/MRN | pfet W=2, nfet W=0.5 | skewed inverters (high trip point) LP/LN to SB/RB |
+| MA1..4, MB1..4 | W=1.5 | NAND SR latch, drives 10 fF plus the other NAND in about 0.3 ns |
+
+Every matched half is a separate instance (its own mismatch draw).
+
+## Hand estimates
+
+Noise (R13): vn^2 ~ 2 gamma kT Veff / (C_L V_swing), with V_swing = VDD - Vthn. At ss_hot: kT = 5.22e-21 J,
+gamma = 1, Veff = 2I/gm about 0.2 V (moderate inversion), C_L about 28 fF a side (no added capacitor since
+the offset rework), V_swing = 1.55 - 0.45 = 1.1 V: vn = 0.26 mV. The bench's first-stage figure is 0.317 mV
+(about 20% higher, as before: gamma Veff is above 0.2 V). With the 12 fF MIM (40 fF a side) it read 0.286 mV.
+
+Offset (R11), both mismatch slopes of the kit. The combined library applies only the vth0 term
+(`sw_mm_vth0_*`: nfet_01v8 3.356, nfet_01v8_lvt 5.456, pfet_01v8 5.856 mV.um); the kit's mismatch
+parameters (`parameters/invariant.spice`, `libs.ref/.../*mismatch.corner.spice`) also give a voff slope:
+nfet_01v8 7.0 mV.um, nfet_01v8_lvt 0, pfet_01v8 0 (0.007 in one sub-bin). In weak and moderate inversion a
+voff shift acts like a vth shift, so the two add in quadrature. Pair sigma = A sqrt(2/WL), times the
+sensitivity to the input, which I measured by putting a 10 mV source in series with one gate (cmp_offset, no
+mismatch; script build/scratch/cmp/sens/sens.sh). Columns: first cut at tt, first cut at ss_cold, this version
+(MT1 W=0.42, MT2 W=0.85, no CFN/CFP) at ss_cold:
+
+| pair | A (mV.um), vth0 / voff | WL | pair sigma | sensitivity tt / ss_cold / now ss_cold | at input, now ss_cold |
+|---|---|---|---|---|---|
+| MIP/MIN lvt | 5.456 / 0 | 6 | 3.15 mV | 1.0 / 1.0 / 1.0 | 3.15 mV |
+| MR1/2 lvt | 5.456 / 0 | 1 | 7.7 mV | 0.075 / 0.082 / 0.061 | 0.47 mV |
+| MLP1/2 pfet | 5.856 / (0 .. 7.0) | 0.15 | 21.4 .. 33.3 mV | 0.146 / 0.312 / 0.104 | 2.2 .. 3.5 mV |
+| MLN1/2 | | | | 0.003 / 0.002 / 0.000 | negligible |
+
+First cut at ss_cold: 7.4 mV expected by vth0 alone (6.43 mV measured on the 30 seeds). Now: 3.9 mV by vth0
+(4.43 mV measured), 4.8 mV if the pfet voff slope applies to the latch PMOS. The latch PMOS mismatch is a
+current mismatch against the differential current that MR1/MR2 pass from FN/FP; it is largest at ss_cold,
+where the pfet is near threshold and a weak MT2 leaves the latch PMOS at a high gm/I. A stronger MT2 (higher
+overdrive) and a slower first stage (MT1 minimum) both cut the sensitivity; the first costs crowbar energy
+through MR, the second costs a little too (longer integration), paid for by removing CFN/CFP. Larger latch
+PMOS did not help: the sensitivity grows faster than their mismatch falls (sizes table). An nfet_01v8 input
+pair of the same area would give 4.5 mV by both slopes (7.76 mV.um), against 3.15 mV for the lvt pair.
+
+## Measured (schematic, ngspice 45, `signoff sim signoff/outsar.toml <bench> --corner ...`)
+
+Current version (MT1 W=0.42, MT2 W=0.85, no CFN/CFP); runs under build/signoff/outsar.sim.<bench>/.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | deck |
+|---|---|---|---|---|---|---|
+| offset sigma, 30 fixed-seed samples (mV) | 3.93 | 4.29 | 4.43 | 3.77 | 3.71 | cmp_offset.sp |
+| t_dec_ns (0.3 mV, CM 0.6 and 1.1 V, both signs) | 2.42 | 2.92 | 4.17 | 1.78 | 2.30 | cmp_speed.sp |
+| t_large_ns (six large inputs, 0.35..1.25 V), errors | 1.38, 0 | 1.80, 0 | 2.17, 0 | 1.07, 0 | 1.19, 0 | cmp_speed.sp |
+| e_pj (per decision, outputs toggling, 10 fF loads) | 0.479 | 0.359 | 0.326 | 0.706 | 0.597 | cmp_speed.sp |
+| kick_mv (common-mode step of a 6.2 pF top plate, 10 mV input) | 3.25 | 3.29 | 2.66 | 3.86 | 3.23 | cmp_speed.sp |
+| vn_mv | | 0.325 (first stage 0.317, T 1.14 ns, e 15.4 nV/rtHz, A1 13.9) | | | | cmp_noise.sp |
+
+The energy row of the specification is at tt only (0.5 pJ); at ff the figure was above 0.5 pJ before this
+change too (ff_cold 0.591 in the first cut).
+Input capacitance (one input, ac at 1 MHz, scratch deck build/scratch/cmp/cin/run.sp, tt): 12.5 fF in reset,
+46.2 fF at the end of compare (CLK held high), unchanged (the input pair is unchanged).
+
+First cut, from the same commands (signoff run): offset 4.62 / 5.38 / 6.43 / 4.13 / 4.14 mV (tt / ss_hot /
+ss_cold / ff_hot / ff_cold), noise 0.289 mV at ss_hot, decision 4.78 ns worst (ss_cold), energy 0.484 pJ at tt.
+Not run: cmp_noise at corners other than ss_hot; the whole-ADC benches with this comparator; extraction.
+
+## Notes for the benches
+
+- Mismatch: in ngspice 45, `.param mc_mm_switch=1` placed before `.lib ... tt` does not enable mismatch,
+  because the `.lib tt` section sets `MC_MM_SWITCH=0` itself and the later definition wins (checked: two
+  matched devices give identical currents). It must come after the `.lib` line (or use the `tt_mm` section).
+- cmp_noise: the second-stage share is an estimate, sqrt(2 kT / 10 fF) / A1, with A1 measured at T; T is taken
+  from CLK rise (50%) to the latch nodes LP/LN leaving ground (10% of VDD), the conservative end of the
+  integration window. Above 2/T the sinc^2 weight is replaced by its average 1/(2 (pi f T)^2). KLU is not used.
+- cmp_speed prints `errors` (wrong or missing decisions of ten) and prints t_dec_ns and t_large_ns only when it
+  is 0. The kickback instance has its own supply so that it stays out of e_pj.
+
+## Cross-check of the noise method (second review, case 1)
+
+`make scurve` (benches/cmp_scurve.py): the comparator alone at ss_hot (the kit's ss section, nominal
+resistors and capacitors, 1.55 V, 105 C), clocked at 50 MHz, with a seeded white noise of 100 nV/rtHz
+injected at its input (one draw every 50 ps) and the DC input stepped over seven levels, 120 decisions each.
+ngspice simulates no device noise in a transient, so this checks the weighting of the noise bench (the
+input-referred density filtered by sinc^2 over the measured integration time T, e^2/(2T) for white noise), not
+the device noise itself. Run on the comparator as committed, 2026-12-23:
+
+| T | predicted e_s/sqrt(2T) | measured (probit fit of the S-curve) | ratio |
+|---|---|---|---|
+| 0.974 ns | 2.266 mV | 2.221 mV | 0.98 |
+
+The rejected method (integrating the density from 1/T upwards) would predict 0.23 times as much. With 120
+decisions a level the fit's own spread is some 10%. An earlier run, on a comparator still being changed
+(before the offset work), read a ratio of 1.18.
+
+Offset without mismatch, the final sizes: 0.0098 mV at tt (`signoff sim signoff/outsar.toml cmp_offset --corner
+tt --samples 0`, schematic), the bisection's resolution.

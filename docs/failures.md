@@ -1,0 +1,148 @@
+# Design failures
+
+## outsar_bootstrap: textbook sizing over-stressed the switch at the start of track (R9)
+- What failed: first cut (Abo and Gray topology; M4 W=1, M1 W=2 on SMPB, no capacitor on BB), stress.sp at
+  ff_cold: |Vgd| of the sampling switch 2.75 V; BB and X 0.5 V below VSS (forward-biased junctions), M9 Vds 2.5 V.
+- Cause: BB and the gate rose to VIN and VIN + 0.95 VDD in about 0.3 ns, while the 6.2 pF top plate, still at
+  the previous sample, needs about 1 ns. The gate's charge came out of the floating boost capacitor, so BB
+  (only parasitics) was dragged below VSS.
+- Fix: 0.21 pF MIM from BB to VSS and a weak M4 (W=0.42 L=1), so BB and the gate rise slower than VOUT
+  (switch |Vgd| 1.96 V); M1 gated by NAND(SMP, N7) so it holds BB until the gate is up; M6 weak and M7 wide
+  so N7 stays near VDD - Vt while the gate falls.
+
+## outsar_bootstrap: a slow local inverter kicked its own output 0.17 to 0.29 V past the rails
+- What failed: delaying M1 with a weak long-channel inverter pull-down (W=0.42 L=2).
+- Cause: channel charge of the inverter's devices, driven by the 0.2 ns SMP edge, dumped into a node that
+  the weak device could not hold.
+- Fix: self-timed NAND instead of a delay; a small inverter with a 35 fF MOS capacitor on SMPB.
+  What is left: NG1 and X still go 60 to 100 mV past the rails at SMP edges (see docs/bootstrap.md).
+
+## outsar_comparator: energy 1.3 pJ a decision in the first cut
+- What: cmp_speed at tt read 1.29 pJ (limit of the budget 0.5 pJ).
+- Cause: two things. The bench's kickback instance was on the same VDD source as the measured one; and the
+  second-stage tail MT2 (W=4) drove a large crowbar current through the latch PMOS and MR1/MR2 while FN/FP
+  were still falling (0.55 pC of 2.2 pC over four decisions).
+- Fix: kickback instance on its own supply; MT2 W=0.5; a wider, moderate-inversion input pair (W=12 L=0.5)
+  so that less integration capacitance meets the noise budget. 0.475 pJ at tt.
+
+## outsar_comparator: offset sigma 4.6 mV with a weak second-stage tail
+- What: cmp_offset at tt, 30 seeds: sigma 4.57 mV, over the 4.5 mV budget, with the input pair alone at 3.15 mV.
+- Cause: with MT2 weak, the latch PMOS run at low overdrive when the latch takes over, so their mismatch
+  reaches the input with a sensitivity of 0.20 mV/mV (measured with a 10 mV source in series with one gate).
+- Fix: MR1/MR2 W=1 to W=2 (lvt, L=0.5): sensitivity 0.146, sigma 3.82 mV.
+
+## outsar_comparator: longer latch PMOS too slow at ss_cold
+- What: latch PMOS L=0.5 or L=1 (to cut their mismatch) gave 18 ns decisions, or wrong decisions, at ss_cold.
+- Cause: pfet_01v8 near threshold at 1.55 V and -40 C with a long channel.
+- Fix: kept L=0.15 and cut the share through MR instead (entry above).
+
+## outsar_comparator benches: ngspice "timestep too small" at tstep 20 ps
+- What: cmp_speed aborted at the second falling CLK edge (103.75 ns) with tstep 20 ps, at every corner and
+  with either input source; 10 ps, 50 ps or a 50 ps tmax ran clean.
+- Cause: not found in the circuit (the node voltages before the edge are settled); it moves with the edge time.
+- Fix: tran 10p in cmp_speed; cmp_offset uses 20p with a 98 ns window that ends before the second fall.
+
+## outsar_comparator benches: mismatch not enabled by `.param mc_mm_switch=1` before `.lib`
+- What: seeded runs gave identical matched devices.
+- Cause: the kit's `.lib tt` section sets MC_MM_SWITCH=0 itself; the later definition wins.
+- Fix: in my wrappers the `.param mc_mm_switch=1` line comes after the `.lib` line.
+
+## outsar_dac_driver: NMOS overdrive 0.27 V at ss_cold with the body on VSS
+- What: a hand check of nfet_01v8_lvt (W=4, L=0.15, source at VREFN = 0.5 V, gate at 1.55 V) at ss, -40 C
+  read Vth = 0.77 V: 0.27 V of overdrive, under the 0.3 V of design review R10.
+- Cause: body effect: the source sits 0.5 V above a body on VSS.
+- Fix: the NMOS body on VREFN, in an isolated p-well (deep n-well in layout), as the PMOS n-well sits on VREFP:
+  Vth 0.71 V and 0.34 V of overdrive at ss, -40 C (the same hand check); `driver` then reads tau 1.99 ns at the worst corner (ss_hot), budget 3 ns.
+
+## outsar_sar in d_cosim: a 34-bit output vector aliases its top bits
+- What: in the logic's first ngspice smoke test SMP and CMPCLK never appeared and DP9 read SMP | CMPCLK | DP9.
+- Cause: ngspice 45's Verilator shim shifts outputs in 32 bits, so bits 32 and up alias onto the low bits.
+- Fix: the wrapper (rtl/outsar_sar_cosim.v) has two 17-bit output vectors; the node order in the top netlist
+  is unchanged. Also: comments that begin with the word Verilator are read as directives (reworded), and a
+  library that fails to load is only a warning in d_cosim (the benches' figures then go missing and fail).
+
+## outsar_sar: codes half a LSB low on average
+- What: the logic's scratch Icarus test with an ideal DAC read code - (768 + Vin/LSB) from -1.44 to +0.49 LSB.
+- Cause: the comparator makes c a floor of the held input; rounding G c leaves the half-LSB bias.
+- Fix: the logic scales the middle of the bin, G (c + 1/2 + 512p - 768): -0.99 to +0.94 LSB in the same test.
+
+## outsar_sar: a gain error of 1 LSB at +-0.88 V from a guessed Cp
+- What: the first whole-ADC static run at tt read codes one LSB inside at both ends (19 for 18, 1517 for 1518).
+- Cause: G was set from a guessed Cp of 60 fF; the tt schematic has 45.85 fF.
+- Fix: the top-plate bench (benches/cp.sp) measures Cp and alpha at each corner; GAIN_Q = 32525 from its tt run,
+  and its gain_spread row holds every corner's alpha to the budget.
+
+## Whole-ADC benches: ngspice stalled at 187.5 ns with the comparator noise source in the top netlist
+- What: "Timestep too small ... trouble with node v.xadc.vncmp#branch" at 187.5 ns, even with the noise at 0
+  and even behind an RC filter.
+- Cause: the TRRANDOM source's time points (40 ns + k 62.5 ns) landed next to the clock edge's at 187.5 ns; two
+  nearly coincident breakpoints drove the step to 2.5e-22 s.
+- Fix: draws at 40.123 ns + k 62.5 ns (still while the comparator is in reset), rounded to a 1 ns edge by an
+  RC and put in series with the comparator input by a VCVS.
+
+## Whole-ADC benches: comparison operators in ngspice control lines
+- What: the static bench's code decode failed with "ambiguous output redirect".
+- Cause: in a .control block, > and < are output and input redirections.
+- Fix: gt, lt and le in every control expression.
+
+## outsar_bootstrap R9 stress, attempt 1: short M8 and no MI5 let BB go 0.47 V past the rail
+- What: NG1 = NOT(N7) gated by SMP (MI5 removed), MIM caps on NG1 (5x5 um) and X (4x4 um, to VDD), PMOS cap on
+  SMPB, strong hold pull-down M6C/M6B (W=4, gates SMPB/NG1), M1 W=8, M8 L=0.15, MC 4x4 um. stress.sp ff_hot
+  (signoff sim): vmax_v 2.050 V, junction forward bias 0.47 V.
+- Cause: with a short M8, M3 opens before M1 holds BB, so the gate charge drags BB and X past the rails.
+- Fix: M8 back to L=1 and MC back to 2x2 um (attempt 2).
+
+## outsar_bootstrap R9 stress, attempt 2: 1.9985 V at ff_hot, 2.113 V at ff_cold
+- What: attempt 1 with M8 L=1 and MC 2x2 um. stress.sp (signoff sim): vmax_v 1.9985 V at ff_hot (was 2.081),
+  2.113 V at ff_cold (was 2.077); vfwd_v 0.255 V (was 0.14). Schematic not kept (the original is back in
+  xschem/); the copy is build/scratch/bootstrap/attempt2.sch.
+- Cause at ff_cold: MI3 (W=0.42), the only pull-up on NG1 now, barely conducts at -40 C until N7 is well
+  down, so M1 comes on late. G falls while BB is still at VIN, and BT - G (M2, M3) reaches 2.11 V. NS also floats
+  at -0.09 V in hold (kicked by MI6 at the SMP fall, no leakage at -40 C): MI4 |Vds| 2.07 V. CN 3x3 um instead
+  of 5x5 did not help (2.108 V, scratch).
+- At ff_hot what remains is 2 to 18 mV past VDD on nodes resting at a rail (X, BB, G, SMPB, NG1). The limit
+  equals VDD at the fast corners, so any node at a rail kicked outward by a fraction of a mV fails the row.
+- Fix not found in the time. Next: a wider or separately timed NG1 pull-up at hold start (M1 on as G passes
+  about VDD), a keeper on NS, then the rail-resting nodes.
+
+## outsar_comparator: offset sigma 6.43 mV at ss_cold, attempt 1 (energy over at tt)
+- What: MT1 W=1 to 0.42, MT2 W=0.5 to 0.75, CFN/CFP 2.2x2.2 to 1x1 um. cmp_offset met the 4.5 mV budget at
+  every corner (worst 4.12 mV, ss_cold), but cmp_speed e_pj at tt read 0.504 pJ (limit 0.5).
+- Cause: the stronger MT2 and the slower first stage both lengthen and raise the crowbar from MT2 through the
+  latch PMOS and MR1/MR2, more than the smaller MIM saved.
+- Fix: remove CFN/CFP (attempt 2).
+
+## outsar_comparator: offset sigma, attempt 2 (ss_cold 4.59 mV)
+- What: attempt 1 without CFN/CFP: e_pj 0.465 pJ at tt, but offset sigma 4.59 mV at ss_cold (tt 3.98, ss_hot
+  4.37, ff_hot 3.80, ff_cold 3.74).
+- Cause: less FN/FP capacitance makes the first stage faster against the second, and the latch PMOS
+  sensitivity at ss_cold rose from 0.104 to 0.113.
+- Fix: MT2 W=0.75 to 0.85 (sensitivity 0.104 again): 4.43 mV at ss_cold, 0.479 pJ at tt. This is the current
+  version; it meets the budget, by 0.07 mV at ss_cold on these 30 seeds.
+
+## outsar_bootstrap R9 stress, attempt 3: 1.9959 V at ff_hot, 1.9930 V at ff_cold (kept, limit still not met)
+- What: starting from attempt 2, the hold start was put in a fixed order: BB first, with M3 held on, then G.
+  MI5 (L=0.5, gate SMP) turns M1 on early. M8 and M9 take their gate from SMPD, a second local inverter
+  (MI7, MI8, CD 4 x 4 um), so X stays on BB until BB is down. M6C's gate moves to X (M6C and M6B W=2), and M6
+  goes to W=1, L=0.15. Also M8P (PMOS, gate SMPB), so X follows BB above VDD - Vt in track. stress.sp (signoff
+  sim): 1.9959 V at ff_hot, 1.9930 V at ff_cold (committed first cut: 2.081 and 2.077). Every switch row is
+  met at tt, ss_hot, ss_cold and ff_hot, with toff 4.71 ns at ss_cold.
+- Cause of what is left: separate 5 to 16 mV excursions past the rails: BB -40 mV at track start (M1), NG1 and
+  N7 at the SMP edges (MI3, MI4, M6B), X lagging BB in track (M3), SMPD and SMPB (MI7, MI8).
+- Dead ends: MI5 L=0.15 (BB fell before X: M4 2.54 V); an NMOS from X to BB with its gate on G (M9 drove BB to
+  1.49 V at hold start); M9 L=1 (the SMP edge kicked X to 2.03 V); a stronger M6 with a late MI5 (G fell
+  before BB: 2.20 V); an LVT PMOS for M8P (no model bin at L=0.15); MCP 2 x 2 um (SMPB faster, G before BB).
+- Fix not found in the time. Next: BB's undershoot at track start (M1 gate timing against M3's opening), a
+  slower SMP edge on MI5 and MI6, and a keeper on NS. stress.sp also needs the probe lines for the new devices
+  and for M8 and M9, which are now gated by SMPD (docs/bootstrap.md, Attempt 3).
+
+
+## Static bench: eight inputs that missed a crossed pair of DAC bits
+- What: the planted fault tests/faults/dac_bits_crossed.patch (N-side bits 6 and 5 wired to each other's
+  capacitors) left every code of the static bench right; signoff's fault check reported it as not caught.
+- Cause: the search absorbs such a swap for about half of all inputs (a hand model of the SAR with the swapped
+  weights: 762 of 1521 input codes come out wrong), and the first eight inputs (-750, -530, -260, -9, 7, 255,
+  520, 750 LSB) all fell in the other half. The same set missed the swap of bits 5 and 4, on either side.
+- Fix: the bench's inputs are chosen for bit coverage: both ends, both signs next to zero, and inputs whose held
+  residues are alternating bit patterns on both polarities (-750, -426, -171, -9, 7, 170, 426, 750 LSB). In the
+  hand model this set shows every swap of two adjacent bits on either side. The fault itself is unchanged.
