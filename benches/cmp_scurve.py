@@ -1,19 +1,18 @@
 #!/usr/bin/env python3
-"""Cross-check of the comparator noise method (make scurve; recorded in docs/comparator.md, not run in CI).
+"""Outsar comparator S-curve bench: a check of the noise bench's method, run by signoff as a command bench.
 
-The second review (case 1) asked to check the noise bench's weighting once against decision statistics from a
-transient at ss_hot. ngspice simulates no device noise in a transient, so this check injects a white noise of
+The second review (case 1) asked to check the noise bench's weighting against decision statistics from a
+transient at ss_hot. ngspice simulates no device noise in a transient, so this bench injects a white noise of
 known density e_s at the comparator's input (a seeded TRRANDOM source, one draw every 50 ps, so flat to far
 beyond 1/T) and compares the decisions' spread with the noise bench's prediction for that density,
 e_s / sqrt(2 T), T being the integration time that benches/cmp_noise.sp measures the same way (clock at 50%
-to the latch nodes leaving ground at 10% of VDD). A reading near 1 supports the e^2/(2T) weighting; the
-method the review found wrong (integrating from 1/T upwards) would predict e_s / (2 pi sqrt(T)), 0.23 times
-as much.
+to the latch nodes leaving ground at 10% of VDD). A ratio near 1 supports the e^2/(2T) weighting; the
+method the review found wrong (integrating from 1/T upwards) would predict 0.23 times as much, a ratio of 4.4.
 
-Steps: one ngspice run at ss_hot (1.55 V, 105 C, the kit's combined library, ss section, nominal resistors
-and capacitors) of the comparator alone, clocked at 50 MHz, the differential DC input stepped by `alter`
-over seven levels, 120 decisions each; then a probit fit of the fraction of ones against the level gives the
-measured sigma. Prints T_ns, predicted_mv, measured_mv and their ratio. Exits non-zero if the run fails.
+Steps: one ngspice run of the comparator alone (the corner's header and cells from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST), clocked at 100 MHz, the differential DC input stepped by `alter` over seven levels,
+120 decisions each; then a probit fit of the fraction of ones against the level gives the measured sigma.
+Prints T_ns, predicted_mv, measured_mv and ratio. Exits non-zero if the run fails or a level is short.
 """
 import os
 import re
@@ -21,22 +20,21 @@ import statistics
 import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RUN = os.path.join(ROOT, "build", "scurve")
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+RUN = os.environ["SIGNOFF_DIR"]
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+VCM = float(os.environ["SIGNOFF_VCM"])
 ES = 100e-9            # injected density, V/rtHz (one-sided), far above the device noise (about 12 nV/rtHz)
 STEP = 50e-12          # noise draw interval
 SIGMA = ES / (2 * STEP) ** 0.5   # one-sided density of a held random sequence: 2 sigma^2 STEP
-PERIOD = 20e-9
+PERIOD = 10e-9          # 100 MHz: decision and reset fit in 5 ns each at ss_hot (cmp_decision row)
 N = 120                # decisions a level
 LEVELS_MV = [-5.0, -2.5, -1.2, 0.0, 1.2, 2.5, 5.0]
 
-DECK = f"""comparator S-curve with injected white noise, ss_hot
-.lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp 105
-.option seed=1
-.param vdd=1.55 vcm=0.8
-.include {ROOT}/build/netlist/outsar_comparator.spice
+DECK = f"""comparator S-curve with injected white noise
+.include {HEADER}
+.include {NETLIST}
 Vdd vdd 0 {{vdd}}
 * clock edges 17 ps off the 50 ps grid of the noise draws (nearly coincident breakpoints stall ngspice)
 Vclk clk 0 PULSE(0 {{vdd}} {5e-9 + 17e-12} 0.1n 0.1n {PERIOD / 2 - 1e-10} {PERIOD})
@@ -65,14 +63,14 @@ def main():
     body = []
     tstop = 5e-9 + N * PERIOD
     for i, lv in enumerate(LEVELS_MV):
-        vp = 0.8 + lv * 1e-3
+        vp = VCM + lv * 1e-3
         body.append(f"alter Vdc dc = {vp}")
-        body.append(f"tran 10p {tstop}")
+        body.append(f"tran 50p {tstop}")
         body.append(f"wrdata {RUN}/level{i}.txt v(clk) v(outp)")
         if i == 0:
             body.append("let lmax = (v(x2.lp) + v(x2.ln))/2 + abs(v(x2.lp) - v(x2.ln))/2")
-            body.append("meas tran tck when v(clk)=0.775 rise=2")
-            body.append("meas tran ttk when lmax=0.155 rise=2")
+            body.append(f"meas tran tck when v(clk)={VDD / 2} rise=2")
+            body.append(f"meas tran ttk when lmax={VDD / 10} rise=2")
             body.append("let tint_ns = (ttk - tck)*1e9")
             body.append('echo "TINT $&tint_ns"')
     deck = DECK + "\n".join(body) + "\n.endc\n.end\n"
@@ -94,9 +92,9 @@ def main():
         ones = total = 0
         # read the latched decision just before each rising clock edge (the previous cycle's result)
         for k in range(1, len(t)):
-            if clk[k - 1] < 0.775 <= clk[k] and t[k] > 5e-9 + PERIOD:
+            if clk[k - 1] < VDD / 2 <= clk[k] and t[k] > 5e-9 + PERIOD:
                 total += 1
-                ones += outp[k - 1] > 0.775
+                ones += outp[k - 1] > VDD / 2
         if total < N - 2:
             sys.exit(f"scurve: level {lv} mV gave {total} decisions, not {N}")
         pts.append((lv, ones / total))

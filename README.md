@@ -71,6 +71,7 @@ allowed.
 | cmp_decision | cmp_speed.t_dec_ns | <= 10 ns | 4.17 | ss_cold | 1.78 to 4.17 | schematic, met |
 | cmp_large_inputs | cmp_speed.errors | <= 0  | 0 | tt | 0 to 0 | schematic, met |
 | cmp_energy | cmp_speed.e_pj | <= 0.5 pJ | 0.479 | tt |  | schematic, met |
+| noise_method | scurve.ratio | 0.8 to 1.25 | 0.957 | ss_hot |  | schematic, met |
 | switch_ron | switch.ron_ohm | <= 240 ohm | 103 | ss_hot | 38.1 to 103 | schematic, met |
 | switch_vgs | switch.vgs_end | >= 1.395 V | 1.48 | ss_hot |  | schematic, met |
 | switch_off | switch.toff_ns | <= 5 ns | 4.71 | ss_cold | 2.24 to 4.71 | schematic, met |
@@ -114,7 +115,7 @@ with the repository's path (signoff does this for its runs). The benches in benc
 | xschem/ | the four leaf cells and xschemrc |
 | spice/ | outsar_adc.spice, the hand-written top |
 | rtl/ | the SAR logic, its d_cosim wrapper and the build rule of the d_cosim library |
-| benches/ | ngspice decks (and the ramp bench's command script) |
+| benches/ | ngspice decks, and the command scripts of the ramp and scurve benches |
 | signoff/ | the locked limits (outsar.limits.toml, a copy of the lock), the configuration, pending |
 | tests/faults/ | planted faults, applied by signoff to a copy |
 | docs/ | datasheet, design notes of the blocks, design failures, review table |

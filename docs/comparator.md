@@ -102,20 +102,23 @@ Not run: cmp_noise at corners other than ss_hot; the whole-ADC benches with this
 
 ## Cross-check of the noise method (second review, case 1)
 
-`make scurve` (benches/cmp_scurve.py): the comparator alone at ss_hot (the kit's ss section, nominal
-resistors and capacitors, 1.55 V, 105 C), clocked at 50 MHz, with a seeded white noise of 100 nV/rtHz
-injected at its input (one draw every 50 ps) and the DC input stepped over seven levels, 120 decisions each.
-ngspice simulates no device noise in a transient, so this checks the weighting of the noise bench (the
-input-referred density filtered by sinc^2 over the measured integration time T, e^2/(2T) for white noise), not
-the device noise itself. Run on the comparator as committed, 2026-12-23:
+The project row noise_method (bench `scurve`, benches/cmp_scurve.py, a command bench at ss_hot) keeps this
+case in CI: the comparator alone at the corner (the kit's ss section, high resistors and capacitors, 1.55 V,
+105 C), clocked at 100 MHz, with a seeded white noise of 100 nV/rtHz injected at its input (one draw every
+50 ps) and the DC input stepped over seven levels, 120 decisions each. ngspice simulates no device noise in a
+transient, so this checks the weighting of the noise bench (the input-referred density filtered by sinc^2 over
+the measured integration time T, e^2/(2T) for white noise), not the device noise itself. The row asks for a
+ratio of measured to predicted spread from 0.8 to 1.25: with 120 decisions a level the probit fit's own spread
+is some 10%, and the rejected method (integrating the density from 1/T upwards) would predict 0.23 times as
+much, a ratio of 4.4.
 
-| T | predicted e_s/sqrt(2T) | measured (probit fit of the S-curve) | ratio |
-|---|---|---|---|
-| 0.974 ns | 2.266 mV | 2.221 mV | 0.98 |
+| run | T | predicted e_s/sqrt(2T) | measured (probit fit of the S-curve) | ratio |
+|---|---|---|---|---|
+| `signoff sim signoff/outsar.toml scurve --corner ss_hot`, 100 MHz clock, schematic | 0.983 ns | 2.255 mV | 2.158 mV | 0.957 |
+| the same comparator at 50 MHz, the check's first form (a script outside signoff, 13 minutes) | 0.974 ns | 2.266 mV | 2.221 mV | 0.98 |
 
-The rejected method (integrating the density from 1/T upwards) would predict 0.23 times as much. With 120
-decisions a level the fit's own spread is some 10%. An earlier run, on a comparator still being changed
-(before the offset work), read a ratio of 1.18.
+An earlier run, on a comparator still being changed (before the offset work), read a ratio of 1.18. CI's
+figure is in the README's table of results.
 
 Offset without mismatch, the final sizes: 0.0098 mV at tt (`signoff sim signoff/outsar.toml cmp_offset --corner
 tt --samples 0`, schematic), the bisection's resolution.
