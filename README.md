@@ -83,11 +83,13 @@ Rows codes_typical to sfdr are the specification's (locked); overrange and the r
 project's own (signoff/outsar.toml). codes_corners and comparator_noise name the extracted core in the specification:
 they are held on the schematic here, and the drawn core is pending (release 2). The comparator's offset is
 untrimmed. The power row's total waits for the logic's power from OpenSTA; the analog part is 10.4 uW.
-Run: CI's `.ci/run` on a clean clone of commit 9277518 (2026-12-23), SIGNOFF OPEN, and again on f8a0267 with the same figures;
-the same figures are in that run's build/signoff/outsar/spec/values.csv.
+Run: CI's `.ci/run` on a clean clone of commit 4da0e5a (2026-12-23), SIGNOFF OPEN (spec 20 of 31 items
+passed, every failing row on signoff/pending; the planted fault caught); the same figures are in that run's
+build/signoff/outsar/spec/values.csv. The commit after it changes only this text and the datasheet's.
 
-CI's total time: 258 s (.ci/run on a clean clone with an empty HOME, 8 cores: build, `signoff run` with its
-planted fault, pending list; signoff runs its simulations in parallel).
+CI's total time: 606 s (.ci/run on a clean clone with an empty HOME, 8 cores: build, `signoff run` with its
+planted fault, pending list; signoff runs its simulations in parallel, and the scurve bench, about 3.5
+minutes on one core, is among the longest).
 
 ## Use
 

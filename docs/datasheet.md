@@ -49,6 +49,7 @@ After RST_N rises, SMP rises on the third rising CLK edge (two for the synchroni
 | held residue on the 2.77 V/us ramp | 398 mV at most (inside +-600 mV) | schematic | ramp, five corners |
 | polarity decision to end of sampling (upper bound, from the start of the comparison) | 6.25% of Ts | schematic | ramp, five corners |
 | comparator input-referred noise | 0.325 mV rms | schematic | cmp_noise, ss_hot |
+| the noise bench's weighting against decision statistics (injected white noise) | ratio 0.957 (row: 0.8 to 1.25) | schematic | scurve, ss_hot |
 | comparator offset, untrimmed, sigma of 30 seeded samples | 3.71 to 4.43 mV (worst ss_cold) | schematic | cmp_offset, five corners |
 | comparator decision, 0.3 mV input | 4.17 ns at most | schematic | cmp_speed, five corners |
 | comparator energy | 0.479 pJ a decision | schematic | cmp_speed, tt |
@@ -64,7 +65,7 @@ After RST_N rises, SMP rises on the third rising CLK edge (two for the synchroni
 | total power with the logic | not measured: OpenSTA on the routed logic, release 3 | | |
 | SNDR, SFDR, SNDR gain over x1 | not measured: the model, release 3 | model | |
 
-Figures from CI's `signoff run signoff/outsar.toml` on a clean clone of commit 9277518 (2026-12-23). The comparator's
+Figures from CI's `signoff run signoff/outsar.toml` on a clean clone of commit 4da0e5a (2026-12-23). The comparator's
 offset is untrimmed and drawn from the kit's vth0 mismatch only (the combined models draw no voff term; the
 comparator notes give the hand estimate with it).
 
