@@ -28,7 +28,7 @@ VCM = float(os.environ["SIGNOFF_VCM"])
 ES = 100e-9            # injected density, V/rtHz (one-sided), far above the device noise (about 12 nV/rtHz)
 STEP = 50e-12          # noise draw interval
 SIGMA = ES / (2 * STEP) ** 0.5   # one-sided density of a held random sequence: 2 sigma^2 STEP
-PERIOD = 10e-9          # 100 MHz: decision and reset fit in 5 ns each at ss_hot (cmp_decision row)
+PERIOD = 10e-9         # 100 MHz: a 0.3 mV decision takes 4.2 ns at most at any corner (cmp_decision row)
 N = 120                # decisions a level
 LEVELS_MV = [-5.0, -2.5, -1.2, 0.0, 1.2, 2.5, 5.0]
 
