@@ -17,10 +17,10 @@ Prints T_ns, predicted_mv, measured_mv and ratio. Exits non-zero if the run fail
 import os
 import re
 import statistics
-import subprocess
 import sys
 
-RUN = os.environ["SIGNOFF_DIR"]
+from ngspice_run import RUN, run
+
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
@@ -59,7 +59,6 @@ save v(clk) v(outp) v(x2.lp) v(x2.ln)
 
 
 def main():
-    os.makedirs(RUN, exist_ok=True)
     body = []
     tstop = 5e-9 + N * PERIOD
     for i, lv in enumerate(LEVELS_MV):
@@ -76,12 +75,10 @@ def main():
     deck = DECK + "\n".join(body) + "\n.endc\n.end\n"
     path = os.path.join(RUN, "scurve.sp")
     open(path, "w").write(deck)
-    with open(os.path.join(RUN, "scurve.log"), "w") as f:
-        rc = subprocess.run(["ngspice", "-b", path], cwd=RUN, stdout=f, stderr=subprocess.STDOUT).returncode
-    log = open(os.path.join(RUN, "scurve.log")).read()
+    log = run(path, "scurve.log", "scurve")
     m = re.search(r"^TINT\s+(\S+)", log, re.M)
-    if rc != 0 or not m or "failed!" in log:
-        sys.exit(f"scurve: the ngspice run failed; see {RUN}/scurve.log")
+    if not m:
+        sys.exit(f"scurve: the run printed no integration time; see {RUN}/scurve.log")
     tint = float(m.group(1)) * 1e-9
     pts = []
     for i, lv in enumerate(LEVELS_MV):

@@ -10,11 +10,11 @@ Exits non-zero when either simulation fails or a figure is missing.
 """
 import os
 import re
-import subprocess
 import sys
 
+from ngspice_run import RUN, run
+
 ROOT = os.getcwd()
-RUN = os.environ["SIGNOFF_DIR"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
@@ -40,14 +40,7 @@ def write_deck(source, name, replace=None):
 
 
 def simulate(deck, log):
-    with open(os.path.join(RUN, log), "w") as f:
-        rc = subprocess.run(["ngspice", "-b", deck], cwd=RUN, stdout=f, stderr=subprocess.STDOUT).returncode
-    text = open(os.path.join(RUN, log)).read()
-    if rc != 0:
-        sys.exit(f"ramp: ngspice failed on {deck} (exit {rc}); see {log}")
-    errors = [l for l in text.splitlines() if re.match(r"^\s*Error", l) or "failed!" in l]
-    if errors:
-        sys.exit(f"ramp: {deck}: {errors[0].strip()}")
+    text = run(deck, log, "ramp")
     figures = {}
     for line in text.splitlines():
         m = FIGURE.match(line)

@@ -118,7 +118,7 @@ with the repository's path (signoff does this for its runs). The benches in benc
 | xschem/ | the four leaf cells and xschemrc |
 | spice/ | outsar_adc.spice, the hand-written top |
 | rtl/ | the SAR logic, its d_cosim wrapper and the build rule of the d_cosim library |
-| benches/ | ngspice decks, and the command scripts of the ramp and scurve benches |
+| benches/ | ngspice decks, and the command scripts of the ramp and scurve benches with their shared ngspice runner (ngspice_run.py) |
 | signoff/ | the locked limits (outsar.limits.toml, a copy of the lock), the configuration, pending |
 | tests/faults/ | planted faults, applied by signoff to a copy |
 | docs/ | datasheet, design notes of the blocks, design failures, review table |
