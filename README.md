@@ -85,12 +85,14 @@ they are held on the schematic here, and the drawn core is pending (release 2). 
 untrimmed. The power row's total waits for the logic's power from OpenSTA; the analog part is 10.4 uW.
 Run: CI's `.ci/run` on a clean clone of commit 4da0e5a (2026-12-23), SIGNOFF OPEN (spec 20 of 31 items
 passed, every failing row on signoff/pending; the planted fault caught); the same figures are in that run's
-build/signoff/outsar/spec/values.csv. The commits after it change only text: this, the datasheet's and a comment
-in benches/cmp_scurve.py.
+build/signoff/outsar/spec/values.csv. Run again on a clean clone of fe06226 (the command benches' shared
+ngspice runner): the same figures, spec 20 of 31, the fault caught; that clone lay outside the workspace, so
+signoff's lock comparison had no lock to read there (not applicable). The commits after fe06226 change only
+this text.
 
-CI's total time: 606 s (.ci/run on a clean clone with an empty HOME, 8 cores: build, `signoff run` with its
-planted fault, pending list; signoff runs its simulations in parallel, and the scurve bench, about 3.5
-minutes on one core, is among the longest).
+CI's total time: 606 s for 4da0e5a and 855 s for fe06226 (.ci/run on a clean clone with an empty HOME, 8
+cores: build, `signoff run` with its planted fault, pending list; signoff runs its simulations in parallel,
+and the scurve bench, about 3.5 minutes on one core, is among the longest).
 
 ## Use
 
