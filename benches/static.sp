@@ -1,19 +1,22 @@
-Outsar static bench: the whole ADC on transistors converting eight static inputs over +-0.88 V and two over-range inputs
+Outsar static bench: the whole ADC on transistors converting eight static inputs over +-0.88 V, the range ends and two over-range inputs
 * Use case 1 of the specification. One transient (design review R12): reset, one conversion whose code is not
-* valid (boost capacitors, R6), then eight static inputs and the over-range inputs -1.0 V and +1.0 V, one a
-* conversion. No noise source, no mismatch. The inputs are driven through 100 ohm a side, the largest source
+* valid (boost capacitors, R6), then eight static inputs, the range ends -763 and +763 LSB and the over-range
+* inputs -1.0 V and +1.0 V, one a conversion. No noise source, no mismatch. The inputs are driven through 100 ohm a side, the largest source
 * resistance the datasheet allows (the pre-set kick settles through it).
 * Figures: code_error_lsb, the largest |D - ideal D| over the eight inputs (ideal D = 768 + Vin/LSB, each
-* input at the centre of its code); overrange_lsb, the largest distance of the over-range codes from 0 and
-* 1535 (a wrap or a missed clip shows here).
+* input at the centre of its code); range_ends_lsb, the same at +-763 LSB, where a search that falls short of
+* +-0.9 V reads 4 to 5 LSB wrong (inputs beyond the reach all read 0 or 1535, so codes at +-765 LSB or more
+* cannot show it); overrange_lsb, the largest distance of the over-range codes from 0 and 1535 (a wrap or a
+* missed clip shows here).
 .include spice/outsar_adc.spice
 
 .param lsb = {2*(vrefp-vrefn)/1024}
 * the eight inputs, in LSB: both ends of the range, both signs close to zero, and inputs whose held residues
 * are alternating bit patterns (0101010110, 1001010101, 0110101010, 1010101010 as c) on both polarities, so that
 * every DAC bit of each side is exercised both ways. With an ideal DAC this set shows any swap of two adjacent
-* bits' capacitors on either side (a hand model of the search; docs/failures.md)
+* bits' capacitors on either side (a hand model of the search; doc/failures.md)
 .param n1=-750 n2=-426 n3=-171 n4=-9 n5=7 n6=170 n7=426 n8=750
+.param ne1=-763 ne2=763
 * conversion slots start at t0 = 250 ns (the logic starts the first conversion at the third CLK rise after
 * RST_N is released at 105 ns: 125, 187.5, 250 ns) and every 1 us;
 * each input changes 600 ns into the slot before its own, while the switches are off, and is still for 250 ns
@@ -27,7 +30,7 @@ VREFN vrefn 0 {vrefn}
 VCLK clk 0 PULSE(0 {vdd} 62.5n 0.2n 0.2n 31.05n 62.5n)
 VRST rst_n 0 PWL(0 0 105n 0 105.2n {vdd})
 * differential input vd(t), one value a slot: slot 0 (not valid) at 0 V, slots 1 to 8 the static inputs,
-* slots 9 and 10 the over-range inputs
+* slots 9 and 10 the range ends, slots 11 and 12 the over-range inputs
 VD vd 0 PWL(0 0
 + {t0+0*tc+600n} 0 {t0+0*tc+600n+ts} {n1*lsb}
 + {t0+1*tc+600n} {n1*lsb} {t0+1*tc+600n+ts} {n2*lsb}
@@ -37,8 +40,10 @@ VD vd 0 PWL(0 0
 + {t0+5*tc+600n} {n5*lsb} {t0+5*tc+600n+ts} {n6*lsb}
 + {t0+6*tc+600n} {n6*lsb} {t0+6*tc+600n+ts} {n7*lsb}
 + {t0+7*tc+600n} {n7*lsb} {t0+7*tc+600n+ts} {n8*lsb}
-+ {t0+8*tc+600n} {n8*lsb} {t0+8*tc+600n+ts} {-vov}
-+ {t0+9*tc+600n} {-vov} {t0+9*tc+600n+ts} {vov})
++ {t0+8*tc+600n} {n8*lsb} {t0+8*tc+600n+ts} {ne1*lsb}
++ {t0+9*tc+600n} {ne1*lsb} {t0+9*tc+600n+ts} {ne2*lsb}
++ {t0+10*tc+600n} {ne2*lsb} {t0+10*tc+600n+ts} {-vov}
++ {t0+11*tc+600n} {-vov} {t0+11*tc+600n+ts} {vov})
 BINP srcp 0 V = {vcm} + 0.5*v(vd)
 BINN srcn 0 V = {vcm} - 0.5*v(vd)
 RSP srcp vinp 100
@@ -48,7 +53,7 @@ XADC vinp vinn vrefp vrefn clk rst_n d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd
 VLSB nlsb 0 {lsb}
 VVDD nvdd 0 {vdd}
 
-.tran 0.2n {t0+10*tc+1050n}
+.tran 0.2n {t0+12*tc+1050n}
 .control
 set num_threads=1
 save v(vd) v(valid) v(xadc.smpb) v(nlsb) v(nvdd) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
@@ -59,11 +64,12 @@ let half = v(nvdd)[0]/2
 let dcode = 1024*(v(d10) gt half) + 512*(v(d9) gt half) + 256*(v(d8) gt half) + 128*(v(d7) gt half) + 64*(v(d6) gt half)
 let dcode = dcode + 32*(v(d5) gt half) + 16*(v(d4) gt half) + 8*(v(d3) gt half) + 4*(v(d2) gt half) + 2*(v(d1) gt half) + (v(d0) gt half)
 let maxerr = 0
+let maxend = 0
 let maxov = 0
 let k = 1
 * VALID pulse k belongs to the conversion whose sampling ended at SMP's fall k+1 (the first conversion after
 * reset is not valid)
-repeat 10
+repeat 12
   let kf = k + 1
   meas tran tv when v(valid)=$&half rise=$&k
   meas tran tsm when v(xadc.smpb)=$&half fall=$&kf
@@ -83,7 +89,15 @@ repeat 10
     if err gt maxerr
       let maxerr = err
     end
-  else
+  end
+  if k gt 8
+    if k le 10
+      if err gt maxend
+        let maxend = err
+      end
+    end
+  end
+  if k gt 10
     if err gt maxov
       let maxov = err
     end
@@ -93,6 +107,7 @@ repeat 10
   let k = k + 1
 end
 echo "code_error_lsb = $&maxerr"
+echo "range_ends_lsb = $&maxend"
 echo "overrange_lsb = $&maxov"
 .endc
 .end

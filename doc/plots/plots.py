@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots (docs/plots/*.png) from the logs of the last `signoff run signoff/outsar.toml`.
+"""Draws the datasheet's plots (doc/plots/*.png) from the logs of the last `signoff run signoff/outsar.toml`.
 
 Generated files: static_error.png (code error of the eight static inputs at each corner, from the static
 bench's runs) and offset.png (the comparator's offset over its 30 seeded samples at each corner, from the
-cmp_offset runs). Run `python3 docs/plots/plots.py` after a signoff run; needs matplotlib. Each PNG names the
+cmp_offset runs). Run `python3 doc/plots/plots.py` after a signoff run; needs matplotlib. Each PNG names the
 run it was drawn from.
 """
 import glob

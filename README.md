@@ -28,11 +28,11 @@ VINN -[outsar_bootstrap]- TOPN -+  (P and N arrays)  +        (SR-latched)      
 
 | block | what it is | source |
 |---|---|---|
-| outsar_bootstrap | clock-boosting NMOS sampling switch, one a side | xschem/outsar_bootstrap.sch, notes docs/bootstrap.md |
-| outsar_comparator | double-tail dynamic comparator with an output SR latch | xschem/outsar_comparator.sch, notes docs/comparator.md |
+| outsar_bootstrap | clock-boosting NMOS sampling switch, one a side | xschem/outsar_bootstrap.sch, notes doc/bootstrap.md |
+| outsar_comparator | double-tail dynamic comparator with an output SR latch | xschem/outsar_comparator.sch, notes doc/comparator.md |
 | outsar_dac_driver | ten inverters on VREFP/VREFN, one bank a side | xschem/outsar_dac_driver.sch |
 | outsar_cdac | both capacitor arrays, 1024 units of 6.0 fF a side (C_T 6.15 pF) | xschem/outsar_cdac.sch |
-| outsar_sar | SAR logic, synthesisable SystemVerilog, in d_cosim via Verilator | rtl/outsar_sar.sv, notes docs/sar_logic.md |
+| outsar_sar | SAR logic, synthesisable SystemVerilog, in d_cosim via Verilator | rtl/outsar_sar.sv, notes doc/sar_logic.md |
 | outsar_adc | the top, hand-written SPICE above the leaves | spice/outsar_adc.spice |
 
 ## Results
@@ -123,4 +123,4 @@ with the repository's path (signoff does this for its runs). The benches in benc
 | benches/ | ngspice decks, and the command scripts of the ramp and scurve benches with their shared ngspice runner (ngspice_run.py) |
 | signoff/ | the locked limits (outsar.limits.toml, a copy of the lock), the configuration, pending |
 | tests/faults/ | planted faults, applied by signoff to a copy |
-| docs/ | datasheet, design notes of the blocks, design failures, review table |
+| doc/ | datasheet, design notes of the blocks, design failures, review table |

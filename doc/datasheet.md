@@ -73,12 +73,12 @@ comparator notes give the hand estimate with it).
 
 | contribution to the static code error at +-0.88 V | budget tt (corners) | measured, and how |
 |---|---|---|
-| quantisation | 0.5 | inherent; the logic centres the bin (docs/sar_logic.md) |
+| quantisation | 0.5 | inherent; the logic centres the bin (doc/sar_logic.md) |
 | gain after G | 0.3 (1.2) | gain_spread row: alpha against G, schematic, every corner |
 | systematic offset | 0.3 (0.5) | the comparator's offset without mismatch: 0.01 mV, the bisection's resolution (`signoff sim ... cmp_offset --corner tt --samples 0`, schematic) |
 | pre-set residue and settling | 0.3 (0.5) | switch_kick row and the driver row, schematic |
 | hold leakage | 0.1 (0.5) | switch_leakage row, schematic |
-| switch sampling error | 0.2 (0.3) | a 0.054% gain term (0.4 LSB at full scale) from the switch's pedestal, a scratch run on the first-cut switch (docs/bootstrap.md): over its share, and not re-run on the revised switch |
+| switch sampling error | 0.2 (0.3) | a 0.054% gain term (0.4 LSB at full scale) from the switch's pedestal, a scratch run on the first-cut switch (doc/bootstrap.md): over its share, and not re-run on the revised switch |
 | total | 1.7 (3.5) | static bench: codes_typical and codes_corners rows, schematic |
 
 The SNDR budget (model, release 3) takes the comparator noise from the cmp_noise bench (schematic now,
@@ -90,4 +90,4 @@ extracted in release 2).
 
 ![comparator offset](plots/offset.png)
 
-Both drawn by docs/plots/plots.py from the logs of the README's run (generated files).
+Both drawn by doc/plots/plots.py from the logs of the README's run (generated files).

@@ -28,7 +28,7 @@ Double-tail dynamic comparator (Schinkel et al., ISSCC 2007) with an output SR l
 | (CFN, CFP) | removed | the 2.2x2.2 MIM (12 fF a side) went to pay for the stronger MT2: FN/FP keep about 28 fF (pair drains, MR gates, MP drains); noise 0.33 mV at ss_hot, within 0.45 |
 | MR1, MR2 | nfet_01v8_lvt W=2 L=0.5 | hold LP/LN low in reset; lvt releases late (first-stage gain 13.9 at ss_hot); W=2 lowers the latch PMOS share at tt (W=4 raised it at ss_cold, 0.31 to 0.36) |
 | MT2 | pfet W=0.85 | second-stage tail: the latch PMOS run at a higher overdrive (lower gm/I) when the latch takes over, so their mismatch reaches the input less (sensitivity at ss_cold 0.31 with W=0.5, 0.16 with W=1, 0.11 with W=2, first stage unchanged); its crowbar through MR costs energy (W=1 with the old first stage: 0.536 pJ at tt), limited to 0.48 pJ |
-| MLP1/2, MLN1/2 | pfet W=1, nfet W=1, L=0.15 | latch; fast regeneration at ss_cold (longer PMOS was too slow, docs/failures.md); wider or longer PMOS raise the sensitivity more than they cut the mismatch (ss_cold: W=4 0.66, L=0.3 0.47, W=2 L=0.3 0.63, against 0.31) |
+| MLP1/2, MLN1/2 | pfet W=1, nfet W=1, L=0.15 | latch; fast regeneration at ss_cold (longer PMOS was too slow, doc/failures.md); wider or longer PMOS raise the sensitivity more than they cut the mismatch (ss_cold: W=4 0.66, L=0.3 0.47, W=2 L=0.3 0.63, against 0.31) |
 | MCKP, MCKN | pfet W=2, nfet W=2 | CLKB inverter for MT2 |
 | MSP/MRP, MSN/MRN | pfet W=2, nfet W=0.5 | skewed inverters (high trip point) LP/LN to SB/RB |
 | MA1..4, MB1..4 | W=1.5 | NAND SR latch, drives 10 fF plus the other NAND in about 0.3 ns |

@@ -116,7 +116,7 @@ same. It is still over the limit as written. Next steps:
 
 ## Attempts on R9 after the first cut
 
-Three attempts are recorded in docs/failures.md (attempts 1 to 3). Attempts 1 and 2 were not kept; attempt 3 is
+Three attempts are recorded in doc/failures.md (attempts 1 to 3). Attempts 1 and 2 were not kept; attempt 3 is
 the schematic now (section below). Attempt 2 (NG1 = NOT(N7) gated by SMP, with MI5 removed; MIM caps on NG1 and X; a PMOS
 capacitor on SMPB; a strong, late hold pull-down M6C/M6B; M1 W=8) gave these stress.sp figures from `signoff sim`:
 1.9985 V at ff_hot (was 2.081) but 2.113 V at ff_cold (was 2.077), because M1 comes on late at -40 C. Its

@@ -15,7 +15,7 @@
 - Cause: channel charge of the inverter's devices, driven by the 0.2 ns SMP edge, dumped into a node that
   the weak device could not hold.
 - Fix: self-timed NAND instead of a delay; a small inverter with a 35 fF MOS capacitor on SMPB.
-  What is left: NG1 and X still go 60 to 100 mV past the rails at SMP edges (see docs/bootstrap.md).
+  What is left: NG1 and X still go 60 to 100 mV past the rails at SMP edges (see doc/bootstrap.md).
 
 ## outsar_comparator: energy 1.3 pJ a decision in the first cut
 - What: cmp_speed at tt read 1.29 pJ (limit of the budget 0.5 pJ).
@@ -134,7 +134,7 @@
   before BB: 2.20 V); an LVT PMOS for M8P (no model bin at L=0.15); MCP 2 x 2 um (SMPB faster, G before BB).
 - Fix not found in the time. Next: BB's undershoot at track start (M1 gate timing against M3's opening), a
   slower SMP edge on MI5 and MI6, and a keeper on NS. stress.sp also needs the probe lines for the new devices
-  and for M8 and M9, which are now gated by SMPD (docs/bootstrap.md, Attempt 3).
+  and for M8 and M9, which are now gated by SMPD (doc/bootstrap.md, Attempt 3).
 
 
 ## Static bench: eight inputs that missed a crossed pair of DAC bits
