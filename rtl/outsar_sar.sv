@@ -2,14 +2,17 @@
 //
 // Synchronous to CLK (16 MHz), 16 cycles k = 0..15 a conversion. DAC states are written in bottom-plate
 // levels BP/BN (1 = VREFP); the DAC drivers invert, so the outputs are DP = ~BP, DN = ~BN (review R1).
-// Array bit order per side: [9] MSBH 256u, [8] MSBL 256u, [7:0] 256u, 128u, ..., 2u.
+// Array bit order per side: [9] MSBH 256u, [8] MSBL 256u, [7:0] 256u, 128u, ..., 2u; a 1u shift unit
+// (BPU/BNU) moves only with the pre-set.
 //
 //   k        phase     what the logic does
 //   0..3     track     SMP = 1; both sides at the reset state (1,0), lower bits 0
 //   3 rise   polarity  CMPCLK high: the comparator sees the tracking top plates
-//   3 fall   pre-set   p = CMPP; p = 1: BP[8] = 1, BN[9] = 0; p = 0: BP[9] = 0, BN[8] = 1
+//   3 fall   pre-set   p = CMPP; p = 1: BP[8] = 1, BP[4:3] = 11, BPU = 1, BN[9] = 0;
+//                      p = 0: BP[9] = 0, BN[8] = 1, BN[4:3] = 11, BNU = 1
 //   4 rise   sample    SMP = 0
-//   4 fall   reset     both sides back to (1,0): held input shifted by -Vref/2 (p = 1) or +Vref/2 (p = 0)
+//   4 fall   reset     both sides back to (1,0), lower bits and units 0: held input shifted by
+//                      -(256 + 24.5) LSB (p = 1) or +(256 + 24.5) LSB (p = 0)
 //   5..14    convert   CMPCLK = CLK (high half of the cycle); on the falling edge the decision is captured
 //                      and the DAC switched: decision 1 (k = 5) positive: P -> (0,0), N -> (1,1), negative
 //                      the reverse; decisions 2..9 (k = 6..13) set bit 13-k of N (positive) or of P
@@ -41,7 +44,9 @@ module outsar_sar (
     output logic        SMP,
     output logic        CMPCLK,
     output logic [9:0]  DP,
+    output logic        DPU,
     output logic [9:0]  DN,
+    output logic        DNU,
     output logic [10:0] D,
     output logic        VALID
 );
@@ -60,6 +65,12 @@ module outsar_sar (
     localparam int GAIN_FRAC = 15;
     localparam int GAIN_Q    = 32525;
     localparam int GAIN_C    = (1 << GAIN_FRAC) - GAIN_Q;   // 243
+
+    // Range shift in half LSBs: the MSB half (512), bits 4 and 3 (48) and the unit (1). It must be odd, so
+    // that the thresholds sit half a LSB off zero and the doubled codes of G < 1 stay away from mid-scale.
+    localparam int SHIFT2   = 561;
+    localparam int MID_POS  = (1023 - SHIFT2) / 2;                  // 231
+    localparam int MID_NEG  = (1023 + SHIFT2) / 2;                  // 792
 
     localparam logic [9:0]  DAC_RST = 10'b10_0000_0000;  // MSBH = 1, MSBL = 0, lower bits 0 (BP/BN)
     localparam logic [10:0] D_MAX   = 11'd1535;
@@ -103,6 +114,7 @@ module outsar_sar (
     // ---- falling edge: comparator-clock enable, decisions, DAC ----
     logic       cmp_en;
     logic [9:0] bp, bn;
+    logic       bpu, bnu;     // shift units, 1 only during the pre-set
 
     always_ff @(negedge CLK or negedge rst_n)
         if (!rst_n) begin
@@ -111,18 +123,22 @@ module outsar_sar (
             c      <= '0;
             bp     <= DAC_RST;
             bn     <= DAC_RST;
+            bpu    <= 1'b0;
+            bnu    <= 1'b0;
         end else begin
             // enable for the next cycle: polarity in cycle 3, decisions in cycles 5..14
             cmp_en <= (k == 4'd2) || ((k >= 4'd4) && (k <= 4'd13));
             case (k)
                 4'd3: begin                                 // pre-set from the polarity
                     p <= CMPP;
-                    if (CMPP) begin bp[8] <= 1'b1; bn[9] <= 1'b0; end
-                    else      begin bp[9] <= 1'b0; bn[8] <= 1'b1; end
+                    if (CMPP) begin bp[8] <= 1'b1; bp[4:3] <= 2'b11; bpu <= 1'b1; bn[9] <= 1'b0; end
+                    else      begin bp[9] <= 1'b0; bn[8] <= 1'b1; bn[4:3] <= 2'b11; bnu <= 1'b1; end
                 end
                 4'd4: begin                                 // reset after sampling: the range shift
-                    bp <= DAC_RST;
-                    bn <= DAC_RST;
+                    bp  <= DAC_RST;
+                    bn  <= DAC_RST;
+                    bpu <= 1'b0;
+                    bnu <= 1'b0;
                 end
                 4'd5: begin                                 // decision 1: +-Vref/2 with the MSB halves
                     c[9] <= CMPP;
@@ -136,8 +152,10 @@ module outsar_sar (
                 end
                 4'd14: c[0] <= CMPP;                        // decision 10: no switching
                 default: begin                              // 15 (back to reset), 0..2 (track)
-                    bp <= DAC_RST;
-                    bn <= DAC_RST;
+                    bp  <= DAC_RST;
+                    bn  <= DAC_RST;
+                    bpu <= 1'b0;
+                    bnu <= 1'b0;
                 end
             endcase
         end
@@ -153,19 +171,16 @@ module outsar_sar (
     assign D      = d_q & {11{rst_n}};
     assign DP     = rst_n ? ~bp : ~DAC_RST;
     assign DN     = rst_n ? ~bn : ~DAC_RST;
+    assign DPU    = rst_n ? ~bpu : 1'b1;
+    assign DNU    = rst_n ? ~bnu : 1'b1;
 
-    // ---- output code: D = 768 + G (c + 1/2 + 512p - 768), rounded, saturation detected before scaling ----
-    // The SAR result is a floor: the held input lies in [x, x + 1) LSB/alpha with x = c + 512p - 768, so its
-    // best estimate is the middle of that bin, x + 1/2; scaled by G = alpha and rounded, the code then lies
-    // within alpha/2 of Vin/LSB instead of being biased half a LSB low (a plain floor reads -1.5..+0.5 LSB).
-    // With x2 = 2x + 1 (odd): G (x + 1/2) = x2 GAIN_Q / 2^16 and x2 GAIN_Q = x2 2^15 - x2 GAIN_C, where
-    // GAIN_C = 2^15 - GAIN_Q (= 243, a small constant), so
-    //   floor((x2 GAIN_Q + 2^15) / 2^16) = x + floor((2^16 - x2 GAIN_C) / 2^16),  bit for bit:
-    // only the small product is built, which keeps the logic (and its toggling while c settles) small.
-    wire signed [11:0] x    = $signed({2'b00, c}) + (p ? 12'sd512 : 12'sd0) - 12'sd768;  // -768..767
-    wire signed [12:0] x2   = {x, 1'b1};                                                  // 2x + 1
-    wire signed [23:0] corr = 24'sd65536 - x2 * $signed(24'(GAIN_C));
-    wire signed [13:0] y    = 14'sd768 + 14'(x) + 14'(corr >>> (GAIN_FRAC + 1));
+    // ---- output code: D = 768 + G m, rounded, saturation detected before scaling ----
+    // The held input lies in [c - 512 + (2p - 1) SHIFT2/2, that + 1) LSB/alpha, and the middle of that bin
+    // is an integer, m = c - MID_POS (p = 1) or c - MID_NEG (p = 0). Then G m = m - m GAIN_C / 2^15, and
+    // rounding half up gives D = 768 + m + floor((2^14 - m GAIN_C) / 2^15): only the small product is built.
+    wire signed [11:0] m    = $signed({2'b00, c}) - (p ? 12'(MID_POS) : 12'(MID_NEG));  // -792..792
+    wire signed [23:0] corr = 24'sd16384 - m * $signed(24'(GAIN_C));
+    wire signed [13:0] y    = 14'sd768 + 14'(m) + 14'(corr >>> GAIN_FRAC);
     wire               sat_lo = !p && (c == 10'd0);       // below the range: saturate before scaling
     wire               sat_hi =  p && (c == 10'd1023);    // above the range
 

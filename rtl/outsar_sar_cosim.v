@@ -1,29 +1,31 @@
 // outsar_sar_cosim: d_cosim wrapper of outsar_sar for Verilator (ngspice vlnggen).
 //
 // The Verilator build reorders the ports of a top module, so the wrapper has one input vector and two
-// output vectors of equal width. Not one 34-bit vector: the shim of ngspice 45 (verilator_shim.cpp) reads
+// output vectors of equal width. Not one 36-bit vector: the shim of ngspice 45 (verilator_shim.cpp) reads
 // each output bit as (port & (1 << i)) with an int shift, so for a port wider than 32 bits (a 64-bit
 // QData) bit 31 sign-extends over bits 31..63 and bits 32 and up alias bits 0 and up (seen in the smoke
-// test: SMP and CMPCLK never came out and DP9 read SMP | CMPCLK | DP9). Two 17-bit vectors instead, both
+// test: SMP and CMPCLK never came out and DP9 read SMP | CMPCLK | DP9). Two 18-bit vectors instead, both
 // of one storage class (9 to 32 bits): the header that Verilator generates, and so the node order of
 // vlnggen, lists the ports grouped by class (8, 16, 32, 64 bits) and in declaration order within a class
 // (checked with Verilator 5.046; a 12-bit and a 22-bit vector came out 12-bit first). The d_cosim output node
-// list therefore reads straight through, as if it were one 34-bit vector.
+// list therefore reads straight through, as if it were one 36-bit vector.
 //
 // An ngspice d_cosim instance  a1 [n1 n2 ...] [o1 o2 ...] null model  maps the FIRST listed node of each
 // vector to its MOST significant bit. Node order (the port order of outsar_sar):
 //
 //   inputs                      outputs
-//   ins[3]      CLK  (first)    outa[16]    SMP    (first)
-//   ins[2]      RST_N           outa[15]    CMPCLK
-//   ins[1]      CMPP            outa[14:5]  DP[9:0]  DP9 first ... DP0
-//   ins[0]      CMPN (last)     outa[4:0]   DN[9:5]  DN9 first ... DN5
-//                               outb[16:12] DN[4:0]  DN4 first ... DN0
+//   ins[3]      CLK  (first)    outa[17]    SMP    (first)
+//   ins[2]      RST_N           outa[16]    CMPCLK
+//   ins[1]      CMPP            outa[15:6]  DP[9:0]  DP9 first ... DP0
+//   ins[0]      CMPN (last)     outa[5]     DPU
+//                               outa[4:0]   DN[9:5]  DN9 first ... DN5
+//                               outb[17:13] DN[4:0]  DN4 first ... DN0
+//                               outb[12]    DNU
 //                               outb[11:1]  D[10:0]  D10 first ... D0
 //                               outb[0]     VALID  (last)
 //
-// Example (34 output nodes):
-//   a_sar [clk rst_n cmpp cmpn] [smp cmpclk dp9 ... dp0 dn9 ... dn0 d10 ... d0 valid] null sar
+// Example (36 output nodes):
+//   a_sar [clk rst_n cmpp cmpn] [smp cmpclk dp9 ... dp0 dpu dn9 ... dn0 dnu d10 ... d0 valid] null sar
 //   .model sar d_cosim simulation="/absolute/path/build/cosim/outsar_sar.so" delay=...
 // d_cosim's output delay defaults to 1 ns: set it. A relative simulation path is looked up under ngspice's
 // library directory first; an absolute path is safest. A library that fails to load is only a warning:
@@ -31,18 +33,20 @@
 `timescale 1ns/1ps
 module outsar_sar_cosim (
     input  wire [3:0]  ins,
-    output wire [16:0] outa,
-    output wire [16:0] outb
+    output wire [17:0] outa,
+    output wire [17:0] outb
 );
     outsar_sar u_sar (
         .CLK    (ins[3]),
         .RST_N  (ins[2]),
         .CMPP   (ins[1]),
         .CMPN   (ins[0]),
-        .SMP    (outa[16]),
-        .CMPCLK (outa[15]),
-        .DP     (outa[14:5]),
-        .DN     ({outa[4:0], outb[16:12]}),
+        .SMP    (outa[17]),
+        .CMPCLK (outa[16]),
+        .DP     (outa[15:6]),
+        .DPU    (outa[5]),
+        .DN     ({outa[4:0], outb[17:13]}),
+        .DNU    (outb[12]),
         .D      (outb[11:1]),
         .VALID  (outb[0])
     );

@@ -7,14 +7,10 @@
 *        D10 .. D0   output code, offset binary, D = 768 + Vin/LSB, 0 to 1535; VALID one CLK cycle a conversion
 *        VDD VSS     1.55 to 1.98 V supply
 * Parameters: vdd (global .param, the supply, for the logic bridges' thresholds and levels)
-*             vn_cmp (instance parameter, default 0): rms of a seeded noise voltage in series with the
-*             comparator's positive input, one draw a CLK cycle, changing while the comparator is in reset.
-*             Transistor transients are noiseless; benches that need the comparator's noise (ramp) set it from
-*             a .noise run at the same corner. The default leaves the circuit noiseless and unchanged.
 *
 * Blocks (architecture, block diagram): two bootstrapped switches, the two capacitor arrays, two driver banks,
 * the comparator with its output latch, and the SAR logic as a d_cosim instance built by Verilator from rtl/.
-* CMPCLK, SMP and the twenty DAC inputs pass through small transistor buffers (outsar_buf) so that their edges
+* CMPCLK, SMP and the twenty-two DAC inputs pass through small transistor buffers (outsar_buf) so that their edges
 * are real; those buffers stand in for the logic's output cells and are powered from VDD.
 
 * A logic output driver: two inverters at 1.8 V, sized to drive the largest load here, the gates of a 16 um
@@ -28,14 +24,15 @@ XMN2 Y YB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XMP2 Y YB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=1
 .ends outsar_buf
 
-.subckt outsar_adc VINP VINN VREFP VREFN CLK RST_N D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID VDD VSS vn_cmp=0
+.subckt outsar_adc VINP VINN VREFP VREFN CLK RST_N D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID VDD VSS
 
 * --- sampling switches, one a side (outsar_bootstrap) ---
 XSWP VINP TOPP SMPB VDD VSS outsar_bootstrap
 XSWN VINN TOPN SMPB VDD VSS outsar_bootstrap
 
 * --- capacitor arrays, both sides (outsar_cdac) ---
-XDAC TOPP TOPN BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VREFN outsar_cdac
+XDAC TOPP TOPN BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VREFN BPU BNU
++ outsar_cdac
 
 * --- wire loads of the undrawn array (estimates; replaced by extraction once the array is drawn) ---
 * top plate: metal4 over a 90 um x 90 um array of units, shielded from the substrate by the metal3 bottom
@@ -63,32 +60,28 @@ CWBN3 BN3 VSS 5f
 CWBN2 BN2 VSS 5f
 CWBN1 BN1 VSS 5f
 CWBN0 BN0 VSS 5f
+CWBPU BPU VSS 5f
+CWBNU BNU VSS 5f
 
 * --- DAC drivers, one bank a side (outsar_dac_driver); inputs DP = ~BP from the logic through buffers ---
 XDRVP DPB9 DPB8 DPB7 DPB6 DPB5 DPB4 DPB3 DPB2 DPB1 DPB0 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
-+ VREFP VREFN VDD VSS outsar_dac_driver
++ VREFP VREFN VDD VSS DPBU BPU outsar_dac_driver
 XDRVN DNB9 DNB8 DNB7 DNB6 DNB5 DNB4 DNB3 DNB2 DNB1 DNB0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
-+ VREFP VREFN VDD VSS outsar_dac_driver
++ VREFP VREFN VDD VSS DNBU BNU outsar_dac_driver
 
 * --- comparator with output SR latch (outsar_comparator) ---
-* Comparator noise (bench-set, vn_cmp, default 0): a seeded Gaussian draw every 62.5 ns, 40.123 ns after CLK
-* rises, i.e. while the comparator is in reset, so that each decision sees one value. The 123 ps keeps the
-* source's time points off the clock's (ngspice stalled on two nearly coincident breakpoints at 187.5 ns);
-* RNCMP/CNCMP round its steps to a 1 ns edge, and ENCMP puts it in series with the positive input.
-VNCMP NZ 0 DC 0 TRRANDOM(2 62.5n 40.123n {vn_cmp} 0)
-RNCMP NZ NZF 1k
-CNCMP NZF 0 1p
-ENCMP CINP TOPP NZF 0 1
-XCMP CINP TOPN CMPCLKB CMPP CMPN VDD VSS outsar_comparator
+XCMP TOPP TOPN CMPCLKB CMPP CMPN VDD VSS outsar_comparator
 
 * --- SAR logic (rtl/outsar_sar.sv) in d_cosim, built by Verilator (make cosim) ---
 * input vector, most significant bit first: CLK RST_N CMPP CMPN
 ASARIN [CLK RST_N CMPP CMPN] [LCLK LRSTN LCMPP LCMPN] outsar_sar_in
 ASAR [LCLK LRSTN LCMPP LCMPN]
-+ [LSMP LCMPCLK LDP9 LDP8 LDP7 LDP6 LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDN9 LDN8 LDN7 LDN6 LDN5 LDN4 LDN3 LDN2 LDN1 LDN0
-+  LD10 LD9 LD8 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 LVALID] null outsar_sar_logic
-ASAROUT [LSMP LCMPCLK LDP9 LDP8 LDP7 LDP6 LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDN9 LDN8 LDN7 LDN6 LDN5 LDN4 LDN3 LDN2 LDN1 LDN0]
-+ [SMPL CMPCLKL DPL9 DPL8 DPL7 DPL6 DPL5 DPL4 DPL3 DPL2 DPL1 DPL0 DNL9 DNL8 DNL7 DNL6 DNL5 DNL4 DNL3 DNL2 DNL1 DNL0]
++ [LSMP LCMPCLK LDP9 LDP8 LDP7 LDP6 LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDPU LDN9 LDN8 LDN7 LDN6 LDN5 LDN4 LDN3 LDN2 LDN1 LDN0
++  LDNU LD10 LD9 LD8 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 LVALID] null outsar_sar_logic
+ASAROUT [LSMP LCMPCLK LDP9 LDP8 LDP7 LDP6 LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDPU
++  LDN9 LDN8 LDN7 LDN6 LDN5 LDN4 LDN3 LDN2 LDN1 LDN0 LDNU]
++ [SMPL CMPCLKL DPL9 DPL8 DPL7 DPL6 DPL5 DPL4 DPL3 DPL2 DPL1 DPL0 DPLU
++  DNL9 DNL8 DNL7 DNL6 DNL5 DNL4 DNL3 DNL2 DNL1 DNL0 DNLU]
 + outsar_sar_out
 ADOUT [LD10 LD9 LD8 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 LVALID] [D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID] outsar_sar_out
 * bridges: explicit thresholds, delays and edges (XSPICE defaults to 1 ns otherwise)
@@ -109,6 +102,7 @@ XBP3 DPL3 DPB3 VDD VSS outsar_buf
 XBP2 DPL2 DPB2 VDD VSS outsar_buf
 XBP1 DPL1 DPB1 VDD VSS outsar_buf
 XBP0 DPL0 DPB0 VDD VSS outsar_buf
+XBPU DPLU DPBU VDD VSS outsar_buf
 XBN9 DNL9 DNB9 VDD VSS outsar_buf
 XBN8 DNL8 DNB8 VDD VSS outsar_buf
 XBN7 DNL7 DNB7 VDD VSS outsar_buf
@@ -119,4 +113,5 @@ XBN3 DNL3 DNB3 VDD VSS outsar_buf
 XBN2 DNL2 DNB2 VDD VSS outsar_buf
 XBN1 DNL1 DNB1 VDD VSS outsar_buf
 XBN0 DNL0 DNB0 VDD VSS outsar_buf
+XBNU DNLU DNBU VDD VSS outsar_buf
 .ends outsar_adc

@@ -11,6 +11,8 @@ edge growth): 12.0 fF = 2u, so u = 6.0 fF and C_T = 1024u = 6.15 pF a side. Why 
 matches to 0.47%/sqrt(6 um2) = 0.19% (sigma), far below a LSB. Ratios come from counts of one unit (MF), so the
 edge growth and the corner spread of the capacitance cancel in every ratio.
 Bit order per side: [9] MSBH 256u, [8] MSBL 256u, [7:0] 256u, 128u, ..., 2u; termination 2u on VREFN.
+The shift unit (1u, BPU/BNU) switches only with the pre-set: with bits 4 and 3 it adds 24.5 LSB to the
+Vref/2 range shift, so the search reaches past +-0.9 V and its thresholds sit half a LSB off zero.
 The top plate (capm, c0) faces the comparator: the bottom plate (metal3, c1) carries the larger parasitic to the
 substrate, which the drivers charge. The array is not drawn in the first release: its wiring is a wire load in
 the top netlist.} -400 -600 0 0 0.25 0.25 {}
@@ -19,6 +21,8 @@ C {devices/iopin.sym} -400 -60 0 0 {name=p2 lab=TOPN}
 C {devices/ipin.sym} -400 -20 0 0 {name=p3 lab=BP[9:0]}
 C {devices/ipin.sym} -400 20 0 0 {name=p4 lab=BN[9:0]}
 C {devices/iopin.sym} -400 60 0 0 {name=p5 lab=VREFN}
+C {devices/ipin.sym} -400 100 0 0 {name=p6 lab=BPU}
+C {devices/ipin.sym} -400 140 0 0 {name=p7 lab=BNU}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CPT model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=ltCPT lab=TOPP}
 C {devices/lab_pin.sym} 0 30 0 1 {name=lbCPT lab=VREFN}
@@ -107,3 +111,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=CN0 model=cap_mim_m3_1 W=2.
 C {devices/lab_pin.sym} 1600 270 0 1 {name=ltCN0 lab=TOPN}
 C {devices/lab_pin.sym} 1600 330 0 1 {name=lbCN0 lab=BN[0]}
 T {2u: one unit} 1570 350 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 0 0 0 {name=CPU model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 -30 0 1 {name=ltCPU lab=TOPP}
+C {devices/lab_pin.sym} 1760 30 0 1 {name=lbCPU lab=BPU}
+T {shift unit 1u: half a unit cell,
+1.73 um effective, 6.0 fF} 1730 50 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 300 0 0 {name=CNU model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 270 0 1 {name=ltCNU lab=TOPN}
+C {devices/lab_pin.sym} 1760 330 0 1 {name=lbCNU lab=BNU}
+T {shift unit 1u} 1730 350 0 0 0.18 0.18 {}

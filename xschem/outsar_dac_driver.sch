@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {outsar_dac_driver: ten inverters, one per bottom-plate line of one capacitor array.
+T {outsar_dac_driver: eleven inverters, one per bottom-plate line of one capacitor array
+(ten bits and the shift unit).
 OUT = VREFP when IN is low, VREFN when IN is high (the logic drives DP = ~BP, design review R1).
 PMOS: pfet_01v8_lvt, source and n-well on VREFP (1.1 V): |Vth| 0.60 V at ss, -40 C, so 0.5 V of overdrive
 with the gate at 0 V; off with the gate at VDD (Vgs = +0.45 V at 1.55 V).
@@ -21,6 +22,8 @@ C {devices/iopin.sym} -400 -20 0 0 {name=p3 lab=VREFP}
 C {devices/iopin.sym} -400 20 0 0 {name=p4 lab=VREFN}
 C {devices/iopin.sym} -400 60 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 100 0 0 {name=p6 lab=VSS}
+C {devices/ipin.sym} -400 140 0 0 {name=p7 lab=INU}
+C {devices/opin.sym} -400 180 0 0 {name=p8 lab=OUTU}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP9 L=0.35 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -191,3 +194,20 @@ C {devices/lab_pin.sym} 2360 90 0 1 {name=ldn0 lab=OUT[0]}
 C {devices/lab_pin.sym} 2360 120 0 1 {name=lbn0 lab=VREFN}
 C {devices/lab_pin.sym} 2360 150 0 1 {name=lsn0 lab=VREFN}
 T {bit 0: 2 units: minimum sizes} 2300 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 0 0 0 {name=MPU L=0.35 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=lgpu lab=INU}
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=lspu lab=VREFP}
+C {devices/lab_pin.sym} 2620 0 0 1 {name=lbpu lab=VREFP}
+C {devices/lab_pin.sym} 2620 30 0 1 {name=ldpu lab=OUTU}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 120 0 0 {name=MNU L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2580 120 0 0 {name=lgnu lab=INU}
+C {devices/lab_pin.sym} 2620 90 0 1 {name=ldnu lab=OUTU}
+C {devices/lab_pin.sym} 2620 120 0 1 {name=lbnu lab=VREFN}
+C {devices/lab_pin.sym} 2620 150 0 1 {name=lsnu lab=VREFN}
+T {shift unit: 1 unit (6 fF), minimum sizes} 2560 190 0 0 0.2 0.2 {}
