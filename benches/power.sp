@@ -5,7 +5,9 @@ Outsar power bench: supply and reference power of the whole ADC on transistors a
 * specification's total stays pending until logic_uw exists.
 * Power is averaged over four conversions after the first, with inputs of -0.7, +0.2, +0.55 and -0.1 V, taken
 * from a transient (a failed operating point would silently become one; design review note on idle current).
-* Sources drive through 100 ohm a side. Power = -(V I) summed over VDD, VREFP and VREFN.
+* Sources drive through 100 ohm a side. Each supply and reference is counted by the power it delivers on
+* average, -(V I); a source that absorbs power on average (VREFN sinks the arrays' and drivers' current) is
+* counted as zero, since the reference that holds it must burn that power, not return it.
 .include spice/outsar_adc.spice
 .param t0=250n tc=1u ts=20n
 VDD vdd 0 {vdd}
@@ -25,17 +27,25 @@ XADC vinp vinn vrefp vrefn clk rst_n d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd
 set num_threads=1
 save i(vdd) i(vrefp) i(vrefn) v(vdd) v(vrefp) v(vrefn)
 run
-let pw = -(v(vdd)*i(vdd) + v(vrefp)*i(vrefp) + v(vrefn)*i(vrefn))
 let pvdd = -v(vdd)*i(vdd)
-let pref = -(v(vrefp)*i(vrefp) + v(vrefn)*i(vrefn))
-meas tran pavg avg pw from=1.25u to=5.25u
+let pvrefp = -v(vrefp)*i(vrefp)
+let pvrefn = -v(vrefn)*i(vrefn)
 meas tran pvddavg avg pvdd from=1.25u to=5.25u
-meas tran prefavg avg pref from=1.25u to=5.25u
-let analog_uw = pavg*1e6
-let vdd_uw = pvddavg*1e6
-let ref_uw = prefavg*1e6
+meas tran prefpavg avg pvrefp from=1.25u to=5.25u
+meas tran prefnavg avg pvrefn from=1.25u to=5.25u
+meas tran irefp avg i(vrefp) from=1.25u to=5.25u
+meas tran irefn avg i(vrefn) from=1.25u to=5.25u
+let vdd_uw = (pvddavg gt 0)*pvddavg*1e6
+let vrefp_uw = (prefpavg gt 0)*prefpavg*1e6
+let vrefn_uw = (prefnavg gt 0)*prefnavg*1e6
+let analog_uw = vdd_uw + vrefp_uw + vrefn_uw
+let i_vrefp_ua = -irefp*1e6
+let i_vrefn_ua = -irefn*1e6
 echo "analog_uw = $&analog_uw"
 echo "supply_uw = $&vdd_uw"
-echo "reference_uw = $&ref_uw"
+echo "vrefp_uw = $&vrefp_uw"
+echo "vrefn_uw = $&vrefn_uw"
+echo "i_vrefp_ua = $&i_vrefp_ua"
+echo "i_vrefn_ua = $&i_vrefn_ua"
 .endc
 .end

@@ -1,13 +1,13 @@
 Outsar ramp bench: the pre-set on inputs slewing at 2.77 V/us, whole ADC on transistors with comparator noise
-* Use case 2 of the specification and design review R4. Run by benches/ramp.py, which first runs the
-* comparator noise bench (benches/cmp_noise.sp) at the same corner and puts its input-referred rms into
-* vn_cmp_set below; the ADC's seeded per-decision noise source (vn_cmp) then carries that noise, so a decision
-* near zero goes either way as it would on silicon.
-* Six conversions after the first: rising and falling ramps at 2.77 V/us, the peak slope of a 0.9 V, 490 kHz
-* sine. Each ramp runs at full slope from 100 ns before the polarity comparison (CMPCLK rises at 187.5 ns into
-* the conversion) until 30 ns after the end of sampling (250 ns), so it is never capped at +-0.3 V; its zero
-* crossing is placed 50 ns before, at, and 30 ns after the start of the polarity comparison, so that the held
-* inputs pass +-0.3 V (0.31 V, 0.17 V and 0.09 V from the crossing, of either sign).
+* Use case 2 of the specification and design review R4. Run by benches/ramp.tcl, which measures the
+* comparator's noise (benches/cmp_noise.sp) and decision time (benches/cmp_speed.sp) at the same corner first,
+* writes the input source (RAMP_SOURCE) and the slot count (RAMP_SLOTS), and puts a seeded per-decision noise
+* source of that rms in series with the comparator's positive input in its own copy of the top.
+* Each slot after the first conversion ramps at 2.77 V/us, the peak slope of a 0.9 V, 490 kHz sine, from 100 ns
+* before the polarity comparison (CMPCLK rises 187.5 ns into the slot) until 30 ns after the end of sampling,
+* so the held input is never capped at +-0.3 V. Zero crossings sit 50 ns before, at and 30 ns after the start
+* of the polarity comparison, and at six points over the comparator's decision time after it, where a late
+* decision leaves the largest residue (about Vref/2 + 2.77 V/us x (Tpre - t_decision)); both slopes.
 * Inputs through 100 ohm a side, the largest source resistance the datasheet allows.
 * Figures: residue_mv, the largest |TOPP - TOPN| after the reset phase (just before the first conversion
 * comparison, when the held input has been shifted by the compensation); tpre_pct, the largest time from the
@@ -15,36 +15,22 @@ Outsar ramp bench: the pre-set on inputs slewing at 2.77 V/us, whole ADC on tran
 * from the decision) to the end of sampling (SMP at the switches falling through VDD/2), in % of Ts = 1 us.
 .include spice/outsar_adc.spice
 
-.param vn_cmp_set = VN_CMP_FROM_NOISE_RUN
-.param t0=250n tc=1u slope=2.77e6
-* polarity comparison starts 187.5 ns into a slot; the ramp window is [tp-100n, tp+92.5n]
-.param tp=187.5n ta=87.5n tb=280n
-* zero-crossing offsets from the polarity comparison: before, at and after
-.param d1=-50n d2=0 d3=30n
+.param t0=250n tc=1u
 
 VDD vdd 0 {vdd}
 VREFP vrefp 0 {vrefp}
 VREFN vrefn 0 {vrefn}
 VCLK clk 0 PULSE(0 {vdd} 62.5n 0.2n 0.2n 31.05n 62.5n)
 VRST rst_n 0 PWL(0 0 105n 0 105.2n {vdd})
-* slot k (1..6) ramps with slope s and crossing at t0 + k*tc + tp + d: value s*(t - tcross) inside
-* [t0+k*tc+ta, t0+k*tc+tb], held outside, moved to the next start 600 ns into the slot
-VD vd 0 PWL(0 0
-+ {t0+0*tc+600n} 0
-+ {t0+0*tc+620n} {slope*(ta-tp-d1)} {t0+1*tc+ta} {slope*(ta-tp-d1)} {t0+1*tc+tb} {slope*(tb-tp-d1)} {t0+1*tc+600n} {slope*(tb-tp-d1)}
-+ {t0+1*tc+620n} {slope*(ta-tp-d2)} {t0+2*tc+ta} {slope*(ta-tp-d2)} {t0+2*tc+tb} {slope*(tb-tp-d2)} {t0+2*tc+600n} {slope*(tb-tp-d2)}
-+ {t0+2*tc+620n} {slope*(ta-tp-d3)} {t0+3*tc+ta} {slope*(ta-tp-d3)} {t0+3*tc+tb} {slope*(tb-tp-d3)} {t0+3*tc+600n} {slope*(tb-tp-d3)}
-+ {t0+3*tc+620n} {-slope*(ta-tp-d1)} {t0+4*tc+ta} {-slope*(ta-tp-d1)} {t0+4*tc+tb} {-slope*(tb-tp-d1)} {t0+4*tc+600n} {-slope*(tb-tp-d1)}
-+ {t0+4*tc+620n} {-slope*(ta-tp-d2)} {t0+5*tc+ta} {-slope*(ta-tp-d2)} {t0+5*tc+tb} {-slope*(tb-tp-d2)} {t0+5*tc+600n} {-slope*(tb-tp-d2)}
-+ {t0+5*tc+620n} {-slope*(ta-tp-d3)} {t0+6*tc+ta} {-slope*(ta-tp-d3)} {t0+6*tc+tb} {-slope*(tb-tp-d3)} {t0+6*tc+600n} {-slope*(tb-tp-d3)})
+RAMP_SOURCE
 BINP srcp 0 V = {vcm} + 0.5*v(vd)
 BINN srcn 0 V = {vcm} - 0.5*v(vd)
 RSP srcp vinp 100
 RSN srcn vinn 100
-XADC vinp vinn vrefp vrefn clk rst_n d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 outsar_adc vn_cmp={vn_cmp_set}
+XADC vinp vinn vrefp vrefn clk rst_n d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 outsar_adc
 VVDD nvdd 0 {vdd}
 
-.tran 0.2n {t0+6*tc+450n}
+.tran 0.2n {t0+RAMP_SLOTS*tc+450n}
 .control
 set num_threads=1
 save v(vd) v(xadc.topp) v(xadc.topn) v(xadc.smpb) v(xadc.cmpclkb) v(nvdd)
@@ -54,7 +40,7 @@ let half = v(nvdd)[0]/2
 let maxres = 0
 let maxtpre = 0
 let k = 1
-repeat 6
+repeat RAMP_SLOTS
   let kf = k + 1
 * end of sampling of slot k: SMP's fall k+1 (slot 0 is the first conversion)
   meas tran tsm when v(xadc.smpb)=$&half fall=$&kf
