@@ -1,7 +1,8 @@
 # Outsar: builds every view from source into build/.
 #   make          xschem netlists of the leaf cells and the d_cosim library of the SAR logic
 #   make demo     the main job: the whole ADC at tt converting the eight static inputs
-#   make test     signoff run on each configuration in signoff/, then signoff/pending
+#   make test     the project's own tests, signoff run on each configuration in signoff/, then signoff/pending
+#   make crossings  block benches at the crossing corners (not in CI), results in doc/crossings.md
 SHELL := /bin/bash
 export HOME ?= /tmp
 PDK_ROOT ?= /opt/pdk
@@ -9,9 +10,11 @@ LEAVES  := outsar_bootstrap outsar_comparator outsar_dac_driver outsar_cdac
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 COSIM   := build/cosim/outsar_sar.so
 include rtl/Makefile.inc
+include xschem/Makefile.inc
+.DEFAULT_GOAL := all
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 
-.PHONY: all netlists cosim layout layout-plots demo test clean
+.PHONY: all netlists cosim layout layout-plots demo check test crossings clean
 all: netlists cosim build/rtl_gain.spice layout
 netlists: $(NETLIST)
 cosim: $(COSIM)
@@ -53,8 +56,19 @@ demo: all
 	signoff sim signoff/outsar.toml static --corner tt
 	@grep -h '^conversion' build/signoff/outsar.sim.static/spec/static/tt/run.log
 
-# The tests: signoff run, whole, on each configuration; then the pending list. Fails if any run fails.
+# The project's own measurement code: known-answer tests
+check:
+	tclsh tests/scurve_fit_test.tcl
+
+# The tests: the project's own checks, signoff run, whole, on each configuration; then the pending list
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: all
+test: all check
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "== signoff/pending"; cat signoff/pending || rc=1; exit $$rc
+
+# Crossings: each block's shortest bench at the corners the specification's ranges allow besides the five
+# signed-off ones. Outside CI; the generated table goes into doc/crossings.md.
+crossings: all
+	-signoff run crossings/outsar_crossings.toml --only spec
+	tclsh crossings/table.tcl build/signoff/outsar_crossings/spec/values.csv build/signoff/outsar_crossings/spec/table.md \
+	  > doc/crossings_table.md

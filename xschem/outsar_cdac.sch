@@ -4,119 +4,134 @@ K {}
 V {}
 S {}
 E {}
-T {outsar_cdac: both capacitor arrays, top-plate sampling, on cap_mim_m3_1 (2.0 fF/um2).
-Every capacitor is built of one unit cell, 2.3 x 2.3 um drawn (2.45 x 2.45 um effective with the kit's 0.15 um
-edge growth): 12.0 fF = 2u, so u = 6.0 fF and C_T = 1024u = 6.15 pF a side. Why this size: C_T of 5 to 8 pF
-(architecture, outsar_cdac) keeps kT/C at 26 uV rms a side, far below the comparator's noise, and a 12 fF unit
-matches to 0.47%/sqrt(6 um2) = 0.19% (sigma), far below a LSB. Ratios come from counts of one unit (MF), so the
-edge growth and the corner spread of the capacitance cancel in every ratio.
-Bit order per side: [9] MSBH 256u, [8] MSBL 256u, [7:0] 256u, 128u, ..., 2u; termination 2u on VREFN.
-The shift unit (1u, BPU/BNU) switches only with the pre-set: with bits 4 and 3 it adds 24.5 LSB to the
-Vref/2 range shift, so the search reaches past +-0.9 V and its thresholds sit half a LSB off zero.
-The top plate (capm, c0) faces the comparator: the bottom plate (metal3, c1) carries the larger parasitic to the
-substrate, which the drivers charge. The array is not drawn in the first release: its wiring is a wire load in
-the top netlist.} -400 -600 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=TOPP}
-C {devices/iopin.sym} -400 -60 0 0 {name=p2 lab=TOPN}
-C {devices/ipin.sym} -400 -20 0 0 {name=p3 lab=BP[9:0]}
-C {devices/ipin.sym} -400 20 0 0 {name=p4 lab=BN[9:0]}
-C {devices/iopin.sym} -400 60 0 0 {name=p5 lab=VREFN}
-C {devices/ipin.sym} -400 100 0 0 {name=p6 lab=BPU}
-C {devices/ipin.sym} -400 140 0 0 {name=p7 lab=BNU}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CPT model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 1 {name=ltCPT lab=TOPP}
-C {devices/lab_pin.sym} 0 30 0 1 {name=lbCPT lab=VREFN}
-T {term 2u: ends the binary series} -30 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 0 0 0 {name=CP9 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
-C {devices/lab_pin.sym} 160 -30 0 1 {name=ltCP9 lab=TOPP}
-C {devices/lab_pin.sym} 160 30 0 1 {name=lbCP9 lab=BP[9]}
-T {MSBH 256u = 128 units} 130 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 0 0 0 {name=CP8 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=ltCP8 lab=TOPP}
-C {devices/lab_pin.sym} 320 30 0 1 {name=lbCP8 lab=BP[8]}
-T {MSBL 256u = 128 units} 290 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 0 0 0 {name=CP7 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -30 0 1 {name=ltCP7 lab=TOPP}
-C {devices/lab_pin.sym} 480 30 0 1 {name=lbCP7 lab=BP[7]}
-T {256u = 128 units} 450 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 0 0 0 {name=CP6 model=cap_mim_m3_1 W=2.3 L=2.3 MF=64 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -30 0 1 {name=ltCP6 lab=TOPP}
-C {devices/lab_pin.sym} 640 30 0 1 {name=lbCP6 lab=BP[6]}
-T {128u} 610 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CP5 model=cap_mim_m3_1 W=2.3 L=2.3 MF=32 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=ltCP5 lab=TOPP}
-C {devices/lab_pin.sym} 800 30 0 1 {name=lbCP5 lab=BP[5]}
-T {64u} 770 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 0 0 0 {name=CP4 model=cap_mim_m3_1 W=2.3 L=2.3 MF=16 spiceprefix=X}
-C {devices/lab_pin.sym} 960 -30 0 1 {name=ltCP4 lab=TOPP}
-C {devices/lab_pin.sym} 960 30 0 1 {name=lbCP4 lab=BP[4]}
-T {32u} 930 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 0 0 0 {name=CP3 model=cap_mim_m3_1 W=2.3 L=2.3 MF=8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -30 0 1 {name=ltCP3 lab=TOPP}
-C {devices/lab_pin.sym} 1120 30 0 1 {name=lbCP3 lab=BP[3]}
-T {16u} 1090 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 0 0 {name=CP2 model=cap_mim_m3_1 W=2.3 L=2.3 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -30 0 1 {name=ltCP2 lab=TOPP}
-C {devices/lab_pin.sym} 1280 30 0 1 {name=lbCP2 lab=BP[2]}
-T {8u} 1250 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=CP1 model=cap_mim_m3_1 W=2.3 L=2.3 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 -30 0 1 {name=ltCP1 lab=TOPP}
-C {devices/lab_pin.sym} 1440 30 0 1 {name=lbCP1 lab=BP[1]}
-T {4u} 1410 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CP0 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -30 0 1 {name=ltCP0 lab=TOPP}
-C {devices/lab_pin.sym} 1600 30 0 1 {name=lbCP0 lab=BP[0]}
-T {2u: one unit} 1570 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CNT model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 270 0 1 {name=ltCNT lab=TOPN}
-C {devices/lab_pin.sym} 0 330 0 1 {name=lbCNT lab=VREFN}
-T {term 2u: ends the binary series} -30 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 300 0 0 {name=CN9 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
-C {devices/lab_pin.sym} 160 270 0 1 {name=ltCN9 lab=TOPN}
-C {devices/lab_pin.sym} 160 330 0 1 {name=lbCN9 lab=BN[9]}
-T {MSBH 256u = 128 units} 130 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 300 0 0 {name=CN8 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
-C {devices/lab_pin.sym} 320 270 0 1 {name=ltCN8 lab=TOPN}
-C {devices/lab_pin.sym} 320 330 0 1 {name=lbCN8 lab=BN[8]}
-T {MSBL 256u = 128 units} 290 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 300 0 0 {name=CN7 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
-C {devices/lab_pin.sym} 480 270 0 1 {name=ltCN7 lab=TOPN}
-C {devices/lab_pin.sym} 480 330 0 1 {name=lbCN7 lab=BN[7]}
-T {256u = 128 units} 450 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 300 0 0 {name=CN6 model=cap_mim_m3_1 W=2.3 L=2.3 MF=64 spiceprefix=X}
-C {devices/lab_pin.sym} 640 270 0 1 {name=ltCN6 lab=TOPN}
-C {devices/lab_pin.sym} 640 330 0 1 {name=lbCN6 lab=BN[6]}
-T {128u} 610 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CN5 model=cap_mim_m3_1 W=2.3 L=2.3 MF=32 spiceprefix=X}
-C {devices/lab_pin.sym} 800 270 0 1 {name=ltCN5 lab=TOPN}
-C {devices/lab_pin.sym} 800 330 0 1 {name=lbCN5 lab=BN[5]}
-T {64u} 770 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 300 0 0 {name=CN4 model=cap_mim_m3_1 W=2.3 L=2.3 MF=16 spiceprefix=X}
-C {devices/lab_pin.sym} 960 270 0 1 {name=ltCN4 lab=TOPN}
-C {devices/lab_pin.sym} 960 330 0 1 {name=lbCN4 lab=BN[4]}
-T {32u} 930 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 300 0 0 {name=CN3 model=cap_mim_m3_1 W=2.3 L=2.3 MF=8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 270 0 1 {name=ltCN3 lab=TOPN}
-C {devices/lab_pin.sym} 1120 330 0 1 {name=lbCN3 lab=BN[3]}
-T {16u} 1090 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 300 0 0 {name=CN2 model=cap_mim_m3_1 W=2.3 L=2.3 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 270 0 1 {name=ltCN2 lab=TOPN}
-C {devices/lab_pin.sym} 1280 330 0 1 {name=lbCN2 lab=BN[2]}
-T {8u} 1250 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 300 0 0 {name=CN1 model=cap_mim_m3_1 W=2.3 L=2.3 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 270 0 1 {name=ltCN1 lab=TOPN}
-C {devices/lab_pin.sym} 1440 330 0 1 {name=lbCN1 lab=BN[1]}
-T {4u} 1410 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=CN0 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 270 0 1 {name=ltCN0 lab=TOPN}
-C {devices/lab_pin.sym} 1600 330 0 1 {name=lbCN0 lab=BN[0]}
-T {2u: one unit} 1570 350 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 0 0 0 {name=CPU model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1760 -30 0 1 {name=ltCPU lab=TOPP}
-C {devices/lab_pin.sym} 1760 30 0 1 {name=lbCPU lab=BPU}
-T {shift unit 1u: half a unit cell,
-1.73 um effective, 6.0 fF} 1730 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 300 0 0 {name=CNU model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1760 270 0 1 {name=ltCNU lab=TOPN}
-C {devices/lab_pin.sym} 1760 330 0 1 {name=lbCNU lab=BNU}
-T {shift unit 1u} 1730 350 0 0 0.18 0.18 {}
+N 0 0 2030 0 {}
+N 0 380 2030 380 {}
+N 120 0 120 10 {}
+N 120 70 120 110 {}
+N 120 380 120 390 {}
+N 120 450 120 490 {}
+N 290 0 290 10 {}
+N 290 70 290 110 {}
+N 290 380 290 390 {}
+N 290 450 290 490 {}
+N 460 0 460 10 {}
+N 460 70 460 110 {}
+N 460 380 460 390 {}
+N 460 450 460 490 {}
+N 630 0 630 10 {}
+N 630 70 630 110 {}
+N 630 380 630 390 {}
+N 630 450 630 490 {}
+N 800 0 800 10 {}
+N 800 70 800 110 {}
+N 800 380 800 390 {}
+N 800 450 800 490 {}
+N 970 0 970 10 {}
+N 970 70 970 110 {}
+N 970 380 970 390 {}
+N 970 450 970 490 {}
+N 1140 0 1140 10 {}
+N 1140 70 1140 110 {}
+N 1140 380 1140 390 {}
+N 1140 450 1140 490 {}
+N 1310 0 1310 10 {}
+N 1310 70 1310 110 {}
+N 1310 380 1310 390 {}
+N 1310 450 1310 490 {}
+N 1480 0 1480 10 {}
+N 1480 70 1480 110 {}
+N 1480 380 1480 390 {}
+N 1480 450 1480 490 {}
+N 1650 0 1650 10 {}
+N 1650 70 1650 110 {}
+N 1650 380 1650 390 {}
+N 1650 450 1650 490 {}
+N 1820 0 1820 10 {}
+N 1820 70 1820 110 {}
+N 1820 380 1820 390 {}
+N 1820 450 1820 490 {}
+N 1990 0 1990 10 {}
+N 1990 70 1990 110 {}
+N 1990 380 1990 390 {}
+N 1990 450 1990 490 {}
+C {devices/iopin.sym} 0 0 0 1 {name=p1 lab=TOPP}
+C {devices/iopin.sym} 0 380 0 1 {name=p2 lab=TOPN}
+C {devices/ipin.sym} 100 620 0 0 {name=p3 lab=BP[9:0]}
+C {devices/ipin.sym} 100 660 0 0 {name=p4 lab=BN[9:0]}
+C {devices/iopin.sym} 60 780 0 1 {name=p5 lab=VREFN}
+C {devices/ipin.sym} 100 700 0 0 {name=p6 lab=BPU}
+C {devices/ipin.sym} 100 740 0 0 {name=p7 lab=BNU}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 40 0 0 {name=CPT model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 290 40 0 0 {name=CP9 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 40 0 0 {name=CP8 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 630 40 0 0 {name=CP7 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 40 0 0 {name=CP6 model=cap_mim_m3_1 W=2.3 L=2.3 MF=64 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 970 40 0 0 {name=CP5 model=cap_mim_m3_1 W=2.3 L=2.3 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 40 0 0 {name=CP4 model=cap_mim_m3_1 W=2.3 L=2.3 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1310 40 0 0 {name=CP3 model=cap_mim_m3_1 W=2.3 L=2.3 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 40 0 0 {name=CP2 model=cap_mim_m3_1 W=2.3 L=2.3 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 40 0 0 {name=CP1 model=cap_mim_m3_1 W=2.3 L=2.3 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 40 0 0 {name=CP0 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 420 0 0 {name=CNT model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 290 420 0 0 {name=CN9 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 420 0 0 {name=CN8 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 630 420 0 0 {name=CN7 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 420 0 0 {name=CN6 model=cap_mim_m3_1 W=2.3 L=2.3 MF=64 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 970 420 0 0 {name=CN5 model=cap_mim_m3_1 W=2.3 L=2.3 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 420 0 0 {name=CN4 model=cap_mim_m3_1 W=2.3 L=2.3 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1310 420 0 0 {name=CN3 model=cap_mim_m3_1 W=2.3 L=2.3 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 420 0 0 {name=CN2 model=cap_mim_m3_1 W=2.3 L=2.3 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 420 0 0 {name=CN1 model=cap_mim_m3_1 W=2.3 L=2.3 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 420 0 0 {name=CN0 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1990 40 0 0 {name=CPU model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1990 420 0 0 {name=CNU model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 110 0 1 {name=l1 sig_type=std_logic lab=VREFN}
+C {devices/lab_pin.sym} 120 490 0 1 {name=l2 sig_type=std_logic lab=VREFN}
+T {term 2u: ends the
+binary series} 80 140 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 290 110 0 1 {name=l3 sig_type=std_logic lab=BP[9]}
+C {devices/lab_pin.sym} 290 490 0 1 {name=l4 sig_type=std_logic lab=BN[9]}
+T {MSBH 256u:
+MF = 128} 250 140 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 460 110 0 1 {name=l5 sig_type=std_logic lab=BP[8]}
+C {devices/lab_pin.sym} 460 490 0 1 {name=l6 sig_type=std_logic lab=BN[8]}
+T {MSBL 256u:
+MF = 128} 420 140 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 630 110 0 1 {name=l7 sig_type=std_logic lab=BP[7]}
+C {devices/lab_pin.sym} 630 490 0 1 {name=l8 sig_type=std_logic lab=BN[7]}
+T {256u: MF = 128} 590 140 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 800 110 0 1 {name=l9 sig_type=std_logic lab=BP[6]}
+C {devices/lab_pin.sym} 800 490 0 1 {name=l10 sig_type=std_logic lab=BN[6]}
+T {128u: MF = 64} 760 140 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 970 110 0 1 {name=l11 sig_type=std_logic lab=BP[5]}
+C {devices/lab_pin.sym} 970 490 0 1 {name=l12 sig_type=std_logic lab=BN[5]}
+T {64u: MF = 32} 930 140 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1140 110 0 1 {name=l13 sig_type=std_logic lab=BP[4]}
+C {devices/lab_pin.sym} 1140 490 0 1 {name=l14 sig_type=std_logic lab=BN[4]}
+T {32u: MF = 16} 1100 140 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1310 110 0 1 {name=l15 sig_type=std_logic lab=BP[3]}
+C {devices/lab_pin.sym} 1310 490 0 1 {name=l16 sig_type=std_logic lab=BN[3]}
+T {16u: MF = 8} 1270 140 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1480 110 0 1 {name=l17 sig_type=std_logic lab=BP[2]}
+C {devices/lab_pin.sym} 1480 490 0 1 {name=l18 sig_type=std_logic lab=BN[2]}
+T {8u: MF = 4} 1440 140 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1650 110 0 1 {name=l19 sig_type=std_logic lab=BP[1]}
+C {devices/lab_pin.sym} 1650 490 0 1 {name=l20 sig_type=std_logic lab=BN[1]}
+T {4u: MF = 2} 1610 140 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1820 110 0 1 {name=l21 sig_type=std_logic lab=BP[0]}
+C {devices/lab_pin.sym} 1820 490 0 1 {name=l22 sig_type=std_logic lab=BN[0]}
+T {2u: one cell} 1780 140 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1990 110 0 1 {name=l23 sig_type=std_logic lab=BPU}
+C {devices/lab_pin.sym} 1990 490 0 1 {name=l24 sig_type=std_logic lab=BNU}
+T {shift unit 1u:
+half a cell, 1.58 um
+(1.73 um effective)} 1950 140 0 0 0.3 0.3 {}
+T {N side: the same
+cells and counts} 80 520 0 0 0.3 0.3 {}
+T {Both capacitor arrays, top-plate sampling, on cap_mim_m3_1 (2.0 fF/um2). Every capacitor is a count (MF) of one cell, 2.3 x 2.3 um drawn
+(2.45 x 2.45 um with the kit's 0.15 um edge growth): 12.0 fF = 2u, so u = 6.0 fF and C_T = 1024u = 6.15 pF a side. A C_T of 5 to 8 pF keeps
+kT/C at 26 uV rms a side, far below the comparator's noise, and a 12 fF cell matches to 0.47 %/sqrt(6 um2) = 0.19 % (sigma), far below a LSB.
+Because ratios are counts of one cell, the edge growth and the corner spread of the capacitance cancel in every ratio.} 0 -330 0 0 0.35 0.35 {}
+T {The shift unit (BPU, BNU) switches only with the pre-set: with bits 4 and 3 it adds 24.5 LSB to the Vref/2 range shift, so the search reaches
+past +-0.9 V and its thresholds sit half a LSB off zero. The top plate (capm, c0) faces the comparator and the bottom plate (metal3, c1), with
+the larger parasitic to the substrate, is charged by the drivers. The array is not drawn in this release: its wiring is a wire load in the top netlist.} 0 -160 0 0 0.3 0.3 {}
