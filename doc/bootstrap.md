@@ -189,3 +189,72 @@ gone. What remains is a handful of separate 5 to 16 mV excursions:
 - SMPD and SMPB rest at the rails and go 2 to 8 mV past them (MI7, MI8).
 - toff is 4.71 ns at ss_cold (limit 5). The margin is small because G now falls only after BB.
 
+
+## Layout
+
+The cell is drawn by `layout/outsar_bootstrap.tcl` in Magic (`make build/layout/outsar_bootstrap.gds`), and the
+picture is `doc/plots/outsar_bootstrap_layout.png` (`make doc/plots/outsar_bootstrap_layout.png`). It is 4225 um2.
+
+![outsar_bootstrap layout](plots/outsar_bootstrap_layout.png)
+
+### Floorplan
+
+The 22 transistors stand in one row, each a kit generator cell with its own guard ring. The NMOS rings are
+p-taps on VSS. Each PMOS has its own n-well and n-tap ring on its body net. M2 and M3 are the two PMOS on BT,
+and their wells sit between NMOS devices, at least 1.4 um from any VDD well. Sources, drains and rings drop in
+metal2 to a metal3 channel under the row. Gates rise to a second channel above it. A net has one track in each
+channel it needs, no longer than its taps, and the two tracks are joined by a metal2 link in a gap between
+devices. The MIM capacitors sit in a row above the upper channel. No other metal3 comes within 1.6 um of them,
+because capm must keep 1.34 um from unrelated metal3.
+
+From the left, MS is at the edge next to the VIN and VOUT tracks, followed by M4, M7, M3, M2, M1 and M8. These
+are the boost loop, and CB (22.5 x 22.5 um) sits directly above them, so G and BB stay short (G carries
+11 fF of wiring). MS's two fingers share VOUT on the middle drain. Their gates are contacted at opposite ends,
+and a metal1 loop round the left side joins them. The cell has no matched pair, because the two switches of the
+ADC are separate instances.
+
+### What the parasitics do
+
+The floorplan is set by the turn-off time, not by Ron. With 20 fF added to one net at a time in the schematic
+netlist (scratch runs of switch.sp at ss_hot), toff rose by 36 ps/fF on SMPB, 12 ps/fF on SMPD and 6 ps/fF
+on G, and by under 2 ps/fF on any other net. SMPB drives MCP and MC through the minimum inverter MI1/MI2, so
+it is a slow node on purpose, and its wiring adds to that delay. We therefore keep SMPB and SMPD short:
+
+- The devices on SMPB and SMPD hang from the top of the row, so their gates reach the upper channel directly,
+  and they are packed closer where no link passes.
+- Each of the two inverters (MI1 with MI2, MI8 with MI7) joins its outputs on a metal1 strap just under the
+  pair and rises between them. MI2 and MI7 are drawn mirrored so that their outputs face each other.
+
+SMPB now carries 9.6 fF of wiring and SMPD 7.6 fF. SMP runs between the VDD and VSS tracks. When it ran next to
+NG1 and N7, its 0.2 ns edges lifted NG1 to 2.02 V in the stress bench at ff_hot.
+
+### Sign-off
+
+`signoff run signoff/outsar_bootstrap.toml` gave SIGNOFF PASS. The configuration has the lock's tt, ss_hot and
+ff_cold corners, the switch bench and one row, switch_ron_drawn.
+
+| check | result |
+|---|---|
+| drc (KLayout deck and Magic's full rules) | no violation |
+| lvs | 27 devices and 5 ports match |
+| outsar_bootstrap.area_um2 | 4225.3 |
+| outsar_bootstrap.wiring_fF | 219.6 (capacitance only) |
+| switch_ron_drawn, switch.ron_ohm <= 240 ohm | met: 58.5 (tt), 99.8 (ss_hot), 30.1 (ff_cold) |
+
+The same run printed the switch bench's other figures on the extracted netlist:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vgs_end, V | 1.656 | 1.436 | 1.801 |
+| toff_ns | 3.10 | 4.79 | 2.22 |
+| leak_uv | 0.1 | 2.0 | 0.1 |
+| kick_mv | 0.0014 | 0.0037 | 0.0003 |
+
+Of the 220 fF of wiring, BB carries 88 fF and BT 59 fF, mostly between CB's plates and from CB's bottom plate
+to the substrate. The first adds to CB. The second loads BB, which CBB already holds down.
+
+Two figures come from scratch runs of the signoff decks with the extracted netlist, not from signoff, because
+ss_cold and ff_hot are not corners of this configuration. toff at ss_cold is 4.98 ns (schematic 4.70, limit 5),
+which leaves 20 ps of margin. stress.vmax_v is 2.000 V at ff_hot and 1.999 V at ff_cold (schematic 1.996 and
+1.993, limit 1.98, a row that is already pending). Every internal net is labelled in the layout, so the
+benches' probes such as v(xa.bb) and v(xsw.g) reach the extracted netlist.
