@@ -14,8 +14,8 @@ VTON topn 0 {vcm}
 * DP = ~BP: IN high puts the line at VREFN. Lines 9 and 7..0 fixed: 9 at VREFP (IN low), the rest at VREFN.
 VIN8 in8l 0 PWL(0 {vdd} 10n {vdd} 10.2n 0 60n 0 60.2n {vdd})
 XB8 in8l in8 vdd 0 outsar_buf
-XDRV 0 in8 vdd vdd vdd vdd vdd vdd vdd vdd bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefp vrefn vdd 0 outsar_dac_driver
-XDAC topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn outsar_cdac
+XDRV 0 in8 vdd vdd vdd vdd vdd vdd vdd vdd bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefp vrefn vdd 0 vdd bpu outsar_dac_driver
+XDAC topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn bpu vrefn outsar_cdac
 VVDD nvdd 0 {vdd}
 .tran 0.02n 110n
 .control

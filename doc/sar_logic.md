@@ -5,9 +5,10 @@ wrapper for Verilator), `rtl/Makefile.inc` (builds `build/cosim/outsar_sar.so` w
 
 ## Ports
 
-`CLK RST_N CMPP CMPN` in; `SMP CMPCLK DP[9:0] DN[9:0] D[10:0] VALID` out. DAC words are bottom-plate levels
-BP/BN (1 = VREFP) inside the logic; the drivers invert, so the outputs are DP = ~BP, DN = ~BN (review R1).
-Bit order a side: [9] MSBH 256u, [8] MSBL 256u, [7:0] 256u, 128u, ..., 2u. CMPN is not used (the SR latch
+`CLK RST_N CMPP CMPN` in; `SMP CMPCLK DP[9:0] DPU DN[9:0] DNU D[10:0] VALID` out. DAC words are
+bottom-plate levels BP/BN (1 = VREFP) inside the logic; the drivers invert, so the outputs are DP = ~BP,
+DN = ~BN (review R1). Bit order a side: [9] MSBH 256u, [8] MSBL 256u, [7:0] 256u, 128u, ..., 2u. DPU and DNU
+drive the 1u shift unit of each side, which moves only with the pre-set. CMPN is not used (the SR latch
 gives it as the complement of CMPP).
 
 ## Cycle table as built
@@ -18,9 +19,9 @@ gives it as the complement of CMPP).
 |---|---|---|---|---|---|
 | 0..3 | rise of 0 | 1 from the rise of cycle 0 | 0 (cycles 0..2) | both (1,0), lower bits 0 | |
 | 3 | rise | 1 | high for the high half: polarity comparison of the tracking top plates | | |
-| 3 | fall | 1 | falls | p = 1: BP = (1,1), BN = (0,0); p = 0: BP = (0,0), BN = (1,1) | p = CMPP captured |
+| 3 | fall | 1 | falls | p = 1: BP = (1,1), BP[4:3] = 11, BPU = 1, BN = (0,0); p = 0: BP = (0,0), BN = (1,1), BN[4:3] = 11, BNU = 1 | p = CMPP captured |
 | 4 | rise | 0 (end of sampling) | 0 | pre-set held | |
-| 4 | fall | 0 | 0 | both back to (1,0): held input shifted by -Vref/2 (p = 1) or +Vref/2 (p = 0) | |
+| 4 | fall | 0 | 0 | both back to (1,0), bits 4, 3 and the units 0: held input shifted by -280.5 LSB (p = 1) or +280.5 LSB (p = 0) | |
 | 5 | fall | 0 | high half | decision 1 = CMPP: 1: BP = (0,0), BN = (1,1); 0: BP = (1,1), BN = (0,0) | c[9] |
 | 6..13 | fall | 0 | high half | decision 2..9 = CMPP sets bit 13-k (7 down to 0): of BN if 1, of BP if 0 | c[14-k] |
 | 14 | fall | 0 | high half | nothing switched | c[0] (decision 10) |
@@ -43,40 +44,59 @@ cell, but needs a cell instance in the RTL and the Icarus/Verilator models of th
 flop gives the same waveform in generic RTL. rst_n is in the AND only so that CMPCLK is 0 from the moment
 RST_N is low; it rises only while cmp_en is 0, so it adds no edge.
 
+## Range shift
+
+The pre-set moves the MSB half (256u), bits 4 and 3 (32u and 16u) and the 1u unit on one side, and the reset
+after sampling moves them back, so the held input is shifted by 256 + 24.5 = 280.5 LSB towards zero
+(SHIFT2 = 561 half LSBs in the RTL). The extra 24.5 LSB exist for two reasons.
+
+- Reach. Every DAC step and the shift are scaled by alpha = C_T/(C_T + Cp), so with an exact Vref/2 shift the
+  search reaches only +-768 alpha LSB (+-0.892 V at tt) and the last 8 mV of the range read up to 7 LSB wrong
+  (review of release 1, F1). With the extra shift the reach is alpha (768 + 24.5) LSB, 786.6 LSB at tt; the
+  cp bench prints it at every corner (row reach, at least 776 LSB, 1% beyond 0.9 V).
+- Mid-scale. The unit makes the shift end in half a LSB, so the comparison thresholds sit at
+  alpha (k + 1/2) LSB and none at zero. With G < 1 some output codes are twice as wide (below); with a
+  threshold at zero one of them was 768, where a biopotential signal spends its time (P4).
+
 ## Output code and G
 
-c = the 10 decisions as a binary number, decision 1 the MSB (c = 512 + held/LSB, 0..1023).
+c = the 10 decisions as a binary number, decision 1 the MSB (0..1023). The held input lies in
+[c - 512 + (2p - 1) 280.5, that + 1) LSB/alpha, whose middle is an integer,
 
-    D = 768 + G (c + 1/2 + 512 p - 768), rounded half up, offset binary, 0..1535
+    m = c - 231 (p = 1),   m = c - 792 (p = 0),   -792..792
+    D = 768 + G m, rounded half up, offset binary, clipped to 0..1535
 
 Derivation of G. The top plates are sampled; a parasitic Cp to fixed nodes in the hold state makes every
 bottom-plate step reach the top plate scaled by alpha = C_T/(C_T + Cp). The input is not scaled (it is
-sampled on the top plate directly). The held difference after the reset phase is
-Vin - alpha (2p - 1) Vref/2, and the SAR thresholds are alpha (c - 512) LSB, so to quantisation
-c + 512p - 768 = Vin/(alpha LSB): the raw code is too large by 1/alpha, and G = alpha corrects it
-(second review, correction 1; the plan's G = 1/alpha was wrong).
+sampled on the top plate directly), so to quantisation m = Vin/(alpha LSB): the raw code is too large by
+1/alpha, and G = alpha corrects it (second review, correction 1; the plan's G = 1/alpha was wrong).
 
 In the RTL: `GAIN_Q = round(alpha * 2^15) = 32525`, from the tt schematic: the top-plate bench
 (benches/cp.sp, `signoff sim signoff/outsar.toml cp --corner tt`) reads C_T = 6146.6 fF and Cp = 45.85 fF
-(switch junctions, comparator input in reset, the 20 fF wire estimate), alpha = 0.992595. A localparam with
-this derivation beside it; it follows the extracted Cp once the core is drawn. The same bench prints, at every
-corner, how far that corner's alpha leaves G (project row gain_spread, budget 1.2 LSB at +-0.88 V).
+(switch junctions, comparator input in reset, the 20 fF wire estimate), alpha = 0.992595. The same bench
+prints, at every corner, how far that corner's alpha leaves G (project row gain_spread, budget 1.2 LSB at
++-0.88 V). The product is built as m + floor((2^14 - m GAIN_C) / 2^15) with GAIN_C = 2^15 - GAIN_Q = 243,
+equal to floor(m GAIN_Q / 2^15 + 1/2), so only a small multiplier is needed.
 
-Half a LSB. The comparator's thresholds make c a floor: the held input lies in [x, x + 1) LSB/alpha with
-x = c + 512p - 768, so the logic scales the middle of that bin, x + 1/2. Scaled by G = alpha and rounded, the
-code then lies within alpha/2 of Vin/LSB for an ideal DAC and comparator (scratch Icarus test: -0.99 to
-+0.94 LSB against the unrounded 768 + Vin/LSB over +-0.89 V); a plain floor read -1.5 to +0.5 LSB, half a
-LSB low on average. The product is built as x + floor((2^16 - (2x + 1) GAIN_C) / 2^16) with
-GAIN_C = 2^15 - GAIN_Q = 243, equal to floor(((2x + 1) GAIN_Q + 2^15) / 2^16), with a small multiplier.
+## Expected DNL pattern
+
+Each raw bin m is alpha LSB wide and maps to one output code, so with G = alpha < 1 roughly one code in
+1/(1 - G) = 135 receives two raw bins. Code n is doubled when floor(G m + 1/2) = floor(G (m + 1) + 1/2) = n - 768
+for some m. For GAIN_Q = 32525 the doubled codes are
+
+    32, 166, 300, 433, 567, 701, 835, 969, 1103, 1236, 1370, 1504
+
+(768 -+ 67, 201, 335, 468, 602, 736), each 2 alpha LSB wide (DNL +0.985); every other code from 1 to 1534 is
+alpha LSB wide (DNL -0.0074). No code is missing. Codes 0 and 1535 also hold every input beyond the range.
+The list follows from GAIN_Q alone and changes with it.
 
 ## Saturation rule
 
 Detected before scaling: D = 0 when p = 0 and c = 0, D = 1535 when p = 1 and c = 1023; otherwise the scaled
-value clipped to 0..1535. With G < 1 the scaled ends are 768 - 759.6 and 768 + 759.6, so without this rule
-+-1.0 V could never reach 0 or 1535. Consequence: with alpha = 0.9926 the unsaturated range is
-+-1.5 alpha Vref = +-0.8933 V; inputs beyond it read 0 or 1535, and the codes next to the ends (1 to about 6
-and 1529 to 1534) do not occur. Comparator offset and gain error move these ends by their own size. The
-static inputs at +-0.88 V are about 11 LSB inside the ends.
+value clipped to 0..1535. With the 280.5 LSB shift the scaled ends are 768 -+ 786, beyond the output range, so
+the clip alone would already reach 0 and 1535; the rule is kept so that saturation never depends on G. Every
+code from 0 to 1535 occurs; the static bench converts -763 and +763 LSB (codes 5 and 1531), where a search
+that falls short of +-0.9 V would read 4 to 5 LSB wrong.
 
 ## Reset behaviour
 
@@ -93,21 +113,29 @@ start with empty boost capacitors). Every later conversion raises VALID for exac
 at the rising edge that starts cycle 15 and holds until the next valid cycle 15 (D stays 0 until the
 second conversion). A reset in mid-conversion stops it at once; the DAC returns to its reset state.
 
-## Checks run (scratch, build/scratch/sar/, not committed)
+## Checks run
 
-- `yosys -p "read_slang rtl/outsar_sar.sv; synth -top outsar_sar; stat"`: passes, 604 generic cells,
-  52 flip-flops (20 rising, 32 falling edge), no latch.
+On this release's RTL (with the 280.5 LSB shift):
+
+- `yosys -p "read_slang rtl/outsar_sar.sv; synth -top outsar_sar; stat"`: passes, 639 generic cells,
+  54 flip-flops (20 rising, 34 falling edge), no latch.
 - `verilator --lint-only -Wall` on the wrapper and the logic: clean.
-- Icarus self-test (ideal SR-latched comparator, ideal top-plate DAC with alpha): cycle table, DAC words
-  every cycle, CMPCLK in both half-cycles, VALID/D timing, reset at time 0 and in mid-conversion, codes over
-  -1.0..+1.0 V in 0.613 mV steps: 0 errors; +-0.9 V and +-1.0 V give 0 and 1535; codes monotonic.
-- ngspice d_cosim smoke test of `build/cosim/outsar_sar.so` with CMPP from a fixed bit pattern: 53 cycles
-  compared with the table (SMP and CMPCLK in both halves, all DP/DN bits, D, VALID): 0 mismatches.
+- The output formula against floor(768 + m GAIN_Q / 2^15 + 1/2) for every p and c, and the list of doubled
+  codes above: a short scratch script, not kept.
+- The whole ADC in ngspice (`signoff sim signoff/outsar.toml static --corner tt`): the eight static inputs,
+  the range ends at -763 and +763 LSB (codes 4 and 1532 against 5 and 1531) and the over-range inputs (0 and
+  1535) are read correctly.
+
+On release 1's RTL (before the shift changed; not run again): an Icarus self-test with an ideal SR-latched
+comparator and an ideal top-plate DAC (cycle table, DAC words every cycle, CMPCLK in both half-cycles, VALID
+and D timing, reset at time 0 and in mid-conversion, codes over -1.0 to +1.0 V, 0 errors), and an ngspice
+d_cosim smoke test of the library against the cycle table (53 cycles, 0 mismatches). The logic's
+self-checking bench and the Icarus reset test come with the model release.
 
 ## d_cosim notes
 
 - Output vectors wider than 32 bits do not work with the shim of ngspice 45 (int shift `1 << i`): the
-  wrapper has one 4-bit input and two 17-bit outputs. Node order in the instance is unchanged: CLK RST_N CMPP
-  CMPN, then SMP CMPCLK DP9..DP0 DN9..DN0 D10..D0 VALID, first node = MSB.
+  wrapper has one 4-bit input and two 18-bit outputs. Node order in the instance: CLK RST_N CMPP CMPN, then
+  SMP CMPCLK DP9..DP0 DPU DN9..DN0 DNU D10..D0 VALID, first node = MSB.
 - d_cosim's own `delay` defaults to 1 ns, like the bridges: set it.
 - A library that fails to load is a warning only; ngspice runs on with the outputs at 0 and exits 0.
