@@ -122,3 +122,86 @@ figure is in the README's table of results.
 
 Offset without mismatch, the final sizes: 0.0098 mV at tt (`signoff sim signoff/outsar.toml cmp_offset --corner
 tt --samples 0`, schematic), the bisection's resolution.
+
+## Layout
+
+The cell is drawn by `layout/outsar_comparator.tcl` in Magic (`make build/layout/outsar_comparator.gds`), and the
+picture is `doc/plots/outsar_comparator_layout.png` (`make doc/plots/outsar_comparator_layout.png`). It is
+707 um2, about 27 x 26 um.
+
+![outsar_comparator layout](plots/outsar_comparator_layout.png)
+
+### Floorplan
+
+From the bottom up the cell holds the input tracks, the tail MT1, the input pair in its guard ring, channel
+C0, the NMOS row, channel C1, the PMOS row, channel C2 and the two latch output tracks. Every transistor
+except the pair is a kit generator cell with its own guard ring (p-taps on VSS, n-taps on VDD). NMOS gates are
+contacted on top and PMOS gates below, so all gates meet in C1 and every N device that shares its gate with a
+P device sits directly under it, joined by one metal1 column. Sources and drains drop to C0 (NMOS) or rise to
+C2 (PMOS). Metal2 runs along the channels and metal3 climbs between them. Devices of unequal width stand
+0.45 um apart, because rings of unequal height that share a side give clashing contact rows (licon.2).
+
+The cell is mirrored about its vertical axis. FN, LP, SB, OUTP and the NAND of MA1 to MA4 are on the left,
+their partners on the right, and MT1 and MT2 sit on the axis. From the axis outwards the columns are the
+latch (MLN/MLP), the reset and release devices (MR under MP), the skewed inverters, the CLK inverter and the
+two NAND columns. The CLK inverter is drawn as two mirrored halves of W=1, so that CLKB reaches MT2 alike from
+both sides. CLK comes up from the bottom track to C1 on two risers beside the CLK inverter halves.
+
+### Matching
+
+The pair is a cross-coupled quad of W=3 L=0.5 fingers in two rows that share their X strips: dummy, MIN,
+MIN, MIP, MIP, dummy below and the mirror image above. Each drain strip lies between the two fingers of its
+own device, and the dummies have gate, source and drain on X, so LVS drops them. The guard ring is tied to
+VSS in metal1 all round, and its bottom side is shared with MT1's ring.
+
+Symmetry matters more here than usual, because the decision bench drives the comparator with 0.3 mV. In the
+extracted netlist 0.1 fF more on FN than on FP moves the threshold by 0.23 to 0.31 mV (input common mode 0.6
+to 1.1 V, tt), and 0.1 fF more on LP by 0.04 to 0.2 mV (scratch runs of cmp_offset with one capacitor added
+to the extracted netlist). Mirrored nets must still cross in three places: FN and FP in the quad, LP and LN
+at the latch's cross-coupling in C1, and INP with INN below the tail. At each crossing one net jogs in metal2
+and the other bridges it in metal3. FP also gets a metal2 stub over an X strip to match FN's jog over the X
+strip on the axis. The crossings still load FP and LP more, so small metal3 flags on FN and LN over the VSS
+track were sized from the extracted netlist until the offset without mismatch read close to zero:
+
+| corner | offset at CM 0.6 V (mV) | offset at CM 1.1 V (mV) |
+|---|---|---|
+| tt | 0.010 | -0.029 |
+| ss_hot | 0.010 | -0.029 |
+| ff_cold | 0.010 | -0.068 |
+
+The bisection resolves 0.02 mV. With the flags the wiring is 7.86 fF on FN and FP alike, 8.06 fF on LP and
+8.18 fF on LN. The runs were `signoff sim build/scratch/cmp_layout.toml cmp_offset --corner C --samples 0
+--at vcm=0.6,1.1`, with a scratch configuration that copies signoff/outsar_comparator.toml and adds the
+cmp_offset and cmp_noise benches.
+
+### Sign-off
+
+`signoff run signoff/outsar_comparator.toml` gave SIGNOFF PASS. The configuration has the lock's tt, ss_hot
+and ff_cold corners, the cmp_speed bench, one row and one planted fault.
+
+| check | result |
+|---|---|
+| drc (KLayout deck and Magic's full rules) | no violation |
+| lvs | match (38 devices in the layout: the pair's eight fingers, four dummies that LVS drops, the CLK inverter in halves that it merges) |
+| outsar_comparator.area_um2 | 707.2 |
+| outsar_comparator.wiring_fF | 96.7 (capacitance only) |
+| cmp_decision_drawn, cmp_speed.t_dec_ns <= 10 ns | met: 3.36 (tt), 4.33 (ss_hot), 3.03 (ff_cold) |
+| fault comparator_latch_crossed | caught by lvs |
+
+The same run printed cmp_speed's other figures on the extracted netlist:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| t_large_ns | 2.05 | 2.88 | 1.68 |
+| errors | 0 | 0 | 0 |
+| e_pj | 0.748 | 0.563 | 0.919 |
+| kick_mv | 2.68 | 2.67 | 2.69 |
+
+The energy at tt is above the 0.5 pJ that the project's cmp_energy row allows on the schematic (0.479). We
+reran the tt deck of that run by hand with the wiring capacitors of the extracted netlist removed: the devices
+alone give 0.509 pJ, the wiring on FN and FP alone adds 0.11 pJ and that on LP and LN alone 0.09 pJ. That is
+more than the charge on those wires, probably because the slower nodes also lengthen the crowbar current. The kickback figure comes from the
+deck's 8.1 pF top plates. The noise bench on the extracted netlist gives 0.281 mV at ss_hot
+(schematic 0.325 mV), with T = 1.55 ns and A1 = 11.7 (`signoff sim build/scratch/cmp_layout.toml cmp_noise
+--corner ss_hot`). The offset with mismatch was not run on the layout. Every internal net is labelled, so the
+benches' probes such as v(xnz.fn), v(xnz.fp) and v(xtr.lp) reach the extracted netlist.
