@@ -2,7 +2,7 @@ outsar_comparator speed bench: decision time, energy per decision, large inputs,
 * Figures: t_dec_ns (largest decision time, 0.3 mV at CM 0.6 V and 1.1 V, both signs), e_pj (energy per
 * decision from VDD over those four decisions), t_large_ns (largest decision time of six large inputs with
 * each input in 0.35..1.25 V), errors (wrong or missing decisions among all ten), kick_mv (largest top-plate
-* step of a 6.2 pF input node during a decision). The runner supplies models, .temp and .param vdd/vcm.
+* step of an 8.1 pF input node during a decision). The runner supplies models, .temp and .param vdd/vcm.
 * Decision time: CLK rise at 50% to the later of OUTP and OUTN crossing VDD/2. The inputs alternate in sign
 * every cycle, so the SR-latched outputs toggle at every decision.
 
@@ -27,15 +27,15 @@ Cloadn outn 0 10f
 * start the output latch in the state opposite to the first decision
 .ic v(outp)=0 v(outn)={vdd}
 
-* Kickback: a second instance whose inputs are 6.2 pF top plates held only by 1 GOhm to VCM (tau 6.2 s),
+* Kickback: a second instance whose inputs are 8.1 pF top plates held only by 1 GOhm to VCM (tau 8.1 s),
 * with a 10 mV input; the step of the top plate during the decision is the kickback. Its own supply
 * (Vddk) keeps it out of the energy figure.
 Vk vkp 0 {vcm+0.005}
 Vkn vkn 0 {vcm-0.005}
 Rkp vkp tpp 1G
 Rkn vkn tpn 1G
-Ckp tpp 0 6.2p
-Ckn tpn 0 6.2p
+Ckp tpp 0 8.1p
+Ckn tpn 0 8.1p
 Vddk vddk 0 {vdd}
 Xkick tpp tpn clk koutp koutn vddk vss outsar_comparator
 .ic v(tpp)={vcm+0.005} v(tpn)={vcm-0.005}

@@ -1,7 +1,7 @@
 Outsar driver bench: settling of an MSB-half driver into its capacitor line (design review R3, R10)
 * One driver bank and the capacitor arrays; the top plates held at VCM, as the tracking switch holds them
 * during the pre-set. IN[8] (MSBL) steps low then high with 0.2 ns edges from a logic buffer, so the 256-unit
-* line (1.54 pF) swings from VREFN to VREFP and back; the other lines stay put.
+* line (2.0 pF) swings from VREFN to VREFP and back; the other lines stay put.
 * Figures: tau_ns, the larger of the rise and fall time constants (input at VDD/2 to the line at 63.2% of its
 * swing); settle_ns, the larger time to come within 0.25 mV of the final level (0.06 mV, 0.05 LSB, on the top
 * plate), which the pre-set must meet in the 29 ns before the end of sampling.

@@ -1,6 +1,6 @@
 outsar_bootstrap stress bench: largest terminal voltages of every device with full-scale and over-range steps (R9)
 * Two switches (outsar_bootstrap) at the corner the runner gives: XA driven by an ideal source, XB through the
-* project's maximum source resistance of 100 ohm. Each drives the 6.2 pF top-plate load, which holds the previous
+* project's maximum source resistance of 100 ohm. Each drives the 8.1 pF top-plate load, which holds the previous
 * sample, so every track starts with a full step between VIN and VOUT (the worst the DAC can leave: after a
 * conversion the top plate sits near the input common mode, about half as far).
 * SMP at 1 MS/s: high (track) 250 ns, low (hold) 750 ns, 0.2 ns edges, tracks at 50 ns + k us.
@@ -18,9 +18,9 @@ VSRC src 0 PWL(0 1.25 1040n 1.25 1041n 0.35 2040n 0.35 2041n 1.25 3040n 1.25 304
 RSB src vinb 100
 
 XA src vouta smp vdd vss outsar_bootstrap
-CLA vouta 0 6.2p
+CLA vouta 0 8.1p
 XB vinb voutb smp vdd vss outsar_bootstrap
-CLB voutb 0 6.2p
+CLB voutb 0 8.1p
 
 * per-device largest |Vgs|, |Vgd|, |Vds| (terminals as in the schematic), switch A (ideal source)
 BA_MS   sa_ms   0 V = max(max(abs(v(xa.g)-v(vouta)), abs(v(xa.g)-v(src))), abs(v(vouta)-v(src)))

@@ -1,8 +1,8 @@
 outsar_bootstrap switch bench: Ron over VIN, Vgs at end of track, turn-off, hold leakage, pre-set kick, power
 * One switch (outsar_bootstrap) at the corner the runner gives (.param vdd, vrefp, vrefn, vcm; models; .temp).
-* Source: ideal PWL behind the project's stated 100 ohm source resistance. Load: the DAC top plate, 6.2 pF, of
-* which 1.54 pF (a 256-unit half of the MSB) is the kick capacitor whose far plate steps by Vref = 0.6 V
-* (2 ns edges), a 150 mV kick on VOUT, 29 ns before the end of a track.
+* Source: ideal PWL behind the project's stated 100 ohm source resistance. Load: the DAC top plate, 8.1 pF, of
+* which 2.0 pF (a 256-unit half of the MSB) is the kick capacitor whose far plate steps by Vref = 0.6 V
+* (2 ns edges), a 148 mV kick on VOUT, 29 ns before the end of a track.
 *
 * Time line: VDD ramps 0 -> vdd in 0..20 ns with every capacitor empty (power-up, design review R6) and SMP low;
 * then SMP at 1 MS/s, high (track) 250 ns, low (hold) 750 ns, 0.2 ns edges, tracks at 50 ns + k us, k = 0..10:
@@ -24,8 +24,8 @@ RSRC src vin 100
 
 XSW vin vout smp vdd vss outsar_bootstrap
 
-CL vout 0 4.66p
-CK vout kb 1.54p
+CL vout 0 6.1p
+CK vout kb 2.0p
 VK kb 0 PWL(0 0 2271n 0 2273n 0.6 3271n 0.6 3273n 0)
 
 * Ron test current, drawn from VOUT only while tracking (k = 4..10: +50 uA, then -50 uA, then 0)

@@ -52,19 +52,15 @@ module outsar_sar (
 );
 
     // Digital gain G = alpha = C_T / (C_T + Cp), in Q1.15.
-    // Top-plate parasitic Cp (to fixed nodes while holding) divides every DAC step and the compensation
-    // shift by the same factor alpha, while the sampled input is not attenuated. The held difference is
-    // Vin - alpha*(2p-1)*Vref/2 and the comparison thresholds are alpha*(c-512)*LSB, so
-    //   c + 512p - 768 = Vin / (alpha * LSB)   (to quantisation),
-    // i.e. the raw code is too large by 1/alpha, and multiplying by G = alpha gives Vin/LSB.
-    // Value: the tt schematic, from the top-plate bench (benches/cp.sp, signoff sim ... cp --corner tt):
-    // C_T = 6146.6 fF, Cp = 45.85 fF (switch junctions, comparator input, 20 fF wire estimate),
-    // alpha = 0.992595, GAIN_Q = round(alpha * 2^15) = round(32525.4) = 32525. It follows the extracted Cp
-    // once the core is drawn. The switch's later revision reads Cp = 45.83 fF, alpha = 0.992599 at tt (CI's
-    // signoff run): the same GAIN_Q, 0.011 LSB from it at +-0.88 V.
+    // Cp (top plate to fixed nodes while holding) scales every DAC step and the shift by alpha while the
+    // sampled input is not, so the raw code is too large by 1/alpha and G = alpha restores it.
+    // GAIN_Q is the middle of the extracted alphas (cp bench, drawn core, C_T = 8.0 pF): 0.99098 with ss
+    // transistors and low MIM, 0.99394 with ff transistors and high MIM, 0.99271 at tt. Their middle,
+    // 0.99246, leaves every corner and crossing within 1.13 LSB at +-0.88 V, where the tt value would leave
+    // 1.31 LSB at the low-MIM crossing. GAIN_Q = round(0.99246 * 2^15) = 32521.
     localparam int GAIN_FRAC = 15;
-    localparam int GAIN_Q    = 32525;
-    localparam int GAIN_C    = (1 << GAIN_FRAC) - GAIN_Q;   // 243
+    localparam int GAIN_Q    = 32521;
+    localparam int GAIN_C    = (1 << GAIN_FRAC) - GAIN_Q;   // 247
 
     // Range shift in half LSBs: the MSB half (512), bits 4 and 3 (48) and the unit (1). It must be odd, so
     // that the thresholds sit half a LSB off zero and the doubled codes of G < 1 stay away from mid-scale.

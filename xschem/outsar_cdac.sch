@@ -61,30 +61,30 @@ C {devices/ipin.sym} 100 660 0 0 {name=p4 lab=BN[9:0]}
 C {devices/iopin.sym} 60 780 0 1 {name=p5 lab=VREFN}
 C {devices/ipin.sym} 100 700 0 0 {name=p6 lab=BPU}
 C {devices/ipin.sym} 100 740 0 0 {name=p7 lab=BNU}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 40 0 0 {name=CPT model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 290 40 0 0 {name=CP9 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 40 0 0 {name=CP8 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 630 40 0 0 {name=CP7 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 40 0 0 {name=CP6 model=cap_mim_m3_1 W=2.3 L=2.3 MF=64 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 970 40 0 0 {name=CP5 model=cap_mim_m3_1 W=2.3 L=2.3 MF=32 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 40 0 0 {name=CP4 model=cap_mim_m3_1 W=2.3 L=2.3 MF=16 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1310 40 0 0 {name=CP3 model=cap_mim_m3_1 W=2.3 L=2.3 MF=8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 40 0 0 {name=CP2 model=cap_mim_m3_1 W=2.3 L=2.3 MF=4 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 40 0 0 {name=CP1 model=cap_mim_m3_1 W=2.3 L=2.3 MF=2 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 40 0 0 {name=CP0 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 420 0 0 {name=CNT model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 290 420 0 0 {name=CN9 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 420 0 0 {name=CN8 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 630 420 0 0 {name=CN7 model=cap_mim_m3_1 W=2.3 L=2.3 MF=128 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 420 0 0 {name=CN6 model=cap_mim_m3_1 W=2.3 L=2.3 MF=64 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 970 420 0 0 {name=CN5 model=cap_mim_m3_1 W=2.3 L=2.3 MF=32 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 420 0 0 {name=CN4 model=cap_mim_m3_1 W=2.3 L=2.3 MF=16 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1310 420 0 0 {name=CN3 model=cap_mim_m3_1 W=2.3 L=2.3 MF=8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 420 0 0 {name=CN2 model=cap_mim_m3_1 W=2.3 L=2.3 MF=4 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 420 0 0 {name=CN1 model=cap_mim_m3_1 W=2.3 L=2.3 MF=2 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 420 0 0 {name=CN0 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1990 40 0 0 {name=CPU model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1990 420 0 0 {name=CNU model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 40 0 0 {name=CPT model=cap_mim_m3_1 W=2.65 L=2.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 290 40 0 0 {name=CP9 model=cap_mim_m3_1 W=2.65 L=2.65 MF=128 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 40 0 0 {name=CP8 model=cap_mim_m3_1 W=2.65 L=2.65 MF=128 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 630 40 0 0 {name=CP7 model=cap_mim_m3_1 W=2.65 L=2.65 MF=128 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 40 0 0 {name=CP6 model=cap_mim_m3_1 W=2.65 L=2.65 MF=64 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 970 40 0 0 {name=CP5 model=cap_mim_m3_1 W=2.65 L=2.65 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 40 0 0 {name=CP4 model=cap_mim_m3_1 W=2.65 L=2.65 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1310 40 0 0 {name=CP3 model=cap_mim_m3_1 W=2.65 L=2.65 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 40 0 0 {name=CP2 model=cap_mim_m3_1 W=2.65 L=2.65 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 40 0 0 {name=CP1 model=cap_mim_m3_1 W=2.65 L=2.65 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 40 0 0 {name=CP0 model=cap_mim_m3_1 W=2.65 L=2.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 420 0 0 {name=CNT model=cap_mim_m3_1 W=2.65 L=2.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 290 420 0 0 {name=CN9 model=cap_mim_m3_1 W=2.65 L=2.65 MF=128 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 420 0 0 {name=CN8 model=cap_mim_m3_1 W=2.65 L=2.65 MF=128 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 630 420 0 0 {name=CN7 model=cap_mim_m3_1 W=2.65 L=2.65 MF=128 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 420 0 0 {name=CN6 model=cap_mim_m3_1 W=2.65 L=2.65 MF=64 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 970 420 0 0 {name=CN5 model=cap_mim_m3_1 W=2.65 L=2.65 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 420 0 0 {name=CN4 model=cap_mim_m3_1 W=2.65 L=2.65 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1310 420 0 0 {name=CN3 model=cap_mim_m3_1 W=2.65 L=2.65 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 420 0 0 {name=CN2 model=cap_mim_m3_1 W=2.65 L=2.65 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 420 0 0 {name=CN1 model=cap_mim_m3_1 W=2.65 L=2.65 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 420 0 0 {name=CN0 model=cap_mim_m3_1 W=2.65 L=2.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1990 40 0 0 {name=CPU model=cap_mim_m3_1 W=1.83 L=1.83 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1990 420 0 0 {name=CNU model=cap_mim_m3_1 W=1.83 L=1.83 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 110 0 1 {name=l1 sig_type=std_logic lab=VREFN}
 C {devices/lab_pin.sym} 120 490 0 1 {name=l2 sig_type=std_logic lab=VREFN}
 T {term 2u: ends the
@@ -124,13 +124,14 @@ T {2u: one cell} 1780 140 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 1990 110 0 1 {name=l23 sig_type=std_logic lab=BPU}
 C {devices/lab_pin.sym} 1990 490 0 1 {name=l24 sig_type=std_logic lab=BNU}
 T {shift unit 1u:
-half a cell, 1.58 um
-(1.73 um effective)} 1950 140 0 0 0.3 0.3 {}
+half a cell, 1.83 um
+(1.98 um effective)} 1950 140 0 0 0.3 0.3 {}
 T {N side: the same
 cells and counts} 80 520 0 0 0.3 0.3 {}
-T {Both capacitor arrays, top-plate sampling, on cap_mim_m3_1 (2.0 fF/um2). Every capacitor is a count (MF) of one cell, 2.3 x 2.3 um drawn
-(2.45 x 2.45 um with the kit's 0.15 um edge growth): 12.0 fF = 2u, so u = 6.0 fF and C_T = 1024u = 6.15 pF a side. A C_T of 5 to 8 pF keeps
-kT/C at 26 uV rms a side, far below the comparator's noise, and a 12 fF cell matches to 0.47 %/sqrt(6 um2) = 0.19 % (sigma), far below a LSB.
+T {Both capacitor arrays, top-plate sampling, on cap_mim_m3_1 (2.0 fF/um2). Every capacitor is a count (MF) of one cell, 2.65 x 2.65 um drawn
+(2.8 x 2.8 um with the kit's 0.15 um edge growth): 15.7 fF = 2u, so u = 7.84 fF and C_T = 1024u = 8.0 pF a side. C_T is set by the gain spread:
+Cp (about 59 fF extracted) is fixed while the MIM moves -18 to +20 % over the corners, so alpha = C_T/(C_T + Cp) spreads by 0.2 Cp/C_T, and
+8 pF keeps that within 1.2 LSB at +-0.88 V. kT/C is 23 uV rms a side, and a cell matches to 0.47 %/sqrt(7.8 um2) = 0.17 % (sigma).
 Because ratios are counts of one cell, the edge growth and the corner spread of the capacitance cancel in every ratio.} 0 -330 0 0 0.35 0.35 {}
 T {The shift unit (BPU, BNU) switches only with the pre-set: with bits 4 and 3 it adds 24.5 LSB to the Vref/2 range shift, so the search reaches
 past +-0.9 V and its thresholds sit half a LSB off zero. The top plate (capm, c0) faces the comparator and the bottom plate (metal3, c1), with

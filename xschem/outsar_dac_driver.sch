@@ -241,10 +241,10 @@ T {PMOS lvt, source and n-well on VREFP (1.1 V): |Vth| 0.60 V at ss, -40 C leave
 turns it off (Vgs = +0.45 V at 1.55 V). NMOS lvt, source and body on VREFN (0.5 V) in an isolated p-well: with the body at VSS, Vth rises
 to 0.77 V at ss, -40 C and leaves 0.27 V of overdrive at VDD = 1.55 V, under the 0.3 V of R10; on the source, Vth is 0.71 V and 0.34 V remains.} 0 -160 0 0 0.3 0.3 {}
 T {bit 9, MSBH: 256 units
-(1.54 pF), 16/0.35 about
+(2.0 pF), 16/0.35 about
 635 ohm, 4/0.15 about
 600 ohm at ss, 105 C:
-tau near 1 ns (budget 3 ns)} 100 400 0 0 0.3 0.3 {}
+tau 2.5 ns (budget 3 ns)} 100 400 0 0 0.3 0.3 {}
 T {bit 8, MSBL: 256 units,
 sizes of bit 9;
 the pre-set moves it} 400 400 0 0 0.3 0.3 {}

@@ -71,23 +71,25 @@ bottom-plate step reach the top plate scaled by alpha = C_T/(C_T + Cp). The inpu
 sampled on the top plate directly), so to quantisation m = Vin/(alpha LSB): the raw code is too large by
 1/alpha, and G = alpha corrects it (second review, correction 1; the plan's G = 1/alpha was wrong).
 
-In the RTL: `GAIN_Q = round(alpha * 2^15) = 32525`, from the tt schematic: the top-plate bench
-(benches/cp.sp, `signoff sim signoff/outsar.toml cp --corner tt`) reads C_T = 6146.6 fF and Cp = 45.85 fF
-(switch junctions, comparator input in reset, the 20 fF wire estimate), alpha = 0.992595. The same bench
-prints, at every corner, how far that corner's alpha leaves G (project row gain_spread, budget 1.2 LSB at
-+-0.88 V). The product is built as m + floor((2^14 - m GAIN_C) / 2^15) with GAIN_C = 2^15 - GAIN_Q = 243,
-equal to floor(m GAIN_Q / 2^15 + 1/2), so only a small multiplier is needed.
+In the RTL: `GAIN_Q = 32521`, G = 0.992462. The top-plate bench (benches/cp.sp) with the drawn core
+extracted reads Cp = 57 to 62 fF (switch and comparator as drawn, the 20 fF wire estimate of the undrawn
+array) against C_T = 8.04 pF at tt, 6.67 pF with low MIM and 9.58 pF with high MIM. alpha is 0.99271 at tt,
+0.99098 at its lowest (ss transistors with low MIM, a crossing) and 0.99394 at its highest (ff transistors
+with high MIM). G sits in the middle of that spread, so every corner and crossing stays within 1.13 LSB at
++-0.88 V (project row gain_spread, 1.2 LSB); the tt value would leave 1.31 LSB at the low-MIM crossing
+(review of release 1, F2). The product is built as m + floor((2^14 - m GAIN_C) / 2^15) with
+GAIN_C = 2^15 - GAIN_Q = 247, equal to floor(m GAIN_Q / 2^15 + 1/2), so only a small multiplier is needed.
 
 ## Expected DNL pattern
 
 Each raw bin m is alpha LSB wide and maps to one output code, so with G = alpha < 1 roughly one code in
 1/(1 - G) = 135 receives two raw bins. Code n is doubled when floor(G m + 1/2) = floor(G (m + 1) + 1/2) = n - 768
-for some m. For GAIN_Q = 32525 the doubled codes are
+for some m. For GAIN_Q = 32521 the doubled codes are
 
-    32, 166, 300, 433, 567, 701, 835, 969, 1103, 1236, 1370, 1504
+    44, 176, 307, 439, 571, 702, 834, 965, 1097, 1229, 1360, 1492
 
-(768 -+ 67, 201, 335, 468, 602, 736), each 2 alpha LSB wide (DNL +0.985); every other code from 1 to 1534 is
-alpha LSB wide (DNL -0.0074). No code is missing. Codes 0 and 1535 also hold every input beyond the range.
+(768 -+ 66, 197, 329, 461, 592, 724), each 2 G LSB wide (DNL +0.985); every other code from 1 to 1534 is
+G LSB wide (DNL -0.0075), for a DAC whose alpha equals G. No code is missing. Codes 0 and 1535 also hold every input beyond the range.
 The list follows from GAIN_Q alone and changes with it.
 
 ## Saturation rule
