@@ -146,3 +146,69 @@
 - Fix: the bench's inputs are chosen for bit coverage: both ends, both signs next to zero, and inputs whose held
   residues are alternating bit patterns on both polarities (-750, -426, -171, -9, 7, 170, 426, 750 LSB). In the
   hand model this set shows every swap of two adjacent bits on either side. The fault itself is unchanged.
+
+## Release 1's search fell short of the range ends (review of release 1, F1 and P1)
+- What: at tt on the schematic, -892.4 mV read 0 (ideal 7) and +896.5 mV read 1535 (ideal 1533); codes 1 to 6
+  and 1530 to 1534 never occurred.
+- Cause: the DAC steps and the Vref/2 shift are all scaled by alpha = C_T/(C_T + Cp), so the search reached
+  only +-768 alpha LSB (+-0.892 V at tt). G restores the gain but not the reach.
+- Fix: the pre-set also moves bits 4 and 3 and a new 1u shift unit on the pre-set side, a range shift of
+  280.5 LSB. The reach is alpha (768 + 24.5) LSB (786.6 at tt on the schematic); the static bench converts
+  -763 and +763 LSB (4 and 1532 against 5 and 1531 at tt, schematic, `signoff sim ... static --corner tt`).
+
+## Code 768 twice as wide (P4)
+- What: with G < 1 and the logic rounding the middle of each bin, the raw codes x = -1 and x = 0 both gave 768.
+- Cause: a comparison threshold sat exactly at zero input, and the two bins around it (alpha/2 each side of
+  zero) both rounded to 768.
+- Fix: the shift ends in half a LSB (the 1u unit), so the thresholds sit at alpha (k + 1/2) and the middle
+  of every bin is an integer. The doubled codes are now 768 -+ 66, 197, 329, 461, 592, 724 with the final G (doc/sar_logic.md).
+
+## The start-up bench could not fail (F4, P2)
+- What: the bench read 1 LSB for any boost capacitor, even an empty one.
+- Cause: reset holds SMP low, so the boost capacitors charged fully during the supply ramp, and the first VALID
+  code came a whole conversion after the first track.
+- Fix: RST_N is released while VDD is still rising (60%), and the bench prints VALID pulses in the first
+  conversion, the worst VALID-flagged code and the boost capacitors' voltage at the first VALID-flagged track.
+  A planted logic patch that flags the first conversion VALID (tests/faults/first_conversion_valid.patch)
+  must fail the row startup_valid.
+
+## The ramp's crossings missed the worst residue (F3)
+- What: crossings 50 ns before, at and 30 ns after the polarity comparison gave 398 mV at worst; a crossing a
+  few ns after CMPCLK rises gives about 466 mV (tt, release 1).
+- Cause: a crossing just after the decision instant is decided with the old sign and then slews for the rest
+  of Tpre, so the held input is about Vref/2 + 2.77 V/us x (Tpre - t_decision) from zero.
+- Fix: six more crossings over 0.25 to 1.5 times the comparator's decision time at the corner, both slopes.
+  At tt on the schematic the decision flips between 0.6 and 1.2 ns after CMPCLK rises and the worst residue is
+  502 mV (with the 280.5 LSB shift).
+
+## The power bench credited what VREFN absorbs (F6)
+- What: analog_uw summed -(V I) over VDD, VREFP and VREFN; VREFN's negative power (it sinks the arrays' and
+  drivers' current) was subtracted.
+- Fix: each source counts the power it delivers on average, and a source that absorbs counts zero. At tt on the
+  schematic: 13.1 uW (VDD 7.5 uW, VREFP 5.6 uW), against 10.4 uW before.
+
+## outsar_bootstrap layout: first draw failed LVS
+- Cause: Tcl integer division (`$l / 2` with L = 1, `$w / 2` with W = 1) misplaced M4, M8 and M6.
+- Fix: divide by 2.0.
+
+## outsar_bootstrap layout: Magic DRC on the generator's pads and the MIM spacing
+- Cause: the generator's unused bottom gate pad on single-finger devices is under metal1's minimum area; capm
+  must keep 1.34 um from unrelated metal3 and the metal3 pads were too small.
+- Fix: `botc 0` on single-finger devices; the via stack under each MIM moved 1.6 um below the plate, with a
+  0.5 um metal3 pad.
+
+## outsar_bootstrap layout: the first floorplan broke the turn-off time
+- What: devices in schematic order, every device on the lower channel: SMPB carried 22 fF of wiring; toff
+  5.43 ns at ss_hot (signoff) and 5.66 ns at ss_cold (scratch run on the extracted netlist), limit 5 ns.
+- Cause: toff grows by about 36 ps per fF on SMPB (12 ps per fF on SMPD, 6 ps per fF on G, scratch runs at
+  ss_hot with 20 fF added to one net at a time).
+- Fix: the devices on SMPB and SMPD hang from the top of the row, close-packed, each inverter joining its
+  outputs on a metal1 strap under the pair; SMPB and SMPD take the tracks nearest the devices. 4.79 ns at
+  ss_hot and 4.98 ns at ss_cold (scratch). The margin at ss_cold is small: more of it would come from a
+  smaller MOS capacitor MCP on SMPB, a schematic change not made in this release.
+
+## outsar_bootstrap layout: SMP coupled into NG1
+- What: with the SMP track next to NG1 and N7, stress.vmax_v rose from 1.996 V to 2.023 V at ff_hot.
+- Cause: about 1.6 fF of coupling lifted NG1 to 2.023 V at the first SMP edge.
+- Fix: SMP runs between the VDD and VSS tracks: 2.000 V at ff_hot, 1.999 V at ff_cold on the extracted cell
+  (scratch run; the row switch_stress stays pending).
