@@ -240,7 +240,7 @@ proc nearest {lo hi avoid} {
     return [takeslot $best]
 }
 set xnext 1.0
-foreach {name side top bottom} {XCB 22.5 BT BB XCD 4 SMPD VSS XCX 4 X VDD XCBB 10 BB VSS XCN 5 NG1 VSS} {
+foreach {name side top bottom} {XCB 25 BT BB XCD 4 SMPD VSS XCX 4 X VDD XCBB 9 BB VSS XCN 5 NG1 VSS} {
     set h [expr {$side / 2.0}]
     set cx [expr {$xnext + $h + 0.93}]
     set cy [expr {$ymim + $h + 0.2}]

@@ -134,8 +134,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 1230 190 3 0 {name=M3 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=CB model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 560 0 0 {name=CBB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=CB model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 560 0 0 {name=CBB model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1230 370 1 0 {name=M4 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -262,8 +262,9 @@ CX 4 x 4 um: swamps the M8, M9, M8P kicks} 640 -190 0 0 0.3 0.3 {}
 T {M2 2/0.15: recharges CB in hold (5 ns at ss_cold),
 n-well on BT, the highest node.
 M3 4/0.15: BT to G, lifts the 50 fF gate in 1 ns.
-CB 22.5 x 22.5 um (1.03 pF): 10x the lifted load,
-so G = VIN + 0.92 VDD; bottom plate on BB.
+CB 25 x 25 um (1.27 pF): extracted, 22.5 um left
+0.895 VDD with ff at 1.55 V, 105 C and low MIM
+(crossing); bottom plate on BB.
 M4 0.42/1: BB on VIN; weak, so BB and G rise
 slower than VOUT (R9 stress)} 1040 -190 0 0 0.3 0.3 {}
 T {MS 16/0.15 (nf=2): 105 ohm at ss_hot, VIN = 1.25 V
@@ -274,8 +275,9 @@ hold (MI3 alone was late at -40 C); L = 0.15 too
 fast, L = 1 too slow. MI3, MI4, MI6 0.42/0.15} 1460 -190 0 0 0.3 0.3 {}
 T {M1 8/0.15 (4 let BB dip 50 mV): holds BB at VSS
 while G charges, empties BB in hold.
-CBB 10 x 10 um (0.21 pF): holds BB near VSS while G
-charges; with M4 sets the BB and G rise (R9)} 700 780 0 0 0.3 0.3 {}
+CBB 9 x 9 um (0.17 pF): holds BB near VSS while G
+charges; with M4 sets the BB and G rise (R9); cut
+from 10 um to pay for CB's bottom plate on BB (toff)} 700 780 0 0 0.3 0.3 {}
 T {M7 4/0.15, gate on VDD: shields M6 from the boosted G.
 M6 1/0.15: toff 4.6 ns at ss_hot (5.5 ns with 0.42);
 W = 2 sent BB 0.07 V below VSS.

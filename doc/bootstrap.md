@@ -11,7 +11,7 @@ This is the Abo and Gray (1999) boosted switch. The local nets are named as in t
 
 - MS (nfet_01v8, W=16 in 2 fingers, L=0.15) is the sampling switch. VOUT sits on the shared middle drain.
   Its body is on VSS.
-- CB (MIM, 1.03 pF) sits between BT and BB. In hold, M1 puts BB on VSS and M2 (PMOS, n-well on BT) charges
+- CB (MIM, 1.27 pF) sits between BT and BB. In hold, M1 puts BB on VSS and M2 (PMOS, n-well on BT) charges
   BT to VDD.
 - In track, M8 pulls X (M3's gate) to BB, and M3 then connects BT to G. M4 (gate G) lifts BB to VIN, so
   G = VIN + about 0.95 VDD.
@@ -20,7 +20,7 @@ This is the Abo and Gray (1999) boosted switch. The local nets are named as in t
 
 Changes from the textbook cell, all made for stress (design review R9):
 
-1. **CBB, a 0.21 pF MIM from BB to VSS, and a weak M4 (W=0.42, L=1).** BB, and with it G, now rise more
+1. **CBB, a 0.17 pF MIM from BB to VSS, and a weak M4 (W=0.42, L=1).** BB, and with it G, now rise more
    slowly than VOUT, which needs about 1 ns to charge 6.2 pF from the previous sample. The switch's gate
    therefore never gets more than VDD above the top plate. With a fast BB the switch saw |Vgd| = 2.75 V at
    ff_cold.
@@ -37,8 +37,8 @@ Sizes and reasons are written beside each device in the schematic. The main ones
 | device | size | why |
 |---|---|---|
 | MS | W=16 (2x8), L=0.15 | 103 ohm at ss_hot, VIN = 1.25 V (limit 240). Standard Vt for hold leakage. |
-| CB | MIM 22.5 x 22.5 um, 1.03 pF | About 10x the load it lifts: MS's gate plus G, BT, M2, M3 and M7, about 0.1 pF. This gives G - VIN = 0.95 VDD (1.478 V at 1.55 V). At 10x the ratio loses only 5%, and a larger CB would cost area and recharge energy for little gain. |
-| CBB | MIM 10 x 10 um, 0.21 pF | Holds BB near VSS at track start. With M4 it sets BB's rise time (tau of a few ns, vs about 1 ns for VOUT). |
+| CB | MIM 25 x 25 um, 1.27 pF | About 10x the load it lifts: MS's gate plus G, BT, M2, M3 and M7, about 0.1 pF, and the layout's wiring. 22.5 um (1.03 pF) gave 0.95 VDD on the schematic but only 0.895 VDD extracted at the crossing of ff transistors, 1.55 V, 105 C and low MIM (limit 0.9 VDD); 25 um gives 0.913 VDD there. |
+| CBB | MIM 9 x 9 um, 0.17 pF | Holds BB near VSS at track start. With M4 it sets BB's rise time (tau of a few ns, vs about 1 ns for VOUT). Cut from 10 um when CB grew, because CB's bottom plate adds about 15 fF to BB, and BB's capacitance sets how soon the switch turns off (4.99 ns at ss_cold, limit 5). |
 | M4 | W=0.42, L=1 | Weak: BB and G rise slower than VOUT. |
 | M1 | W=4 | Holds BB against the gate charge drawn at track start. |
 | M2 / M3 | W=2 / W=4 (PMOS, well on BT) | M2 recharges CB in hold. M3 lifts G in under 1 ns. |
@@ -208,7 +208,7 @@ devices. The MIM capacitors sit in a row above the upper channel. No other metal
 because capm must keep 1.34 um from unrelated metal3.
 
 From the left, MS is at the edge next to the VIN and VOUT tracks, followed by M4, M7, M3, M2, M1 and M8. These
-are the boost loop, and CB (22.5 x 22.5 um) sits directly above them, so G and BB stay short (G carries
+are the boost loop, and CB (25 x 25 um) sits directly above them, so G and BB stay short (G carries
 11 fF of wiring). MS's two fingers share VOUT on the middle drain. Their gates are contacted at opposite ends,
 and a metal1 loop round the left side joins them. The cell has no matched pair, because the two switches of the
 ADC are separate instances.
@@ -230,31 +230,31 @@ NG1 and N7, its 0.2 ns edges lifted NG1 to 2.02 V in the stress bench at ff_hot.
 
 ### Sign-off
 
-`signoff run signoff/outsar_bootstrap.toml` gave SIGNOFF PASS. The configuration has the lock's tt, ss_hot and
-ff_cold corners, the switch bench and one row, switch_ron_drawn.
+`signoff run signoff/outsar_bootstrap.toml` gave SIGNOFF PASS with CB at 25 um and CBB at 9 um. The
+configuration has the lock's tt, ss_hot and ff_cold corners, the switch bench and one row, switch_ron_drawn.
 
 | check | result |
 |---|---|
 | drc (KLayout deck and Magic's full rules) | no violation |
 | lvs | 27 devices and 5 ports match |
-| outsar_bootstrap.area_um2 | 4225.3 |
-| outsar_bootstrap.wiring_fF | 219.6 (capacitance only) |
-| switch_ron_drawn, switch.ron_ohm <= 240 ohm | met: 58.5 (tt), 99.8 (ss_hot), 30.1 (ff_cold) |
+| outsar_bootstrap.area_um2 | 4418.5 |
+| outsar_bootstrap.wiring_fF | 230.4 (capacitance only) |
+| switch_ron_drawn, switch.ron_ohm <= 240 ohm | met: 57.6 (tt), 97.4 (ss_hot), 29.8 (ff_cold) |
 
 The same run printed the switch bench's other figures on the extracted netlist:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vgs_end, V | 1.656 | 1.436 | 1.801 |
-| toff_ns | 3.10 | 4.79 | 2.22 |
+| vgs_end, V | 1.680 | 1.456 | 1.832 |
+| toff_ns | 3.12 | 4.81 | 2.24 |
 | leak_uv | 0.1 | 2.0 | 0.1 |
-| kick_mv | 0.0014 | 0.0037 | 0.0003 |
 
-Of the 220 fF of wiring, BB carries 88 fF and BT 59 fF, mostly between CB's plates and from CB's bottom plate
-to the substrate. The first adds to CB. The second loads BB, which CBB already holds down.
+Most of the wiring sits on BB and BT, between CB's plates and from CB's bottom plate to the substrate. The
+first adds to CB. The second loads BB, which CBB already holds down, and slows the turn-off, because BB must
+fall before G does. That is why CBB was cut to 9 um when CB grew to 25 um.
 
-Two figures come from scratch runs of the signoff decks with the extracted netlist, not from signoff, because
-ss_cold and ff_hot are not corners of this configuration. toff at ss_cold is 4.98 ns (schematic 4.70, limit 5),
-which leaves 20 ps of margin. stress.vmax_v is 2.000 V at ff_hot and 1.999 V at ff_cold (schematic 1.996 and
-1.993, limit 1.98, a row that is already pending). Every internal net is labelled in the layout, so the
-benches' probes such as v(xa.bb) and v(xsw.g) reach the extracted netlist.
+Figures at the other corners come from `signoff sim signoff/outsar.toml switch` and `stress` with the drawn
+switch extracted: toff at ss_cold is 4.99 ns (limit 5), stress.vmax_v is 2.000 V at ff_hot and 1.999 V at
+ff_cold (limit 1.98, a row that is already pending), and Vgs at the end of tracking with ff transistors at
+1.55 V and 105 C is 1.415 V (0.913 VDD; row switch_vgs_low_supply). Every internal net is labelled in the
+layout, so the benches' probes such as v(xa.bb) and v(xsw.g) reach the extracted netlist.

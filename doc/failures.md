@@ -212,3 +212,45 @@
 - Cause: about 1.6 fF of coupling lifted NG1 to 2.023 V at the first SMP edge.
 - Fix: SMP runs between the VDD and VSS tracks: 2.000 V at ff_hot, 1.999 V at ff_cold on the extracted cell
   (scratch run; the row switch_stress stays pending).
+
+## outsar_comparator layout: 5.7 mV of systematic offset in the first cut
+- What: a single-row input pair and a CLK riser running beside FN only; the extracted cell read 5.7 mV of
+  offset without mismatch and cmp_speed gave errors = 4.
+- Cause: unequal coupling, CLK to FN 1.18 fF against CLK to FP 0.14 fF, and FP to LP 0.64 fF against FN to LN
+  0.14 fF.
+- Fix: the whole core redrawn mirror-symmetric with the clocks symmetric, the pair as a two-row cross-quad, and
+  the three unavoidable crossings kept small; small metal3 flags on FN and LN balance what the crossings add
+  (0.1 fF on FN moves the threshold by 0.23 to 0.31 mV). Offset without mismatch 0.01 to -0.07 mV at tt,
+  ss_hot and ff_cold (doc/comparator.md).
+
+## outsar_comparator layout: dummies kept by LVS
+- Cause: dummy fingers with drain and source on X but the gate on VSS are real devices to LVS (5 lvt devices
+  against 4).
+- Fix: the dummies' gates tied to X as well, so they are shorted and dropped.
+
+## outsar_comparator layout: DRC where guard rings of unequal height share a side
+- Cause: rings of unequal height sharing a side gave licon.2 errors and an nwell.2a notch.
+- Fix: a 0.45 um gap between devices of unequal width, and one covering n-well rectangle.
+
+## Layout pictures: Magic's plot pnm draws only contacts in batch mode
+- Cause: with -dnull, `plot pnm` has no display styles and draws only the contact layers.
+- Fix: layout/plot_layout.tcl flattens the cell and paints its rectangles into the PNG itself.
+
+## Gain spread over the corners with the drawn core (F2)
+- What: with the core extracted, Cp rose from 45.8 fF (schematic) to 59 fF, and with the 6.15 pF array the
+  corners spread alpha from 0.98848 (ff, low MIM) to 0.99192 (ss, high MIM): 3.1 LSB at +-0.88 V against G
+  from the tt schematic, and 1.3 LSB even with G in the middle (row gain_spread, 1.2 LSB). The crossing of ss
+  transistors with low MIM was worse still (1.39 LSB on the schematic, review of release 1 F2).
+- Cause: Cp is fixed while the MIM moves -18 to +20 % over its corners, so alpha spreads by about 0.2 Cp/C_T.
+- Fix: unit cell 2.3 to 2.65 um (C_T 6.15 to 8.0 pF), and G in the middle of the extracted alphas over the
+  corners and crossings (GAIN_Q 32525 to 32521). Worst 0.98 LSB over the corners and 1.12 LSB over the
+  crossings (cp bench, extracted core). The driver's tau rose to 2.53 ns at ss_hot (budget 3 ns).
+
+## outsar_bootstrap: Vgs under 0.9 VDD at a crossing, extracted
+- What: `make crossings`, ff transistors at 1.55 V and 105 C with low resistors and MIM: switch.vgs_end 1.388 V
+  against 1.395 V (0.9 VDD); the schematic read 1.437 V there.
+- Cause: the low MIM corner shrinks CB by 18%, and the layout adds wiring to the load that CB lifts.
+- First fix: CB 22.5 to 26 um gave 1.424 V, but toff at ss_cold rose from 4.99 to 5.05 ns (limit 5), because
+  CB's bottom plate adds about 18 fF to BB, which must fall before G does at the start of hold.
+- Fix: CB 25 um and CBB 10 to 9 um: 1.415 V at the crossing, toff 4.99 ns at ss_cold, stress unchanged at
+  2.000 V (pending row). The crossing is kept as the row switch_vgs_low_supply (ff_hot at 1.55 V).
