@@ -138,7 +138,7 @@ set a 11.5; set b 12.0; set c 12.5; set d 13.0; set e 13.5; set f 14.0; set g 14
 set pb 15.2
 set c2 {18.3 18.8 19.3}
 set vdd 19.9
-set t1 20.6; set t2 21.1
+set t1 21.0; set t2 22.0
 set yclk -3.5; set yinp -4.0; set yinn -4.5
 set xend 13.6
 
@@ -230,7 +230,7 @@ rect via1 1.5 7.255 2.9 7.515
 
 # FN and FP over the pair. The quad makes them cross once: on the axis of the bottom row, where
 # FN jogs in metal2 and FP bridges it in metal3.
-set fnx 2.0
+set fnx 1.3
 foreach s {-1 1} {
     set net [expr {$s < 0 ? "FN" : "FP"}]
     via1 [expr {$s * 0.79}] 5.1
@@ -283,7 +283,7 @@ gate MT1 $yclk
 # MT2 alike from both sides; LVS merges the halves.
 set core {
     MLN1 MLN2 sky130_fd_pr__nfet_01v8     1   0.15 2.03  n
-    MR1  MR2  sky130_fd_pr__nfet_01v8_lvt 2   0.5  4.235 n
+    MR1  MR2  sky130_fd_pr__nfet_01v8_lvt 1.5 0.5  4.235 n
     MSN  MRN  sky130_fd_pr__nfet_01v8     0.5 0.15 6.44  n
     MCKNA MCKNB sky130_fd_pr__nfet_01v8   1   0.15 8.47  n
     MA3  MB3  sky130_fd_pr__nfet_01v8     1.5 0.15 10.5  n
@@ -310,7 +310,7 @@ foreach {n p} {MLN1 MLP1 MSN MSP MCKNA MCKPA MA3 MA1 MA4 MA2} {
 rect nwell -13.135 14.1 13.135 17.94
 
 # riser positions, mirrored about the axis
-set xlp 3.0
+set xlp 3.4
 set xsb 5.425
 set xclkb 7.455
 set xclk 9.485
@@ -360,7 +360,10 @@ foreach s {-1 1} {
     track [expr {$L ? "OUTN" : "OUTP"}] $b [expr {$s * $xoutn}] [at [expr {$L ? "MA4" : "MB4"}]]
 }
 gate MT2 $g
-track CLK $f -$xclk $xclk
+# CLK reaches level f on both risers, so its track stops at the MP gates and stays clear of CLKB
+# in the middle
+track CLK $f -$xclk [at MP1]
+track CLK $f [at MP2] $xclk
 track CLKB $g -$xclkb $xclkb
 
 # LP and LN cross on the axis: LN jogs in metal2, LP bridges it in metal3
@@ -418,11 +421,11 @@ track CLK $yclk -$xclk $xclk
 
 # Trims. Each crossing loads one of its nets more, and at a 0.3 mV input 0.1 fF more on FN than
 # on FP moves the threshold by about 0.3 mV. These metal3 flags over the VSS track were sized from
-# the extracted netlist until cmp_offset read within 0.07 mV of zero at every corner, at input
+# the extracted netlist until cmp_offset read within 0.05 mV of zero at every corner, at input
 # common modes of 0.6 and 1.1 V.
-rect metal3 -3.0 7.2 -1.48 7.9
-rect metal3 2.8 7.6 3.2 8.4
-rect metal3 3.2 7.6 4.3 7.9
+rect metal3 -2.3 7.2 -0.78 7.9
+rect metal3 3.2 7.6 3.6 8.4
+rect metal3 3.6 7.6 5.9 7.9
 
 # latch outputs cross above the core
 track OUTP $t1 -$xoutp $xoutn

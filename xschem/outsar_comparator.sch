@@ -167,11 +167,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 1290 440 0 0 {name=MLN2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 440 0 0 {name=MR1 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 440 0 0 {name=MR1 L=0.5 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 440 0 1 {name=MR2 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 440 0 1 {name=MR2 L=0.5 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -290,8 +290,11 @@ MT1 0.42/0.15 (minimum): FN, FP fall slowly against the
 second stage, which cuts the latch PMOS offset share at
 ss_cold (0.31 to 0.10); FN, FP integrate on their own
 28 fF (1.1 ns at ss_hot, 0.33 mV noise)} 400 660 0 0 0.3 0.3 {}
-T {MR1, MR2 lvt 2/0.5: hold LP, LN low in reset and pass FN, FP
+T {MR1, MR2 lvt 1.5/0.5: hold LP, LN low in reset and pass FN, FP
 to the latch; lvt releases later (first-stage gain about 13)
-and has no voff slope; W = 2 cuts the latch PMOS share
-(0.20 to 0.15). MLN1, MLN2 1/0.15: as strong as the PMOS,
-so the trip point stays low} 960 660 0 0 0.3 0.3 {}
+and has no voff slope. W = 2 cut the latch PMOS share (0.20
+to 0.15), but on the layout its gates on FN, FP keep the
+crowbar through MT2 on longer: 1.5 saves 0.04 pJ at tt for
+0.6 mV more offset sigma at ss_cold (4.36 mV, within 4.5).
+MLN1, MLN2 1/0.15: as strong as the PMOS, so the trip point
+stays low} 960 660 0 0 0.3 0.3 {}

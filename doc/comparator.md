@@ -1,7 +1,7 @@
 # outsar_comparator
 
 Schematic leaf `xschem/outsar_comparator.sch`, ports `INP INN CLK OUTP OUTN VDD VSS`. Benches
-`benches/cmp_offset.sp`, `benches/cmp_noise.sp`, `benches/cmp_speed.sp`. All figures below are schematic
+`benches/cmp_offset.sp`, `benches/cmp_noise.sp`, `benches/cmp_speed.sp`. All figures below are schematic unless a section says otherwise
 (no extraction), from the named deck and corner, with the kit's combined library.
 
 ## Topology
@@ -26,7 +26,7 @@ Double-tail dynamic comparator (Schinkel et al., ISSCC 2007) with an output SR l
 | MT1 | nfet W=0.42 L=0.15 | first-stage tail switch, minimum width: FN/FP fall slowly against the second stage, so the latch PMOS share of the offset falls (sensitivity at ss_cold 0.31 with W=1, 0.13 with W=0.5); T about 1.1 ns at ss_hot |
 | MP1, MP2 | pfet W=1 | precharge in the 31 ns reset, small so they add little to FN/FP |
 | (CFN, CFP) | removed | the 2.2x2.2 MIM (12 fF a side) went to pay for the stronger MT2: FN/FP keep about 28 fF (pair drains, MR gates, MP drains); noise 0.33 mV at ss_hot, within 0.45 |
-| MR1, MR2 | nfet_01v8_lvt W=2 L=0.5 | hold LP/LN low in reset; lvt releases late (first-stage gain 13.9 at ss_hot); W=2 lowers the latch PMOS share at tt (W=4 raised it at ss_cold, 0.31 to 0.36) |
+| MR1, MR2 | nfet_01v8_lvt W=1.5 L=0.5 | hold LP/LN low in reset; lvt releases late (first-stage gain 13.9 at ss_hot); W=2 lowered the latch PMOS share at tt (W=4 raised it at ss_cold, 0.31 to 0.36); 1.5 on the drawn cell shortens the crowbar through MT2 and MR (0.687 against 0.733 pJ at tt) for 4.36 mV of offset at ss_cold (0.7 gave 6.7 mV) |
 | MT2 | pfet W=0.85 | second-stage tail: the latch PMOS run at a higher overdrive (lower gm/I) when the latch takes over, so their mismatch reaches the input less (sensitivity at ss_cold 0.31 with W=0.5, 0.16 with W=1, 0.11 with W=2, first stage unchanged); its crowbar through MR costs energy (W=1 with the old first stage: 0.536 pJ at tt), limited to 0.48 pJ |
 | MLP1/2, MLN1/2 | pfet W=1, nfet W=1, L=0.15 | latch; fast regeneration at ss_cold (longer PMOS was too slow, doc/failures.md); wider or longer PMOS raise the sensitivity more than they cut the mismatch (ss_cold: W=4 0.66, L=0.3 0.47, W=2 L=0.3 0.63, against 0.31) |
 | MCKP, MCKN | pfet W=2, nfet W=2 | CLKB inverter for MT2 |
@@ -127,7 +127,7 @@ tt --samples 0`, schematic), the bisection's resolution.
 
 The cell is drawn by `layout/outsar_comparator.tcl` in Magic (`make build/layout/outsar_comparator.gds`), and the
 picture is `doc/plots/outsar_comparator_layout.png` (`make doc/plots/outsar_comparator_layout.png`). It is
-707 um2, about 27 x 26 um.
+732 um2, about 27 x 27 um.
 
 ![outsar_comparator layout](plots/outsar_comparator_layout.png)
 
@@ -145,7 +145,8 @@ The cell is mirrored about its vertical axis. FN, LP, SB, OUTP and the NAND of M
 their partners on the right, and MT1 and MT2 sit on the axis. From the axis outwards the columns are the
 latch (MLN/MLP), the reset and release devices (MR under MP), the skewed inverters, the CLK inverter and the
 two NAND columns. The CLK inverter is drawn as two mirrored halves of W=1, so that CLKB reaches MT2 alike from
-both sides. CLK comes up from the bottom track to C1 on two risers beside the CLK inverter halves.
+both sides. CLK comes up from the bottom track to C1 on two risers beside the CLK inverter halves, and its C1
+track stops at the MP gates on each side, so it does not run beside CLKB over the middle.
 
 ### Matching
 
@@ -157,22 +158,25 @@ VSS in metal1 all round, and its bottom side is shared with MT1's ring.
 Symmetry matters more here than usual, because the decision bench drives the comparator with 0.3 mV. In the
 extracted netlist 0.1 fF more on FN than on FP moves the threshold by 0.23 to 0.31 mV (input common mode 0.6
 to 1.1 V, tt), and 0.1 fF more on LP by 0.04 to 0.2 mV (scratch runs of cmp_offset with one capacitor added
-to the extracted netlist). Mirrored nets must still cross in three places: FN and FP in the quad, LP and LN
-at the latch's cross-coupling in C1, and INP with INN below the tail. At each crossing one net jogs in metal2
-and the other bridges it in metal3. FP also gets a metal2 stub over an X strip to match FN's jog over the X
-strip on the axis. The crossings still load FP and LP more, so small metal3 flags on FN and LN over the VSS
-track were sized from the extracted netlist until the offset without mismatch read close to zero:
+to the extracted netlist, with MR1/MR2 at W=2). Mirrored nets must still cross in three places: FN and FP in
+the quad, LP and LN at the latch's cross-coupling in C1, and INP with INN below the tail. At each crossing one
+net jogs in metal2 and the other bridges it in metal3. FP also gets a metal2 stub over an X strip to match
+FN's jog over the X strip on the axis. The crossings still load FP and LP more, so small metal3 flags on FN
+and LN over the VSS track were sized from the extracted netlist until the offset without mismatch read close
+to zero:
 
 | corner | offset at CM 0.6 V (mV) | offset at CM 1.1 V (mV) |
 |---|---|---|
-| tt | 0.010 | -0.029 |
-| ss_hot | 0.010 | -0.029 |
-| ff_cold | 0.010 | -0.068 |
+| tt | 0.010 | 0.029 |
+| ss_hot | 0.010 | 0.049 |
+| ff_cold | -0.010 | -0.029 |
 
-The bisection resolves 0.02 mV. With the flags the wiring is 7.86 fF on FN and FP alike, 8.06 fF on LP and
-8.18 fF on LN. The runs were `signoff sim build/scratch/cmp_layout.toml cmp_offset --corner C --samples 0
---at vcm=0.6,1.1`, with a scratch configuration that copies signoff/outsar_comparator.toml and adds the
-cmp_offset and cmp_noise benches.
+The bisection resolves 0.02 mV. With the flags the wiring is 7.52 fF on FN, 7.54 fF on FP, 7.73 fF on LP and
+7.96 fF on LN. The FN and FP risers stand 1.3 um from the axis, between the latch's inner strips and the
+axis, and the LP and LN risers 3.4 um out, so the two pairs of risers are 1.7 um apart (first drawing: 2.0
+and 3.0 um, with 1.60 fF between FN and LP, now 1.22 fF). The runs were `signoff sim
+build/scratch/cmp_layout.toml cmp_offset --corner C --samples 0 --at vcm=0.6,1.1`, with a scratch
+configuration that copies signoff/outsar_comparator.toml and adds the cmp_offset and cmp_noise benches.
 
 ### Sign-off
 
@@ -183,25 +187,55 @@ and ff_cold corners, the cmp_speed bench, one row and one planted fault.
 |---|---|
 | drc (KLayout deck and Magic's full rules) | no violation |
 | lvs | match (38 devices in the layout: the pair's eight fingers, four dummies that LVS drops, the CLK inverter in halves that it merges) |
-| outsar_comparator.area_um2 | 707.2 |
-| outsar_comparator.wiring_fF | 96.7 (capacitance only) |
-| cmp_decision_drawn, cmp_speed.t_dec_ns <= 10 ns | met: 3.36 (tt), 4.33 (ss_hot), 3.03 (ff_cold) |
+| outsar_comparator.area_um2 | 731.7 |
+| outsar_comparator.wiring_fF | 93.8 (capacitance only) |
+| cmp_decision_drawn, cmp_speed.t_dec_ns <= 10 ns | met: 3.01 (tt), 3.96 (ss_hot), 2.68 (ff_cold) |
 | fault comparator_latch_crossed | caught by lvs |
 
-The same run printed cmp_speed's other figures on the extracted netlist:
+The project's benches on the extracted cell (`signoff sim signoff/outsar.toml cmp_speed`, all five corners;
+`cmp_offset --corner ss_cold`, 30 samples; `cmp_noise --corner ss_hot`):
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| t_large_ns | 2.05 | 2.88 | 1.68 |
-| errors | 0 | 0 | 0 |
-| e_pj | 0.748 | 0.563 | 0.919 |
-| kick_mv | 2.68 | 2.67 | 2.69 |
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| t_dec_ns | 3.01 | 3.96 | 5.77 | 2.17 | 2.68 |
+| t_large_ns | 1.88 | 2.67 | 3.11 | 1.44 | 1.52 |
+| errors | 0 | 0 | 0 | 0 | 0 |
+| e_pj | 0.687 | 0.522 | 0.479 | 0.970 | 0.838 |
+| kick_mv | 2.65 | 2.65 | 2.17 | 3.15 | 2.66 |
+| offset sigma, 30 samples (mV) | | | 4.36 | | |
+| vn_mv | | 0.297 (T 1.38 ns, A1 11.0) | | | |
 
-The energy at tt is above the 0.5 pJ that the project's cmp_energy row allows on the schematic (0.479). We
-reran the tt deck of that run by hand with the wiring capacitors of the extracted netlist removed: the devices
-alone give 0.509 pJ, the wiring on FN and FP alone adds 0.11 pJ and that on LP and LN alone 0.09 pJ. That is
-more than the charge on those wires, probably because the slower nodes also lengthen the crowbar current. The kickback figure comes from the
-deck's 8.1 pF top plates. The noise bench on the extracted netlist gives 0.281 mV at ss_hot
-(schematic 0.325 mV), with T = 1.55 ns and A1 = 11.7 (`signoff sim build/scratch/cmp_layout.toml cmp_noise
---corner ss_hot`). The offset with mismatch was not run on the layout. Every internal net is labelled, so the
-benches' probes such as v(xnz.fn), v(xnz.fp) and v(xtr.lp) reach the extracted netlist.
+The kickback figure comes from the deck's 8.1 pF top plates. Every internal net is labelled, so the benches'
+probes such as v(xnz.fn), v(xnz.fp) and v(xtr.lp) reach the extracted netlist.
+
+### Energy on the layout
+
+The cmp_energy row (0.5 pJ at tt, met on the schematic with 0.479 pJ) is missed on the layout: 0.687 pJ. The
+first drawing gave 0.748 pJ. Nearly all of the extra energy is the crowbar current through MT2, MLP1/MLP2 and
+MR1/MR2, which flows at about 90 uA from the CLKB edge until FN and FP fall far enough to release the
+latch (about 2.3 ns at tt). Extra capacitance on FN and FP lengthens that time, so wiring there costs far more
+than its own charge. We split the supply current of the first drawing's extracted netlist by device (scratch
+runs of the tt deck): MT2 0.32 pJ, MP1/MP2 0.25 pJ, the NAND latch 0.10 pJ, the CLK inverter 0.05 pJ and the
+skewed inverters 0.04 pJ. With every wiring capacitor removed the devices alone give 0.509 pJ, so no layout
+can meet the row with the present sizes. Removing only the wiring on FN and FP saves about 0.13 pJ (that run
+made two wrong decisions, so the figure is rough), on LP and LN 0.09 pJ, on OUTP, OUTN and the NAND nodes
+0.05 pJ and on CLKB 0.03 pJ.
+
+Three changes were tried and measured with the commands above (runs under build/scratch/energy/att1 to att3):
+
+| change | e_pj tt | t_dec_ns worst | offset sigma ss_cold | vn_mv ss_hot | kept |
+|---|---|---|---|---|---|
+| first drawing | 0.748 | 4.33 (ss_hot, three corners run) | 3.78 | 0.281 | |
+| 1: LP/LN risers moved out, CLK track split, output tracks spread | 0.733 | 6.02 (ss_cold) | 3.76 | 0.283 | |
+| 2: as 1, MCKN 0.84/2 (slow CLKB fall delays the crowbar), CLK inverter and NAND columns moved out | 0.677 | errors 2 at ss_cold | 4.76 | 0.280 | no |
+| 3: as 1, FN/FP risers moved in, flags trimmed again, MR1/MR2 W=1.5 | 0.687 | 5.77 (ss_cold) | 4.36 | 0.297 | yes |
+
+The first change left 0.05 and 0.13 mV of offset without mismatch at tt (CM 0.6 and 1.1 V), which the third
+trimmed away. The second change broke two 0.3 mV decisions at ss_cold and raised the offset, probably because
+the slow CLKB leaves MT2 weak when the latch takes over there. Narrower MR1/MR2 release the latch earlier and
+put less gate capacitance on FN and FP, but raise the latch PMOS share of the offset. At W=0.7 the energy was
+0.56 pJ (flags not trimmed, two wrong decisions) and the offset sigma 6.7 mV at ss_cold (scratch runs), so
+W=1.5 was taken to stay inside the 4.5 mV budget. Widths between 0.7 and 1.5 were not run. A wider MT1
+(W=0.6) gave 0.687 pJ but 5.0 mV. Smaller MP1/MP2, NAND, skewed-inverter PMOS and CLK inverter PMOS together
+save about 0.03 pJ more (scratch run, offset not measured). Meeting 0.5 pJ needs a change in the
+circuit beyond sizes, for example a delayed clock for MT2 that does not slow its final edge.

@@ -254,3 +254,18 @@
   CB's bottom plate adds about 18 fF to BB, which must fall before G does at the start of hold.
 - Fix: CB 25 um and CBB 10 to 9 um: 1.415 V at the crossing, toff 4.99 ns at ss_cold, stress unchanged at
   2.000 V (pending row). The crossing is kept as the row switch_vgs_low_supply (ff_hot at 1.55 V).
+
+## outsar_comparator: energy a decision over its budget on the drawn cell (cmp_energy, three attempts)
+- What: cmp_speed e_pj at tt 0.748 pJ on the first drawing, against 0.479 pJ on the schematic (project row,
+  0.5 pJ, the architecture's budget of 6 uW at 11 decisions a conversion).
+- Cause: the crowbar current through MT2, the latch PMOS and MR1/MR2 (about 90 uA from the CLKB edge until
+  FN and FP release the latch, 2.3 ns at tt). Capacitance on FN and FP lengthens it, so their wiring costs far
+  more than its own charge; the drawn devices alone, with every wiring capacitor removed, give 0.509 pJ.
+- Attempt 1, layout only (LP/LN risers away from FN/FP, CLK track split, output tracks spread): 0.733 pJ.
+- Attempt 2, as 1 with MCKN 0.84/2 so that CLKB falls slowly: 0.677 pJ, but two wrong 0.3 mV decisions at
+  ss_cold and 4.76 mV offset sigma there (budget 4.5): rejected.
+- Attempt 3, as 1 with FN/FP risers moved in and MR1/MR2 W 2 to 1.5: 0.687 pJ, decision 5.77 ns at ss_cold,
+  offset sigma 4.36 mV at ss_cold, noise 0.297 mV at ss_hot. Kept.
+- Left: the row stays in signoff/pending with 0.687 pJ. The levers that shorten the crowbar further (narrower
+  MR, wider MT1, weaker MT2) push the offset past its budget (MR W=0.7: 6.7 mV; MT1 W=0.6: 5.0 mV, scratch
+  runs); meeting 0.5 pJ needs a circuit change beyond sizes, such as a delayed clock for MT2.
