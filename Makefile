@@ -1,6 +1,6 @@
 # Outsar: builds every view from source into build/.
 #   make          xschem netlists of the leaf cells and the d_cosim library of the SAR logic
-#   make demo     the main job: the whole ADC at tt converting the eight static inputs
+#   make demo     the main job: the whole ADC at tt converting the static inputs
 #   make test     the project's own tests, signoff run on each configuration in signoff/, then signoff/pending
 #   make crossings  block benches at the crossing corners (not in CI), results in doc/crossings.md
 SHELL := /bin/bash
@@ -14,7 +14,7 @@ include xschem/Makefile.inc
 .DEFAULT_GOAL := all
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 
-.PHONY: all netlists cosim layout layout-plots demo check test crossings clean
+.PHONY: all netlists cosim layout layout-plots plots demo check test crossings clean
 all: netlists cosim build/rtl_gain.spice layout
 netlists: $(NETLIST)
 cosim: $(COSIM)
@@ -28,6 +28,11 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && rm -f $*.gds && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null; \
 	  test -s $*.gds || { tail -30 $*.log; echo "magic wrote no $*.gds"; exit 1; }
+
+# Datasheet plots from the last `signoff run signoff/outsar.toml` (Python with matplotlib: Tcl has no
+# plotting library here)
+plots:
+	python3 doc/plots/plots.py
 
 # Layout pictures for the documents (committed; regenerate with make layout-plots)
 layout-plots: $(DRAWN:%=doc/plots/%_layout.png)
@@ -51,7 +56,7 @@ build/rtl_gain.spice: rtl/outsar_sar.sv
 clean:
 	rm -rf build
 
-# The main job: the whole ADC at tt converting the eight static inputs (and the two over-range ones).
+# The main job: the whole ADC at tt converting the eight static inputs, the range ends and the over-range inputs
 demo: all
 	signoff sim signoff/outsar.toml static --corner tt
 	@grep -h '^conversion' build/signoff/outsar.sim.static/spec/static/tt/run.log

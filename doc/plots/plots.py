@@ -3,7 +3,7 @@
 
 Generated files: static_error.png (code error of the eight static inputs at each corner, from the static
 bench's runs) and offset.png (the comparator's offset over its 30 seeded samples at each corner, from the
-cmp_offset runs). Run `python3 doc/plots/plots.py` after a signoff run; needs matplotlib. Each PNG names the
+cmp_offset runs). Run `make plots` after a signoff run; needs matplotlib (pip install matplotlib). Each PNG names the
 run it was drawn from.
 """
 import glob
@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 RUN = "build/signoff/outsar/spec"
 OUT = os.path.dirname(os.path.abspath(__file__))
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
-SOURCE = "signoff run signoff/outsar.toml, schematic"
+SOURCE = "signoff run signoff/outsar.toml, comparator and switch extracted"
 
 
 def static_error():

@@ -1,0 +1,204 @@
+Design review
+=============
+
+Every finding of the plan's design review (R1 to R13), of the second review of the plan (cases 1 to 3), of
+the review of release 1 (F1 to F7) and of the review of the revised plan (P1 to P5), with the failing case,
+its severity, what was done and the test or run that answers it. Figures quoted in the status column come
+from the run named in the README's table of results unless the row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 22 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - status
+   * - R1
+     - The pre-set table was in logic levels while the drivers invert: at tt, +0.1 V held +0.4 V and read
+       1365 against 853.
+     - serious
+     - Table in bottom-plate levels; the logic drives DP = ~BP and DN = ~BN.
+     - ``static``, both polarities, every corner
+     - closed
+   * - R2
+     - No termination can cancel Cp (20 to 40 fF against a 6 to 12 fF unit): 1.4 to 1.8 LSB of gain error at
+       +-0.88 V.
+     - serious
+     - Fixed digital gain G = alpha in the logic (case 3 corrects the plan's 1/alpha), from the extracted tt
+       Cp/C_T; C_T = 6.15 pF.
+     - ``cp`` (alpha and gain_spread, every corner); ``static``
+     - closed: G = 0.99246, the middle of the extracted alphas; gain_spread at most 0.99 LSB over the
+       corners and 1.12 LSB over the crossings
+   * - R3
+     - Pre-set settling has two poles, driver and switch: 1.6 to 2.6 LSB of polarity-signed residue at ss_cold.
+     - serious
+     - Driver tau and Ron (C_T + Cp) each at most 3 ns at the worst corner.
+     - ``driver`` (row driver_tau), ``switch`` (switch_ron, switch_kick), ``ramp`` and ``static`` at ss_hot
+       and ss_cold
+     - closed
+   * - R4
+     - A ramp that stops at +-0.3 V caps the residue at 0.6 V, so the row could not fail.
+     - serious
+     - Full-slope ramps from 100 ns before the polarity comparison to 30 ns after sampling.
+     - ``ramp``, every corner; with F3's crossings the worst case is now inside the sweep
+     - closed; no planted fault on it yet (the faults of the model release)
+   * - R5
+     - .noise at a DC point with the clock high sees discharged integration nodes and a latched latch.
+     - serious
+     - First stage held at mid-integration, .noise weighted over the integration window (case 1).
+     - ``cmp_noise`` (extracted, ss_hot); ``scurve`` (row noise_method)
+     - closed
+   * - R6
+     - The first conversion after reset was VALID with empty boost capacitors.
+     - serious
+     - Reset state is hold; VALID low for the first conversion; start-up bench from VDD = 0.
+     - ``startup`` at tt, ss_hot, ss_cold (rows startup, startup_valid, startup_boost) and the planted fault
+       first_conversion_valid (see F4, P2); the Icarus reset test comes with the model release
+     - closed for the circuit; the reset test is pending (reset_test)
+   * - R7
+     - Ron budgeted at ss_cold, but ss_hot is worse at Vgs = 1.4 V: about 600 ohm and 2 LSB of residue.
+     - moderate
+     - Ron at the worse of ss_hot and ss_cold, at VIN = 1.25 V.
+     - ``switch`` (row switch_ron), every corner and the crossings; ``switch_ron_drawn`` on the extracted cell
+     - closed
+   * - R8
+     - Decisions captured on the comparator's resetting edge: a race that d_cosim cannot lose.
+     - serious
+     - SR latch at the comparator output; the flow's SDC constrains the comparator loop.
+     - ``cmp_speed`` with the latch; the flow's timing (model release)
+     - latch closed; SDC pending (flow)
+   * - R9
+     - Bootstrap stress at the start of track: the switch's gate to drain reached 2.7 to 3 V at ff_cold.
+     - serious
+     - Every device held to 1.98 V, steady or at track start, with full-scale steps and 10% over-range.
+     - ``stress`` at ff_hot and ff_cold (row switch_stress)
+     - open: 2.000 V at ff_hot on the drawn switch after three recorded attempts (doc/failures.md), in
+       signoff/pending
+   * - R10
+     - The driver's pfet_01v8 pull-up on VREFP is near threshold at ss_cold.
+     - serious
+     - Low-threshold devices with the PMOS well on VREFP and the NMOS body on VREFN.
+     - ``driver`` at every corner and the crossings
+     - closed
+   * - R11
+     - Offset and input capacitance budgets contradicted each other; the kit's voff slope was ignored.
+     - moderate
+     - Pair sized from both slopes; its input capacitance goes into Cp, which G corrects.
+     - ``cmp_offset``, 30 samples at five corners
+     - closed
+   * - R12
+     - CI time: 1,500 model parses for the offset search, 40 to 125 minutes of transients.
+     - minor
+     - Offset bisected inside one run; static inputs in one transient; CI time reported.
+     - CI's total time in the README
+     - closed
+   * - R13
+     - The noise formula used VDD as the integration swing; a double tail swings about VDD - Vthn.
+     - minor
+     - Formula with the first stage's swing.
+     - ``cmp_noise`` against the hand estimate in doc/comparator.md
+     - closed
+   * - case 1
+     - Integrating .noise from 1/T up reads an integration's noise about 4.4 times low.
+     - serious
+     - The input-referred density is weighted with sinc^2 over the measured T (e^2/(2T) for white noise).
+     - ``cmp_noise``; ``scurve`` with an injected noise of known density (row noise_method, ss_hot); the fit
+       has known-answer tests (tests/scurve_fit_test.tcl)
+     - closed
+   * - case 2
+     - The pre-set kick (150 mV a side, 29 ns before the end of sampling) settles through the source too, and
+       no source limit was stated.
+     - moderate
+     - At most 100 ohm a side in the datasheet; every whole-ADC bench drives through it.
+     - ``switch`` (row switch_kick)
+     - closed
+   * - case 3
+     - G = 1/alpha doubles the gain error, and with G < 1 the codes 0 and 1535 become unreachable.
+     - serious
+     - G = alpha; saturation detected before scaling.
+     - ``static`` (row overrange, every corner)
+     - closed
+   * - F1
+     - The search reached only +-768 alpha LSB: codes 1 to 6 and 1530 to 1534 never occurred and inputs between
+       0.892 and 0.9 V read up to 7 LSB wrong (tt).
+     - serious
+     - Range shift of 280.5 LSB: bits 4 and 3 and a 1u unit move with the MSB half in the pre-set, so the
+       search reaches alpha (768 + 24.5) LSB.
+     - ``cp`` (row reach, every corner and the crossings); ``static`` at +-763 LSB (rows range_ends at tt and
+       range_ends_corners)
+     - closed: reach at least 785.6 LSB; range_ends 0 LSB at tt and 1 LSB at worst
+   * - F2
+     - gain_spread was checked only with the MIM and MOS corners moving together: ss transistors with cap_low
+       gave 1.41 LSB.
+     - minor
+     - Part of the crossings.
+     - ``make crossings`` (ss_rc_low and ff_rc_high), doc/crossings.md
+     - closed: C_T 6.15 to 8.0 pF and G centred on the spread; 1.12 LSB at the worst crossing
+       (doc/crossings.md)
+   * - F3
+     - The ramp's crossings missed the worst case, a crossing just after the decision instant: 466 mV at tt
+       against the bench's 398 mV.
+     - serious
+     - Six crossings over 0.25 to 1.5 times the comparator's decision time at the corner, both slopes.
+     - ``ramp``, every corner
+     - closed: 504 mV at worst (ss_cold), against 600 mV
+   * - F4
+     - The start-up bench could not fail: reset held SMP low during the ramp, so the boost capacitors were full.
+     - serious
+     - RST_N released while VDD rises (at 60%); figures for VALID pulses in the first conversion, every
+       VALID-flagged code, and the boost voltage at the first VALID-flagged track.
+     - ``startup`` at tt, ss_hot, ss_cold; fault first_conversion_valid
+     - closed: no VALID pulse in the first conversion, every VALID-flagged code within 1 LSB, boost
+       capacitors at 1.0 VDD; the planted patch fails startup_valid
+   * - F5
+     - A VCVS and a trrandom source stood in the product's top netlist.
+     - minor
+     - The noise injection lives in the ramp bench's own copy of the top (benches/ramp.tcl).
+     - ``ramp``; spice/outsar_adc.spice holds no ideal element
+     - closed
+   * - F6
+     - analog_uw credited the power that VREFN absorbs: the total read 24 to 56% low.
+     - minor
+     - Each source's delivered power, none credited for one that absorbs; VREFP and VREFN currents printed.
+     - ``power`` at tt
+     - closed: 18.4 uW delivered at tt (VDD 11.1 uW, VREFP 7.3 uW at 6.6 uA; VREFN absorbs 6.6 uA)
+   * - F7
+     - The xschem leaves were devices in a grid joined only by labels.
+     - serious (for a reader)
+     - Every leaf redrawn with wires, with a symbol and a picture.
+     - netgen and a byte comparison of old and new netlists (doc/schematics.md)
+     - closed: all four netlists identical
+   * - P1
+     - Codes at +-765 LSB held to 2 LSB could not see a short range (tt with no fix reads 2 LSB there).
+     - serious
+     - The reach figure and codes at +-763 LSB.
+     - ``cp`` (reach), ``static`` (range_ends, range_ends_corners)
+     - as F1
+   * - P2
+     - F4's first fix still could not fail: the first VALID code comes a whole conversion after reset.
+     - serious
+     - The three start-up figures and a planted logic patch that flags conversion 1 VALID.
+     - ``startup``; fault first_conversion_valid (fails startup_valid)
+     - as F4
+   * - P3
+     - Leaves alone read alpha 0.9958 against 0.9926, so a model from them is 2.4 LSB off at +-0.88 V.
+     - serious
+     - The model bench takes weights and Cp through the whole top in its hold state.
+     - model_agreement (model release)
+     - pending (model)
+   * - P4
+     - With G < 1 code 768 was twice as wide (x = -1 and x = 0 both gave 768).
+     - minor
+     - The shift ends in half a LSB, so no threshold sits at zero; the doubled codes are now 768 -+ 67, 201,
+       ... (doc/sar_logic.md, Expected DNL pattern).
+     - the logic bench at the code boundaries (model release)
+     - fixed in the logic; its bench is pending (logic_bench)
+   * - P5
+     - The x1 model could not share the RTL: +0.1 V gave 1107 against 853.
+     - minor
+     - A compensation-enable input in the logic, tied on in the top.
+     - logic bench with compensation on and off; sndr_gain (model release)
+     - pending (model)
