@@ -1,5 +1,5 @@
 # Outsar: builds every view from source into build/.
-#   make          xschem netlists of the leaf cells and the d_cosim library of the SAR logic
+#   make          xschem netlists of the leaf cells, the d_cosim library of the SAR logic and the two layouts
 #   make demo     the main job: the whole ADC at tt converting the static inputs
 #   make test     the project's own tests, signoff run on each configuration in signoff/, then signoff/pending
 #   make crossings  block benches at the crossing corners (not in CI), results in doc/crossings.md

@@ -129,7 +129,7 @@ from the run named in the README's table of results unless the row names another
        search reaches alpha (768 + 24.5) LSB.
      - ``cp`` (row reach, every corner and the crossings); ``static`` at +-763 LSB (rows range_ends at tt and
        range_ends_corners)
-     - closed: reach at least 785.6 LSB; range_ends 0 LSB at tt and 1 LSB at worst
+     - closed: reach at least 785.6 LSB; range_ends 0 LSB at tt and 2 LSB at worst
    * - F2
      - gain_spread was checked only with the MIM and MOS corners moving together: ss transistors with cap_low
        gave 1.41 LSB.
@@ -144,7 +144,7 @@ from the run named in the README's table of results unless the row names another
      - serious
      - Six crossings over 0.25 to 1.5 times the comparator's decision time at the corner, both slopes.
      - ``ramp``, every corner
-     - closed: 504 mV at worst (ss_cold), against 600 mV
+     - closed: 505 mV at worst (ss_cold), against 600 mV
    * - F4
      - The start-up bench could not fail: reset held SMP low during the ramp, so the boost capacitors were full.
      - serious
@@ -164,7 +164,7 @@ from the run named in the README's table of results unless the row names another
      - minor
      - Each source's delivered power, none credited for one that absorbs; VREFP and VREFN currents printed.
      - ``power`` at tt
-     - closed: 18.4 uW delivered at tt (VDD 11.1 uW, VREFP 7.3 uW at 6.6 uA; VREFN absorbs 6.6 uA)
+     - closed: 17.9 uW delivered at tt (VDD 10.6 uW, VREFP 7.3 uW at 6.6 uA; VREFN absorbs 6.6 uA)
    * - F7
      - The xschem leaves were devices in a grid joined only by labels.
      - serious (for a reader)

@@ -47,7 +47,7 @@ Offset (R11), both mismatch slopes of the kit. The combined library applies only
 parameters (`parameters/invariant.spice`, `libs.ref/.../*mismatch.corner.spice`) also give a voff slope:
 nfet_01v8 7.0 mV.um, nfet_01v8_lvt 0, pfet_01v8 0 (0.007 in one sub-bin). In weak and moderate inversion a
 voff shift acts like a vth shift, so the two add in quadrature. Pair sigma = A sqrt(2/WL), times the
-sensitivity to the input, which I measured by putting a 10 mV source in series with one gate (cmp_offset, no
+sensitivity to the input, measured by putting a 10 mV source in series with one gate (cmp_offset, no
 mismatch; script build/scratch/cmp/sens/sens.sh). Columns: first cut at tt, first cut at ss_cold, this version
 (MT1 W=0.42, MT2 W=0.85, no CFN/CFP) at ss_cold:
 
@@ -67,9 +67,10 @@ through MR, the second costs a little too (longer integration), paid for by remo
 PMOS did not help: the sensitivity grows faster than their mismatch falls (sizes table). An nfet_01v8 input
 pair of the same area would give 4.5 mV by both slopes (7.76 mV.um), against 3.15 mV for the lvt pair.
 
-## Measured (schematic, ngspice 45, `signoff sim signoff/outsar.toml <bench> --corner ...`)
+## Measured on the schematic of release 1 (ngspice 45, `signoff sim signoff/outsar.toml <bench> --corner ...`)
 
-Current version (MT1 W=0.42, MT2 W=0.85, no CFN/CFP); runs under build/signoff/outsar.sim.<bench>/.
+Release 1's version (MT1 W=0.42, MT2 W=0.85, MR1/MR2 W=2, no CFN/CFP), on the schematic. The drawn cell
+(MR1/MR2 W=1.5) is measured extracted: see the Layout section below and the README's table of results.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | deck |
 |---|---|---|---|---|---|---|
@@ -77,7 +78,7 @@ Current version (MT1 W=0.42, MT2 W=0.85, no CFN/CFP); runs under build/signoff/o
 | t_dec_ns (0.3 mV, CM 0.6 and 1.1 V, both signs) | 2.42 | 2.92 | 4.17 | 1.78 | 2.30 | cmp_speed.sp |
 | t_large_ns (six large inputs, 0.35..1.25 V), errors | 1.38, 0 | 1.80, 0 | 2.17, 0 | 1.07, 0 | 1.19, 0 | cmp_speed.sp |
 | e_pj (per decision, outputs toggling, 10 fF loads) | 0.479 | 0.359 | 0.326 | 0.706 | 0.597 | cmp_speed.sp |
-| kick_mv (common-mode step of a 6.2 pF top plate, 10 mV input) | 3.25 | 3.29 | 2.66 | 3.86 | 3.23 | cmp_speed.sp |
+| kick_mv (common-mode step of a 6.2 pF top plate, 10 mV input; 8.1 pF since release 2) | 3.25 | 3.29 | 2.66 | 3.86 | 3.23 | cmp_speed.sp |
 | vn_mv | | 0.325 (first stage 0.317, T 1.14 ns, e 15.4 nV/rtHz, A1 13.9) | | | | cmp_noise.sp |
 
 The energy row of the specification is at tt only (0.5 pJ); at ff the figure was above 0.5 pJ before this
