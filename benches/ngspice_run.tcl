@@ -39,6 +39,27 @@ proc bench::write_file {path text} {
     close $channel
 }
 
+# A test-case file of "name value ..." lines, numbers only, # for comments; every key named must be there
+proc bench::read_settings {path keys} {
+    variable root
+    set settings [dict create]
+    foreach line [split [bench::read_file [file join $root $path]] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set values [lrange $line 1 end]
+        if {[llength $values] == 0 || "0" in [lmap value $values {string is double -strict $value}]} {
+            bench::fail "unreadable line in $path: $line"
+        }
+        dict set settings [lindex $line 0] $values
+    }
+    foreach key $keys {
+        if {![dict exists $settings $key]} {
+            bench::fail "$path has no $key"
+        }
+    }
+    return $settings
+}
+
 # Copy a deck into the run folder with the corner's header and cells first. Relative .include files are
 # copied too (with $ROOT filled in); edits is a list of {old new} string replacements applied to the copy
 # of every file.

@@ -2,7 +2,9 @@
 source [file join [file dirname [info script]] ngspice_run.tcl]
 bench::init ramp
 
-set slope 2.77e6
+# Slope and crossings
+set crossings [bench::read_settings tests/cases/ramp_crossings.txt {slope offsets_ns decision_fractions}]
+set slope [dict get $crossings slope]
 set t0 250e-9
 set tc 1e-6
 set t_polarity 187.5e-9
@@ -16,8 +18,8 @@ set speed [bench::figures [bench::run [bench::write_deck benches/cmp_speed.sp sp
 set t_decision [expr {[bench::figure $speed t_dec_ns speed] * 1e-9}]
 
 # Crossings: before, at and after the polarity comparison, then over the decision time; both slopes
-set offsets {-50e-9 0 30e-9}
-foreach fraction {0.25 0.5 0.75 1.0 1.25 1.5} {
+set offsets [lmap ns [dict get $crossings offsets_ns] {expr {$ns * 1e-9}}]
+foreach fraction [dict get $crossings decision_fractions] {
     lappend offsets [expr {$fraction * $t_decision}]
 }
 set slots {}

@@ -11,12 +11,8 @@ Outsar static bench: the whole ADC on transistors converting eight static inputs
 .include spice/outsar_adc.spice
 
 .param lsb = {2*(vrefp-vrefn)/1024}
-* the eight inputs, in LSB: both ends of the range, both signs close to zero, and inputs whose held residues
-* are alternating bit patterns (0101010110, 1001010101, 0110101010, 1010101010 as c) on both polarities, so that
-* every DAC bit of each side is exercised both ways. With an ideal DAC this set shows any swap of two adjacent
-* bits' capacitors on either side (a hand model of the search; doc/failures.md)
-.param n1=-750 n2=-426 n3=-171 n4=-9 n5=7 n6=170 n7=426 n8=750
-.param ne1=-763 ne2=763
+* the eight inputs and the range ends, in LSB
+.include tests/cases/static_inputs.spice
 * conversion slots start at t0 = 250 ns (the logic starts the first conversion at the third CLK rise after
 * RST_N is released at 105 ns: 125, 187.5, 250 ns) and every 1 us;
 * each input changes 600 ns into the slot before its own, while the switches are off, and is still for 250 ns

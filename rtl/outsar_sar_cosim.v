@@ -14,10 +14,11 @@
 // vector to its MOST significant bit. Node order (the port order of outsar_sar):
 //
 //   inputs                      outputs
-//   ins[3]      CLK  (first)    outa[17]    SMP    (first)
-//   ins[2]      RST_N           outa[16]    CMPCLK
-//   ins[1]      CMPP            outa[15:6]  DP[9:0]  DP9 first ... DP0
-//   ins[0]      CMPN (last)     outa[5]     DPU
+//   ins[4]      CLK  (first)    outa[17]    SMP    (first)
+//   ins[3]      RST_N           outa[16]    CMPCLK
+//   ins[2]      COMP_EN         outa[15:6]  DP[9:0]  DP9 first ... DP0
+//   ins[1]      CMPP            outa[5]     DPU
+//   ins[0]      CMPN (last)
 //                               outa[4:0]   DN[9:5]  DN9 first ... DN5
 //                               outb[17:13] DN[4:0]  DN4 first ... DN0
 //                               outb[12]    DNU
@@ -25,20 +26,21 @@
 //                               outb[0]     VALID  (last)
 //
 // Example (36 output nodes):
-//   a_sar [clk rst_n cmpp cmpn] [smp cmpclk dp9 ... dp0 dpu dn9 ... dn0 dnu d10 ... d0 valid] null sar
+//   a_sar [clk rst_n comp_en cmpp cmpn] [smp cmpclk dp9 ... dp0 dpu dn9 ... dn0 dnu d10 ... d0 valid] null sar
 //   .model sar d_cosim simulation="/absolute/path/build/cosim/outsar_sar.so" delay=...
 // d_cosim's output delay defaults to 1 ns: set it. A relative simulation path is looked up under ngspice's
 // library directory first; an absolute path is safest. A library that fails to load is only a warning:
 // ngspice runs on with the outputs held at 0, so a bench must check its log.
 `timescale 1ns/1ps
 module outsar_sar_cosim (
-    input  wire [3:0]  ins,
+    input  wire [4:0]  ins,
     output wire [17:0] outa,
     output wire [17:0] outb
 );
     outsar_sar u_sar (
-        .CLK    (ins[3]),
-        .RST_N  (ins[2]),
+        .CLK    (ins[4]),
+        .RST_N  (ins[3]),
+        .COMP_EN(ins[2]),
         .CMPP   (ins[1]),
         .CMPN   (ins[0]),
         .SMP    (outa[17]),

@@ -73,9 +73,9 @@ XDRVN DNB9 DNB8 DNB7 DNB6 DNB5 DNB4 DNB3 DNB2 DNB1 DNB0 BN9 BN8 BN7 BN6 BN5 BN4 
 XCMP TOPP TOPN CMPCLKB CMPP CMPN VDD VSS outsar_comparator
 
 * --- SAR logic (rtl/outsar_sar.sv) in d_cosim, built by Verilator (make cosim) ---
-* input vector, most significant bit first: CLK RST_N CMPP CMPN
-ASARIN [CLK RST_N CMPP CMPN] [LCLK LRSTN LCMPP LCMPN] outsar_sar_in
-ASAR [LCLK LRSTN LCMPP LCMPN]
+* input vector, most significant bit first: CLK RST_N COMP_EN CMPP CMPN; the compensation is tied on (VDD)
+ASARIN [CLK RST_N VDD CMPP CMPN] [LCLK LRSTN LCOMP LCMPP LCMPN] outsar_sar_in
+ASAR [LCLK LRSTN LCOMP LCMPP LCMPN]
 + [LSMP LCMPCLK LDP9 LDP8 LDP7 LDP6 LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDPU LDN9 LDN8 LDN7 LDN6 LDN5 LDN4 LDN3 LDN2 LDN1 LDN0
 +  LDNU LD10 LD9 LD8 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 LVALID] null outsar_sar_logic
 ASAROUT [LSMP LCMPCLK LDP9 LDP8 LDP7 LDP6 LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDPU

@@ -1,0 +1,29 @@
+Outsar model bench: DAC bit weights of both sides through the whole top in its hold state
+* Run by benches/model.tcl, which puts a 0 V source with an AC magnitude in series with every bottom-plate
+* line of its copy of the top (VW<line>). The whole ADC is held in reset: switches off, comparator in reset,
+* DAC lines driven. One AC run a line gives that bit's top-plate step over its bottom-plate step, with Cp.
+.include spice/outsar_adc.spice
+VDD vdd 0 {vdd}
+VREFP vrefp 0 {vrefp}
+VREFN vrefn 0 {vrefn}
+VCLK clk 0 0
+VRST rst_n 0 0
+VINP vinp 0 {vcm}
+VINN vinn 0 {vcm}
+XADC vinp vinn vrefp vrefn clk rst_n d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 outsar_adc
+IACP 0 xadc.topp DC 0 AC 0
+.control
+set num_threads=1
+op
+
+* total top-plate capacitance, for kT/C
+alter @iacp[acmag] = 1
+ac lin 1 1meg 1meg
+let c_top = 1/(2*pi*1e6*abs(v(xadc.topp)))
+echo "c_top = $&c_top"
+alter @iacp[acmag] = 0
+
+* one AC run a line, written by benches/model.tcl
+WEIGHT_RUNS
+.endc
+.end

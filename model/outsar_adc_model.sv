@@ -1,0 +1,196 @@
+// Real-number model of the Outsar ADC around the SAR logic itself (rtl/outsar_sar.sv). The top plates
+// follow the inputs while SMP is high and hold them, with the switch's error, kT/C noise and the pre-set
+// residue, when it falls; every later bottom-plate step moves a top plate by its bit's weight times Vref.
+// The comparator decides on the top-plate difference plus its offset and Gaussian noise. Parameters come
+// from a file (+outsar_params=FILE) written by the model bench at one corner, or from set_ideal().
+`timescale 1ns/1ps
+module outsar_adc_model (
+    input  real         VINP,
+    input  real         VINN,
+    input  real         VREFP,
+    input  real         VREFN,
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        COMP_EN,
+    output logic        SMP,
+    output logic        CMPCLK,
+    output logic [10:0] D,
+    output logic        VALID
+);
+
+    localparam int  SWITCH_POINTS = 16;
+    localparam real K_BOLTZMANN   = 1.380649e-23;
+    localparam real T_DECISION    = 3.0;       // ns; any delay inside the CMPCLK pulse gives the same codes
+
+    // the shared logic
+    logic       cmpp;
+    logic [9:0] dp, dn;
+    logic       dpu, dnu;
+
+    outsar_sar sar (
+        .CLK(CLK), .RST_N(RST_N), .COMP_EN(COMP_EN), .CMPP(cmpp), .CMPN(!cmpp),
+        .SMP(SMP), .CMPCLK(CMPCLK), .DP(dp), .DPU(dpu), .DN(dn), .DNU(dnu), .D(D), .VALID(VALID)
+    );
+
+    // bottom-plate levels: the drivers invert
+    wire [9:0] bp  = ~dp;
+    wire [9:0] bn  = ~dn;
+    wire       bpu = ~dpu;
+    wire       bnu = ~dnu;
+
+    // parameters: bit weights (top-plate step over bottom-plate step), comparator, switch
+    real weight_p [10];
+    real weight_n [10];
+    real weight_pu, weight_nu;
+    real c_top;                 // top-plate capacitance a side, for kT/C
+    real temp_c;
+    real noise_rms;             // comparator input noise
+    real offset;                // comparator input offset, added to TOPP - TOPN
+    real residue_ratio;         // unsettled share of the pre-set kick at the end of sampling
+    real switch_vin [SWITCH_POINTS];
+    real switch_err [SWITCH_POINTS];
+    int  switch_count;
+    int unsigned seed;
+
+    // ideal converter: binary weights scaled by alpha, no noise, offset or switch error
+    task automatic set_ideal(input real alpha);
+        int units [10] = '{2, 4, 8, 16, 32, 64, 128, 256, 256, 256};
+        for (int i = 0; i < 10; i++) begin
+            weight_p[i] = alpha * units[i] / 1024.0;
+            weight_n[i] = alpha * units[i] / 1024.0;
+        end
+        weight_pu     = alpha / 1024.0;
+        weight_nu     = alpha / 1024.0;
+        c_top         = 0.0;
+        temp_c        = 27.0;
+        noise_rms     = 0.0;
+        offset        = 0.0;
+        residue_ratio = 0.0;
+        switch_count  = 0;
+        seed          = 1;
+    endtask
+
+    // parameter file: one "name value" a line; weights as weight_p0 .. weight_p9, weight_pu, and the same
+    // for n; switch points as switch_vin and switch_err pairs in rising order of vin
+    task automatic load(input string path);
+        int    fd, count, bit_index;
+        string name;
+        real   value, vin;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "outsar_adc_model: cannot open %s", path);
+        switch_count = 0;
+        while (!$feof(fd)) begin
+            count = $fscanf(fd, "%s %f\n", name, value);
+            if (count != 2) $fatal(1, "outsar_adc_model: unreadable line in %s", path);
+            if      (name == "c_top")         c_top = value;
+            else if (name == "temp_c")        temp_c = value;
+            else if (name == "noise_rms")     noise_rms = value;
+            else if (name == "offset")        offset = value;
+            else if (name == "residue_ratio") residue_ratio = value;
+            else if (name == "seed")          seed = int'(value);
+            else if (name == "weight_pu")     weight_pu = value;
+            else if (name == "weight_nu")     weight_nu = value;
+            else if (name == "switch_vin")    vin = value;
+            else if (name == "switch_err") begin
+                if (switch_count == SWITCH_POINTS) $fatal(1, "outsar_adc_model: too many switch points");
+                switch_vin[switch_count] = vin;
+                switch_err[switch_count] = value;
+                switch_count++;
+            end
+            else if ($sscanf(name, "weight_p%d", bit_index) == 1 && bit_index >= 0 && bit_index <= 9)
+                weight_p[bit_index] = value;
+            else if ($sscanf(name, "weight_n%d", bit_index) == 1 && bit_index >= 0 && bit_index <= 9)
+                weight_n[bit_index] = value;
+            else
+                $fatal(1, "outsar_adc_model: unknown parameter %s in %s", name, path);
+        end
+        $fclose(fd);
+    endtask
+
+    initial begin
+        string path;
+        set_ideal(1.0);
+        if ($value$plusargs("outsar_params=%s", path)) load(path);
+    end
+
+    // Gaussian draws: xorshift32 and Box-Muller, so that every simulator gives the same sequence
+    function automatic real uniform();
+        seed = seed ^ (seed << 13);
+        seed = seed ^ (seed >> 17);
+        seed = seed ^ (seed << 5);
+        return (real'(seed) + 0.5) / 4294967296.0;
+    endfunction
+
+    function automatic real gauss();
+        real u1, u2;
+        u1 = uniform();
+        u2 = uniform();
+        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+    endfunction
+
+    // switch error: held value minus input, linear between the characterised points
+    function automatic real switch_error(input real vin);
+        if (switch_count == 0) return 0.0;
+        if (vin <= switch_vin[0]) return switch_err[0];
+        for (int i = 1; i < switch_count; i++)
+            if (vin <= switch_vin[i])
+                return switch_err[i - 1] + (switch_err[i] - switch_err[i - 1])
+                       * (vin - switch_vin[i - 1]) / (switch_vin[i] - switch_vin[i - 1]);
+        return switch_err[switch_count - 1];
+    endfunction
+
+    // DAC of each side: the top-plate step of a bottom-plate word, in units of Vref
+    function automatic real dac_p(input logic [9:0] bits, input logic unit);
+        real sum = weight_pu * unit;
+        for (int i = 0; i < 10; i++)
+            sum += weight_p[i] * bits[i];
+        return sum;
+    endfunction
+
+    function automatic real dac_n(input logic [9:0] bits, input logic unit);
+        real sum = weight_nu * unit;
+        for (int i = 0; i < 10; i++)
+            sum += weight_n[i] * bits[i];
+        return sum;
+    endfunction
+
+    // sampling: the held top plates and the bottom plates they were sampled against
+    real        held_p, held_n;
+    logic [9:0] bp_s, bn_s;
+    logic       bpu_s, bnu_s;
+
+    always @(negedge SMP) begin
+        real kick, ktc;
+        bp_s  = bp;
+        bn_s  = bn;
+        bpu_s = bpu;
+        bnu_s = bnu;
+        kick  = (VREFP - VREFN) * (dac_p(bp, bpu) - dac_p(10'b10_0000_0000, 1'b0));
+        ktc   = (c_top > 0.0) ? $sqrt(K_BOLTZMANN * (temp_c + 273.15) / c_top) : 0.0;
+        held_p = VINP + switch_error(VINP) + residue_ratio * kick + ktc * gauss();
+        kick  = (VREFP - VREFN) * (dac_n(bn, bnu) - dac_n(10'b10_0000_0000, 1'b0));
+        held_n = VINN + switch_error(VINN) + residue_ratio * kick + ktc * gauss();
+    end
+
+    // top plates: the inputs while tracking, the held values moved by the DAC while holding
+    function automatic real top_p();
+        if (SMP) return VINP;
+        return held_p + (VREFP - VREFN) * (dac_p(bp, bpu) - dac_p(bp_s, bpu_s));
+    endfunction
+
+    function automatic real top_n();
+        if (SMP) return VINN;
+        return held_n + (VREFP - VREFN) * (dac_n(bn, bnu) - dac_n(bn_s, bnu_s));
+    endfunction
+
+    // comparator with its output latch: decides after CMPCLK rises and holds until the next
+    initial cmpp = 1'b0;
+
+    always @(posedge CMPCLK) begin
+        real difference;
+        #(T_DECISION);
+        difference = top_p() - top_n() + offset + noise_rms * gauss();
+        cmpp = (difference > 0.0);
+    end
+
+endmodule

@@ -269,3 +269,13 @@
 - Left: the row stays in signoff/pending with 0.687 pJ. The levers that shorten the crowbar further (narrower
   MR, wider MT1, weaker MT2) push the offset past its budget (MR W=0.7: 6.7 mV; MT1 W=0.6: 5.0 mV, scratch
   runs); meeting 0.5 pJ needs a circuit change beyond sizes, such as a delayed clock for MT2.
+
+## outsar_sar: digital gain centred without the shift unit
+- What: the model bench's per-bit weights at tt read a LSB step of 0.99173 of its nominal size, while the cp
+  bench's alpha was 0.99271 and G = 0.99246 sat between the corners' alphas. Every code at full scale came
+  out about 0.5 LSB too large at tt.
+- Cause: alpha was taken as C_T/(C_T + Cp), but C_T includes the 1u shift unit that release 2 added, while a
+  LSB is 2 units of the 1024-unit binary array. The unit loads the top plate like Cp, so the search's gain is
+  (1024/1025) C_T/(C_T + Cp).
+- Fix: the cp bench's alpha includes the factor 1024/1025, and G was centred again on the corrected
+  extracted range (0.99001 to 0.99297): GAIN_Q 32521 to 32489. The doubled codes moved (doc/sar_logic.md).

@@ -5,7 +5,7 @@ wrapper for Verilator), `rtl/Makefile.inc` (builds `build/cosim/outsar_sar.so` w
 
 ## Ports
 
-`CLK RST_N CMPP CMPN` in; `SMP CMPCLK DP[9:0] DPU DN[9:0] DNU D[10:0] VALID` out. DAC words are
+`CLK RST_N COMP_EN CMPP CMPN` in; `SMP CMPCLK DP[9:0] DPU DN[9:0] DNU D[10:0] VALID` out. DAC words are
 bottom-plate levels BP/BN (1 = VREFP) inside the logic; the drivers invert, so the outputs are DP = ~BP,
 DN = ~BN (review R1). Bit order a side: [9] MSBH 256u, [8] MSBL 256u, [7:0] 256u, 128u, ..., 2u. DPU and DNU
 drive the 1u shift unit of each side, which moves only with the pre-set. CMPN is not used (the SR latch
@@ -71,26 +71,43 @@ bottom-plate step reach the top plate scaled by alpha = C_T/(C_T + Cp). The inpu
 sampled on the top plate directly), so to quantisation m = Vin/(alpha LSB): the raw code is too large by
 1/alpha, and G = alpha corrects it (second review, correction 1; the plan's G = 1/alpha was wrong).
 
-In the RTL: `GAIN_Q = 32521`, G = 0.992462. The top-plate bench (benches/cp.sp) with the drawn core
-extracted reads Cp = 57 to 62 fF (switch and comparator as drawn, the 20 fF wire estimate of the undrawn
-array) against C_T = 8.04 pF at tt, 6.67 pF with low MIM and 9.58 pF with high MIM. alpha is 0.99271 at tt,
-0.99098 at its lowest (ss transistors with low MIM, a crossing) and 0.99394 at its highest (ff transistors
-with high MIM). G sits in the middle of that spread, so every corner and crossing stays within 1.13 LSB at
-+-0.88 V (project row gain_spread, 1.2 LSB); the tt value would leave 1.31 LSB at the low-MIM crossing
-(review of release 1, F2). The product is built as m + floor((2^14 - m GAIN_C) / 2^15) with
-GAIN_C = 2^15 - GAIN_Q = 247, equal to floor(m GAIN_Q / 2^15 + 1/2), so only a small multiplier is needed.
+In the RTL: `GAIN_Q = 32489`, G = 0.991486. A LSB step is 2 units of the 1024-unit binary array, while the
+top plate also carries the 1u shift unit and Cp, so the gain of the search is alpha = C_B/(C_T + Cp) with
+C_B = 1024 units and C_T = 1025 units. The top-plate bench (benches/cp.sp) with the drawn core extracted reads
+Cp = 57 to 62 fF (switch and comparator as drawn, the 20 fF wire estimate of the undrawn array) against
+C_T = 8.04 pF at tt, 6.67 pF with low MIM and 9.58 pF with high MIM. alpha is 0.99174 at tt, 0.99001 at its
+lowest (ss transistors with low MIM, a crossing) and 0.99297 at its highest (ff transistors with high MIM).
+G sits in the middle of that spread, so every corner and crossing stays within 1.12 LSB at +-0.88 V (project
+row gain_spread, 1.2 LSB). Release 2 centred G on C_T/(C_T + Cp) and left out the unit, which put every
+corner 0.1% (0.73 LSB at full scale) off; the model bench's per-bit weights showed it (doc/failures.md).
+(review of release 1, F2). The RTL works in half LSBs (m2 = 2 m, below) and forms G m2 / 2 + 1/2 as
+(2^15 m2 - GAIN_C m2 + 2^15) / 2^16 with GAIN_C = 2^15 - GAIN_Q = 247, so only a small multiplier is needed.
 
 ## Expected DNL pattern
 
 Each raw bin m is alpha LSB wide and maps to one output code, so with G = alpha < 1 roughly one code in
 1/(1 - G) = 135 receives two raw bins. Code n is doubled when floor(G m + 1/2) = floor(G (m + 1) + 1/2) = n - 768
-for some m. For GAIN_Q = 32521 the doubled codes are
+for some m. For GAIN_Q = 32489 the doubled codes are
 
-    44, 176, 307, 439, 571, 702, 834, 965, 1097, 1229, 1360, 1492
+    11, 128, 244, 360, 477, 593, 710, 826, 943, 1059, 1176, 1292, 1408, 1525
 
-(768 -+ 66, 197, 329, 461, 592, 724), each 2 G LSB wide (DNL +0.985); every other code from 1 to 1534 is
-G LSB wide (DNL -0.0075), for a DAC whose alpha equals G. No code is missing. Codes 0 and 1535 also hold every input beyond the range.
+(768 -+ 58, 175, 291, 408, 524, 640, 757), each 2 G LSB wide (DNL +0.983); every other code from 1 to 1534 is
+G LSB wide (DNL -0.0085), for a DAC whose alpha equals G. No code is missing. Codes 0 and 1535 also hold every input beyond the range.
 The list follows from GAIN_Q alone and changes with it.
+
+## Compensation disabled (COMP_EN low)
+
+COMP_EN is tied high in the top. The model's x1 mode drives it low, and the later range pin will reuse it.
+It is sampled once a conversion, at the rising edge that starts cycle 0, so a change takes effect at the
+next conversion. With it low, cycle 3 has no polarity comparison (CMPCLK pulses 10 times a conversion), no
+pre-set is applied and there is no shift. The converter is then a plain x1 SAR over +-Vref (+-512 LSB):
+
+    m2 = 2 c - 1023 (half LSBs),   D = 768 + floor(G m2 / 2 + 1/2)
+
+With the compensation on, m2 = 2 c - 1023 + (2p - 1) 561 = 2 m, which is the rule above. Saturation is then
+c = 0 alone (D = 256) and c = 1023 alone (D = 1279), the ends of the x1 range in the same code scale, so a
+signal reads the same code in both modes. Without the extra reach of the shift the search covers only
++-508 LSB at alpha = 0.992, so codes 257 to 260 and 1276 to 1278 never occur in x1 mode.
 
 ## Saturation rule
 
