@@ -87,7 +87,7 @@ module outsar_adc_model (
             else if (name == "noise_rms")     noise_rms = value;
             else if (name == "offset")        offset = value;
             else if (name == "residue_ratio") residue_ratio = value;
-            else if (name == "seed")          seed = int'(value);
+            else if (name == "seed")          seed = (value >= 1.0) ? int'(value) : 1;
             else if (name == "weight_pu")     weight_pu = value;
             else if (name == "weight_nu")     weight_nu = value;
             else if (name == "switch_vin")    vin = value;

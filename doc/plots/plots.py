@@ -2,9 +2,11 @@
 """Draws the datasheet's plots (doc/plots/*.png) from the logs of the last `signoff run signoff/outsar.toml`.
 
 Generated files: static_error.png (code error of the eight static inputs at each corner, from the static
-bench's runs) and offset.png (the comparator's offset over its 30 seeded samples at each corner, from the
-cmp_offset runs). Run `make plots` after a signoff run; needs matplotlib (pip install matplotlib). Each PNG names the
-run it was drawn from.
+bench's runs), offset.png (the comparator's offset over its 30 seeded samples at each corner, from the
+cmp_offset runs), spectrum.png (the model's sine at the corner of the lowest SNDR, from the model bench's run
+there) and sndr_amplitude.png (SNDR against amplitude, x1.5 and x1, from doc/plots/sndr_sweep.tcl with that
+corner's parameters). Run `make plots` after a signoff run; needs matplotlib (pip install matplotlib) and
+numpy. Each PNG names the run it was drawn from.
 """
 import glob
 import os
@@ -69,5 +71,64 @@ def offset():
     plt.savefig(os.path.join(OUT, "offset.png"))
 
 
+def worst_model_corner():
+    worst = None
+    for line in open(os.path.join(RUN, "values.csv")):
+        fields = line.strip().split(",")
+        if fields[0] == "sndr" and fields[1] in CORNERS:
+            if worst is None or float(fields[2]) < worst[1]:
+                worst = (fields[1], float(fields[2]))
+    if worst is None:
+        sys.exit("plots: values.csv holds no sndr figure")
+    return worst[0]
+
+
+def spectrum(corner):
+    import numpy as np
+    path = os.path.join(RUN, "model", corner, "sine.codes")
+    codes = np.loadtxt(path)
+    if len(codes) != 4096:
+        sys.exit(f"plots: {path} holds {len(codes)} codes, not 4096")
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    full_scale = (768 * 4096 / 2) ** 2
+    level = 10 * np.log10(np.maximum(power[1:], 1e-20) / full_scale)
+    frequency = np.arange(1, len(power)) / 4096 * 1000
+    plt.figure(figsize=(6, 3.4), dpi=100)
+    plt.plot(frequency, level, lw=0.6)
+    plt.xlabel("frequency (kHz), fs = 1 MS/s")
+    plt.ylabel("dBFS")
+    plt.ylim(-130, 5)
+    plt.title(f"Model spectrum at {corner}, 489.0 kHz at -0.5 dBFS of +-0.9 V, 4096 samples", fontsize=10)
+    plt.figtext(0.01, 0.01, f"signoff run signoff/outsar.toml, bench model at {corner}", fontsize=7)
+    plt.tight_layout(rect=(0, 0.03, 1, 1))
+    plt.savefig(os.path.join(OUT, "spectrum.png"))
+
+
+def sndr_amplitude(corner, csv):
+    curves = {}
+    for line in open(csv).read().split("\n")[1:]:
+        if line:
+            mode, _, amplitude, sndr = line.split(",")
+            curves.setdefault(mode, []).append((float(amplitude), float(sndr)))
+    plt.figure(figsize=(6, 3.4), dpi=100)
+    for mode, points in curves.items():
+        plt.plot([p[0] for p in points], [p[1] for p in points], "o-", ms=4, label=mode)
+    plt.xscale("log")
+    plt.axhline(56, color="0.6", lw=0.8, ls="--", label="56 dB")
+    plt.xlabel("differential input amplitude (V peak)")
+    plt.ylabel("SNDR (dB)")
+    plt.title(f"SNDR against amplitude, model at {corner}, 489.0 kHz", fontsize=10)
+    plt.figtext(0.01, 0.01, f"doc/plots/sndr_sweep.tcl, parameters of the model bench at {corner}", fontsize=7)
+    plt.legend(fontsize=8)
+    plt.tight_layout(rect=(0, 0.03, 1, 1))
+    plt.savefig(os.path.join(OUT, "sndr_amplitude.png"))
+
+
+if sys.argv[1:] == ["--worst"]:
+    print(worst_model_corner())
+    sys.exit(0)
 static_error()
 offset()
+spectrum(worst_model_corner())
+if len(sys.argv) == 3 and sys.argv[1] == "--sweep":
+    sndr_amplitude(worst_model_corner(), sys.argv[2])

@@ -80,13 +80,14 @@ lowest (ss transistors with low MIM, a crossing) and 0.99297 at its highest (ff 
 G sits in the middle of that spread, so every corner and crossing stays within 1.12 LSB at +-0.88 V (project
 row gain_spread, 1.2 LSB). Release 2 centred G on C_T/(C_T + Cp) and left out the unit, which put every
 corner 0.1% (0.73 LSB at full scale) off; the model bench's per-bit weights showed it (doc/failures.md).
-(review of release 1, F2). The RTL works in half LSBs (m2 = 2 m, below) and forms G m2 / 2 + 1/2 as
-(2^15 m2 - GAIN_C m2 + 2^15) / 2^16 with GAIN_C = 2^15 - GAIN_Q = 247, so only a small multiplier is needed.
+
+The RTL works in half LSBs (m2 = 2 m, below) and forms G m2 / 2 + 1/2 as (2^15 m2 - GAIN_C m2 + 2^15) / 2^16
+with GAIN_C = 2^15 - GAIN_Q = 279, so only a small multiplier is needed.
 
 ## Expected DNL pattern
 
 Each raw bin m is alpha LSB wide and maps to one output code, so with G = alpha < 1 roughly one code in
-1/(1 - G) = 135 receives two raw bins. Code n is doubled when floor(G m + 1/2) = floor(G (m + 1) + 1/2) = n - 768
+1/(1 - G) = 117 receives two raw bins. Code n is doubled when floor(G m + 1/2) = floor(G (m + 1) + 1/2) = n - 768
 for some m. For GAIN_Q = 32489 the doubled codes are
 
     11, 128, 244, 360, 477, 593, 710, 826, 943, 1059, 1176, 1292, 1408, 1525
