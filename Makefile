@@ -1,8 +1,10 @@
 # Outsar: builds every view from source into build/.
-#   make          xschem netlists of the leaf cells, the d_cosim library of the SAR logic and the two layouts
+#   make          xschem netlists of the leaf cells, the d_cosim library of the SAR logic, the two layouts and
+#                 the OpenROAD flow of the logic
 #   make demo     the main job: the whole ADC at tt converting the static inputs
 #   make test     the project's own tests, signoff run on each configuration in signoff/, then signoff/pending
 #   make crossings  block benches at the crossing corners (not in CI), results in doc/crossings.md
+#   make plots    the datasheet's plots from the last signoff run
 SHELL := /bin/bash
 export HOME ?= /tmp
 PDK_ROOT ?= /opt/pdk
@@ -11,11 +13,12 @@ NETLIST := $(LEAVES:%=build/netlist/%.spice)
 COSIM   := build/cosim/outsar_sar.so
 include rtl/Makefile.inc
 include xschem/Makefile.inc
+include flow/Makefile.inc
 .DEFAULT_GOAL := all
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 
 .PHONY: all netlists cosim layout layout-plots plots demo check test crossings clean
-all: netlists cosim build/rtl_gain.spice layout
+all: netlists cosim build/rtl_gain.spice layout flow
 netlists: $(NETLIST)
 cosim: $(COSIM)
 
@@ -32,7 +35,10 @@ build/layout/%.gds: layout/%.tcl
 # Datasheet plots from the last `signoff run signoff/outsar.toml` (Python with matplotlib: Tcl has no
 # plotting library here)
 plots:
-	python3 doc/plots/plots.py
+	@mkdir -p build/plots
+	corner=$$(python3 doc/plots/plots.py --worst) && \
+	  tclsh doc/plots/sndr_sweep.tcl build/signoff/outsar/spec/model/$$corner/params.txt build/plots/sndr_sweep.csv && \
+	  python3 doc/plots/plots.py --sweep build/plots/sndr_sweep.csv
 
 # Layout pictures for the documents (committed; regenerate with make layout-plots)
 layout-plots: $(DRAWN:%=doc/plots/%_layout.png)
@@ -64,6 +70,7 @@ demo: all
 # The project's own measurement code: known-answer tests
 check:
 	tclsh tests/scurve_fit_test.tcl
+	tclsh tests/spectrum_test.tcl
 
 # The tests: the project's own checks, signoff run, whole, on each configuration; then the pending list
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -51,7 +51,6 @@ module outsar_sar (
     logic [3:0]  k;
     logic        first;
     logic        comp;
-    logic [9:0]  c;
     logic        p;
     logic [10:0] d_new, d_q;
     logic        smp_q, valid_q;
@@ -80,6 +79,7 @@ module outsar_sar (
 
     // comparator enable, decisions, DAC (falling edge)
     logic       cmp_en;
+    logic       c0;
     logic [9:0] bp, bn;
     logic       bpu, bnu;
 
@@ -87,7 +87,7 @@ module outsar_sar (
         if (!rst_n) begin
             cmp_en <= 1'b0;
             p      <= 1'b0;
-            c      <= '0;
+            c0     <= 1'b0;
             bp     <= DAC_RST;
             bn     <= DAC_RST;
             bpu    <= 1'b0;
@@ -113,20 +113,18 @@ module outsar_sar (
 
                 // decision 1 with both MSB halves
                 4'd5: begin
-                    c[9] <= CMPP;
                     if (CMPP) begin bp[9:8] <= 2'b00; bn[9:8] <= 2'b11; end
                     else      begin bp[9:8] <= 2'b11; bn[9:8] <= 2'b00; end
                 end
 
                 // decisions 2 to 9: bits 7 to 0 of the side below
                 4'd6, 4'd7, 4'd8, 4'd9, 4'd10, 4'd11, 4'd12, 4'd13: begin
-                    c[4'd14 - k] <= CMPP;
                     if (CMPP) bn[4'd13 - k] <= 1'b1;
                     else      bp[4'd13 - k] <= 1'b1;
                 end
 
                 // decision 10 switches nothing
-                4'd14: c[0] <= CMPP;
+                4'd14: c0 <= CMPP;
 
                 default: begin
                     bp  <= DAC_RST;
@@ -147,16 +145,24 @@ module outsar_sar (
     assign DPU    = rst_n ? ~bpu : 1'b1;
     assign DNU    = rst_n ? ~bnu : 1'b1;
 
+    // The N side's word holds decisions 1 to 9 until the DAC resets in cycle 15, so only decision 10 has a
+    // flop of its own. The arithmetic sees the decisions only in cycle 14, so that it switches once a
+    // conversion and not at every decision.
+    wire [9:0] c       = {bn[9], bn[7:0], c0};
+    wire       final_k = (k == 4'd14);
+    wire [9:0] c_out   = c & {10{final_k}};
+    wire       p_out   = p & final_k;
+
     // output code: D = 768 + G m2 / 2, rounded half up. m2 is the middle of the held input's bin in half
     // LSBs; G m2 / 2 is formed as (2^15 m2 - GAIN_C m2 + 2^15) / 2^16 so that only a small product is built.
-    wire signed [12:0] shift = !comp ? 13'sd0 : (p ? 13'(SHIFT2) : -13'(SHIFT2));
-    wire signed [12:0] m2    = 13'($signed({3'b000, c, 1'b0})) - 13'sd1023 + shift;
+    wire signed [12:0] shift = !comp ? 13'sd0 : (p_out ? 13'(SHIFT2) : -13'(SHIFT2));
+    wire signed [12:0] m2    = 13'($signed({3'b000, c_out, 1'b0})) - 13'sd1023 + shift;
     wire signed [29:0] prod  = (30'(m2) <<< GAIN_FRAC) - 30'(m2) * 30'(GAIN_C) + 30'sd32768;
     wire signed [13:0] y     = 14'sd768 + 14'(prod >>> (GAIN_FRAC + 1));
 
     // saturation before scaling
-    wire sat_lo = (c == 10'd0)    && (!comp || !p);
-    wire sat_hi = (c == 10'd1023) && (!comp ||  p);
+    wire sat_lo = (c_out == 10'd0)    && (!comp || !p_out);
+    wire sat_hi = (c_out == 10'd1023) && (!comp ||  p_out);
 
     always_comb
         if      (sat_lo)          d_new = comp ? D_MIN : D_MIN_X1;

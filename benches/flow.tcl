@@ -1,0 +1,96 @@
+# Flow bench: the routed SAR logic from `make flow`, timed in OpenSTA at the slow and fast corners
+source [file join [file dirname [info script]] ngspice_run.tcl]
+bench::init flow
+set started [clock milliseconds]
+
+set work build/flow
+set results $work/results/sky130hd/outsar_sar/base
+set reports $work/reports/sky130hd/outsar_sar/base
+set logs $work/logs/sky130hd/outsar_sar/base
+set sdc flow/constraint.sdc
+set library [file join [bench::env PDK_ROOT] sky130A/libs.ref/sky130_fd_sc_hd/lib]
+set corners [dict create slow sky130_fd_sc_hd__ss_100C_1v60 fast sky130_fd_sc_hd__ff_n40C_1v95]
+
+# Inputs, and a flow older than its sources
+foreach file [list $work/flow.done $results/6_final.v $results/6_final.spef $reports/5_route_drc.rpt \
+                  $logs/5_2_route.json] {
+    if {![file exists $file]} {
+        bench::fail "$file is missing: run make flow"
+    }
+}
+foreach source [concat rtl/outsar_sar.sv [glob flow/*]] {
+    if {[file mtime $source] > [file mtime $work/flow.done]} {
+        bench::fail "$source is newer than the flow's result: run make flow"
+    }
+}
+
+# Detailed router's remaining violations, from its report and from its metrics
+set violations 0
+foreach line [split [bench::read_file $reports/5_route_drc.rpt] \n] {
+    if {[string match "violation type:*" $line]} {
+        incr violations
+    }
+}
+if {![regexp {"detailedroute__route__drc_errors"\s*:\s*(\d+)} [bench::read_file $logs/5_2_route.json] -> metric]} {
+    bench::fail "$logs/5_2_route.json gives no detailedroute__route__drc_errors"
+}
+if {$metric != $violations} {
+    bench::fail "the router's metrics give $metric violations and its report $violations"
+}
+puts "route_violations = $violations"
+
+# One OpenSTA session for each corner, with that corner's Liberty alone
+set script {
+    if {[catch {
+        read_liberty %LIBERTY%
+        read_verilog %NETLIST%
+        link_design outsar_sar
+        read_spef %SPEF%
+        set ::clock_tree_built 1
+        read_sdc %SDC%
+        set_timing_derate -early 0.95
+        set_timing_derate -late 1.05
+        check_setup -verbose
+        foreach {kind min_max} {setup max hold min} {
+            puts "$kind: [worst_slack -$min_max]"
+            foreach path_end [find_timing_paths -path_delay $min_max -group_path_count 3 -sort_by_slack] {
+                puts [format "path %s %s to %s, slack %.3f ns" $kind \
+                    [get_full_name [get_property $path_end startpoint]] \
+                    [get_full_name [get_property $path_end endpoint]] [get_property $path_end slack]]
+            }
+        }
+    } message]} {
+        puts "Error: $message"
+        exit 1
+    }
+}
+foreach {corner liberty} $corners {
+    set path [file join $bench::run_dir sta_$corner.tcl]
+    bench::write_file $path [string map [list %LIBERTY% [file join $library $liberty.lib] \
+        %NETLIST% $results/6_final.v %SPEF% $results/6_final.spef %SDC% $sdc] $script]
+    set log [file join $bench::run_dir sta_$corner.log]
+    if {[catch {exec sta -no_init -no_splash -exit $path > $log 2>@1} message]} {
+        bench::fail "OpenSTA failed at $liberty ([string trim $message]); see $log"
+    }
+    set slacks [dict create]
+    foreach line [split [bench::read_file $log] \n] {
+        if {[regexp {^Error} $line]} {
+            bench::fail "OpenSTA at $liberty: $line; see $log"
+        } elseif {[regexp {^Warning: There (is|are) } $line]} {
+            bench::fail "check_setup at $liberty: $line; see $log"
+        } elseif {[regexp {^(setup|hold): ([-+0-9.eE]+)$} $line -> kind value]} {
+            dict set slacks $kind $value
+        } elseif {[string match "path *" $line]} {
+            puts "$corner $line"
+        }
+    }
+    foreach kind {setup hold} {
+        if {![dict exists $slacks $kind] || ![string is double -strict [dict get $slacks $kind]]
+                || abs([dict get $slacks $kind]) > 1e6} {
+            bench::fail "OpenSTA at $liberty gave no $kind slack; see $log"
+        }
+        puts [format "%s_slack_%s_ns = %.4f" $kind $corner [dict get $slacks $kind]]
+    }
+}
+
+puts [format "flow bench run time %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]

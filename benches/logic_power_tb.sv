@@ -1,0 +1,55 @@
+// Activity of the routed SAR logic at 1 MS/s, for OpenSTA's power report
+`timescale 1ns/1ps
+module logic_power_tb;
+    localparam real PERIOD_NS = 62.5;
+    localparam int CONVERSIONS = 40;
+    localparam real DECISION_NS = 3.0;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic cmpp = 1'b0;
+    wire smp, cmpclk, dpu, dnu, valid;
+    wire [9:0] dp, dn;
+    wire [10:0] d;
+
+    outsar_sar dut (
+        .CLK(clk), .RST_N(rst_n), .COMP_EN(1'b1), .CMPP(cmpp), .CMPN(~cmpp),
+        .SMP(smp), .CMPCLK(cmpclk), .DP(dp), .DPU(dpu), .DN(dn), .DNU(dnu), .D(d), .VALID(valid)
+    );
+
+    always #(PERIOD_NS / 2) clk = ~clk;
+
+    // comparator: a fixed-seed random decision a comparison, held by the SR latch until the next one
+    integer seed = 20240611;
+    always @(posedge cmpclk) begin
+        #(DECISION_NS);
+        cmpp = $random(seed) & 1;
+    end
+
+    integer valid_pulses = 0;
+    always @(posedge clk)
+        if (valid === 1'b1)
+            valid_pulses = valid_pulses + 1;
+
+    string vcd;
+    initial begin
+        if (!$value$plusargs("vcd=%s", vcd)) begin
+            $display("FAIL: no +vcd=FILE given");
+            $finish;
+        end
+        $dumpfile(vcd);
+        $dumpvars(2, dut);
+
+        #(1.5 * PERIOD_NS) rst_n = 1'b1;
+        #(CONVERSIONS * 16 * PERIOD_NS);
+
+        // every conversion after the first is flagged, and the outputs are known
+        if ((^{smp, cmpclk, dp, dpu, dn, dnu, d, valid}) === 1'bx)
+            $display("FAIL: unknown outputs at the end");
+        else if (valid_pulses < CONVERSIONS - 2)
+            $display("FAIL: %0d VALID pulses in %0d conversions", valid_pulses, CONVERSIONS);
+        else
+            $display("conversions %0d, VALID pulses %0d", CONVERSIONS, valid_pulses);
+        $finish;
+    end
+endmodule

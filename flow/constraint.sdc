@@ -1,0 +1,101 @@
+# outsar_sar on sky130hd
+current_design outsar_sar
+
+# clock
+set clk_period 62.5
+create_clock -name CLK -period $clk_period [get_ports CLK]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# The slow Liberty is at 1.60 V and the supply goes down to 1.55 V, so every setup check keeps 10% of the
+# period (6.25 ns) on top of 0.1 ns of jitter. A slack of zero here is a slack of 6.35 ns at 1.60 V.
+set supply_margin [expr {0.1 * $clk_period}]
+set_clock_uncertainty -setup [expr {0.1 + $supply_margin}] [get_clocks CLK]
+set_clock_uncertainty -hold 0.1 [get_clocks CLK]
+
+# derates
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# clock gating check on CMPCLK = CLK & cmp_en
+# OpenSTA infers gating checks only where the gated clock reaches a register, and CMPCLK reaches a port
+# alone, so the check is set by hand as a data check on the gate: cmp_en (a falling-edge flop) must
+# change after CLK falls there and settle before it rises. The gate is found by its inputs, one fed
+# from CLK alone and one from the cmp_en flop. rst_n enters the same AND but changes only while cmp_en
+# is low, so it gets no check.
+set gating_margin 0.2
+set gate_clock {}
+set gate_enable {}
+foreach cell [get_fanin -to [get_ports CMPCLK] -flat -only_cells] {
+    set clock_pin {}
+    set enable_pin {}
+    foreach pin [get_pins -of_objects $cell -filter "direction == input"] {
+        set starts {}
+        foreach start [get_fanin -to $pin -flat -startpoints_only] {
+            lappend starts [get_full_name $start]
+        }
+        if {$starts eq "CLK"} {
+            set clock_pin $pin
+        } elseif {[llength $starts] == 1 && [string match "cmp_en*" [lindex $starts 0]]} {
+            set enable_pin $pin
+        }
+    }
+    if {$clock_pin ne "" && $enable_pin ne ""} {
+        lappend gate_clock $clock_pin
+        lappend gate_enable $enable_pin
+    }
+}
+if {[llength $gate_clock] != 1} {
+    error "no single gate takes CLK and cmp_en on the way to CMPCLK"
+}
+set_data_check -rise_from $gate_clock -to $gate_enable -setup $gating_margin
+set_data_check -fall_from $gate_clock -to $gate_enable -hold $gating_margin
+# Data checks default to the same edge, so setup moves to the next rising edge and hold to the launching
+# fall. OpenSTA warns (STA-1551) that the enable pin is no endpoint while it reads these two lines, and
+# applies them all the same.
+set_multicycle_path 1 -setup -to $gate_enable
+set_multicycle_path -1 -hold -to $gate_enable
+
+# drivers and loads
+set data_inputs [get_ports {RST_N COMP_EN CMPP CMPN}]
+set dac_outputs [get_ports {DP[*] DPU DN[*] DNU}]
+set code_outputs [get_ports {D[*] VALID}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports CLK]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
+# every DAC input is given the largest one, the gates of an MSB driver (16 um PMOS, 4 um NMOS)
+set_load 0.060 $dac_outputs
+set_load 0.020 [get_ports {SMP CMPCLK}]
+set_load 0.010 $code_outputs
+
+# comparator loop
+# CMPCLK rises with CLK, the comparator decides and its SR latch returns the decision on CMPP and CMPN,
+# which falling-edge flops capture at the end of CMPCLK's high half. The output delay makes CMPCLK rise early
+# enough for the slowest decision to end before that falling edge, and the input delays count the decision
+# from CMPCLK at the port. Least: t_large_ns 1.57 ns at ff_hot; most: t_dec_ns 6.10 ns at ss_cold (cmp_speed
+# bench, extracted comparator, signoff run of signoff/outsar.toml).
+set cmp_least 1.57
+set cmp_most 6.10
+set_output_delay -clock CLK -clock_fall -max $cmp_most [get_ports CMPCLK]
+set_output_delay -clock CLK -clock_fall -min $cmp_least [get_ports CMPCLK]
+set_input_delay -clock CLK -reference_pin [get_ports CMPCLK] -max $cmp_most [get_ports {CMPP CMPN}]
+set_input_delay -clock CLK -reference_pin [get_ports CMPCLK] -min $cmp_least [get_ports {CMPP CMPN}]
+
+# other inputs
+set_input_delay -clock CLK -max [expr {0.2 * $clk_period}] [get_ports {RST_N COMP_EN}]
+set_input_delay -clock CLK -min 0 [get_ports {RST_N COMP_EN}]
+
+# RST_N asserts asynchronously and its release reaches the flops only through the two-flop synchroniser
+# (rst_n = sync & RST_N stays low until the synchroniser rises), so its own hold and removal checks are false.
+set_false_path -hold -from [get_ports RST_N]
+
+# outputs
+# DAC words leave on the falling edge and must settle before the next comparison on the rising edge: the
+# drivers and arrays take 22 ns (25 ns from the falling edge, less 3 ns for the logic), which leaves the
+# logic 3 ns once the supply margin is taken.
+set_output_delay -clock CLK -max 22.0 $dac_outputs
+set_output_delay -clock CLK -min 0 $dac_outputs
+set_output_delay -clock CLK -max [expr {0.2 * $clk_period}] [get_ports SMP]
+set_output_delay -clock CLK -min 0 [get_ports SMP]
+set_output_delay -clock CLK -max [expr {0.2 * $clk_period}] $code_outputs
+set_output_delay -clock CLK -min 0 $code_outputs

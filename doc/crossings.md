@@ -27,8 +27,12 @@ kept in signoff/outsar.toml (doc/failures.md has the details):
 
 - Gain spread, passives against transistors (review of release 1, F2). With the core extracted, ss transistors
   with low MIM left alpha 3.4 LSB from the tt-derived G with the 6.15 pF array. The array went to 8.0 pF and G
-  to the middle of the extracted alphas; the worst crossing is now 1.12 LSB (ss_rc_low and ff_rc_high, limit
-  1.2). A process crossing cannot be a row of signoff/outsar.toml (its corners are the lock's), so it is held
+  to the middle of the extracted alphas; the worst crossing was then 1.12 LSB (ss_rc_low and ff_rc_high, limit
+  1.2). In the model release the cp bench's alpha gained the factor 1024/1025 of the shift unit and G moved to
+  32489/32768 (doc/failures.md). The cp bench alone was run again at the eight crossings
+  (`signoff sim crossings/outsar_crossings.toml cp --corner NAME`): gain_error_lsb 0.008 (fs_1v98_cold) to
+  1.131 LSB (ff_rc_high), 1.112 LSB at ss_rc_low, reach 784.6 LSB at least. The table below is from the run
+  before that change. A process crossing cannot be a row of signoff/outsar.toml (its corners are the lock's), so it is held
   here; the five corners keep the row gain_spread.
 - Switch Vgs with fast transistors at 1.55 V and 105 C. The drawn switch read 1.388 V (0.895 VDD) against
   1.395 V. CB grew to 25 um and CBB shrank to 9 um; 1.415 V now, kept as the row switch_vgs_low_supply

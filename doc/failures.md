@@ -279,3 +279,28 @@
   (1024/1025) C_T/(C_T + Cp).
 - Fix: the cp bench's alpha includes the factor 1024/1025, and G was centred again on the corrected
   extracted range (0.99001 to 0.99297): GAIN_Q 32521 to 32489. The doubled codes moved (doc/sar_logic.md).
+
+## outsar_sar: logic power far over its budget
+- What: the first routed netlist read 90.5 uW at tt in OpenSTA (sequential 39, combinational 31, clock tree 21),
+  against the architecture's 35 uW budget, and the power row 108.4 uW (limit 100).
+- Cause: every flop is clocked at 16 MHz whether it changes or not (about 0.7 uW each), the output-code
+  arithmetic followed every decision through its adders, and the stock clock tree used clkbuf_16 cells and a
+  4 uW dummy load (a bufinv_16).
+- Fix: the decisions are read from the N side's DAC word (ten flops fewer), the arithmetic sees them only in
+  cycle 14, the tree uses clkbuf_4 and no dummy load, and the core is denser (utilisation 35 to 55%). Logic
+  76.1 uW, power row 94.0 uW, met. The logic stays twice its budget; the analog blocks' 17.9 uW leaves room.
+  Clock gating of the output register would take about 7 uW more.
+
+## Flow: set_clock_gating_check had no effect on CMPCLK
+- What: no gating check on the AND that makes CMPCLK appeared in any report.
+- Cause: OpenSTA infers gating checks only where the gated clock reaches a register, and CMPCLK leaves the
+  block.
+- Fix: an explicit set_data_check on the gate's enable pin against CLK, with multicycles of 1 and -1
+  (flow/constraint.sdc). OpenSTA warns (STA-1551) on those two lines but applies them.
+
+## Logic power bench: the first reading was 1135 uW
+- What: the first OpenSTA power run on the routed netlist read 1.1 mW.
+- Cause: read_vcd annotates cell pins, and the activity dump held only the top level's nets, so 41 pins were
+  annotated and the rest took OpenSTA's default activity.
+- Fix: the testbench dumps two levels (3,215 pins annotated). The simulation has zero delay, so glitches are
+  not counted.
