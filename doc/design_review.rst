@@ -44,7 +44,7 @@ from the run named in the README's table of results unless the row names another
      - serious
      - Full-slope ramps from 100 ns before the polarity comparison to 30 ns after sampling.
      - ``ramp``, every corner; with F3's crossings the worst case is now inside the sweep
-     - closed; no planted fault on it yet (the faults of the model release)
+     - closed; no planted fault aims at this row
    * - R5
      - .noise at a DC point with the clock high sees discharged integration nodes and a latched latch.
      - serious
@@ -56,8 +56,9 @@ from the run named in the README's table of results unless the row names another
      - serious
      - Reset state is hold; VALID low for the first conversion; start-up bench from VDD = 0.
      - ``startup`` at tt, ss_hot, ss_cold (rows startup, startup_valid, startup_boost) and the planted fault
-       first_conversion_valid (see F4, P2); the Icarus reset test comes with the model release
-     - closed for the circuit; the reset test is pending (reset_test)
+       first_conversion_valid (see F4, P2); the Icarus reset test in ``logic`` (row logic_reset), RST_N low
+       from time 0 and in mid-conversion
+     - closed
    * - R7
      - Ron budgeted at ss_cold, but ss_hot is worse at Vgs = 1.4 V: about 600 ohm and 2 LSB of residue.
      - moderate
@@ -68,8 +69,9 @@ from the run named in the README's table of results unless the row names another
      - Decisions captured on the comparator's resetting edge: a race that d_cosim cannot lose.
      - serious
      - SR latch at the comparator output; the flow's SDC constrains the comparator loop.
-     - ``cmp_speed`` with the latch; the flow's timing (model release)
-     - latch closed; SDC pending (flow)
+     - ``cmp_speed`` with the latch; ``flow`` (flow/constraint.sdc: CMPCLK output delay, CMPP and CMPN input
+       delays of 1.57 and 6.10 ns from cmp_speed; four slack rows)
+     - closed
    * - R9
      - Bootstrap stress at the start of track: the switch's gate to drain reached 2.7 to 3 V at ff_cold.
      - serious
@@ -187,18 +189,19 @@ from the run named in the README's table of results unless the row names another
      - Leaves alone read alpha 0.9958 against 0.9926, so a model from them is 2.4 LSB off at +-0.88 V.
      - serious
      - The model bench takes weights and Cp through the whole top in its hold state.
-     - model_agreement (model release)
-     - pending (model)
+     - ``model`` at every corner (row model_agreement, the eight static inputs against the whole ADC)
+     - closed
    * - P4
      - With G < 1 code 768 was twice as wide (x = -1 and x = 0 both gave 768).
      - minor
-     - The shift ends in half a LSB, so no threshold sits at zero; the doubled codes are now 768 -+ 67, 201,
+     - The shift ends in half a LSB, so no threshold sits at zero; the doubled codes are now 768 -+ 58, 175,
        ... (doc/sar_logic.md, Expected DNL pattern).
-     - the logic bench at the code boundaries (model release)
-     - fixed in the logic; its bench is pending (logic_bench)
+     - ``logic`` (row logic_bench): every boundary from code 760 to 776, the doubled codes 710 and 826 measured
+       twice as wide
+     - closed
    * - P5
      - The x1 model could not share the RTL: +0.1 V gave 1107 against 853.
      - minor
      - A compensation-enable input in the logic, tied on in the top.
-     - logic bench with compensation on and off; sndr_gain (model release)
-     - pending (model)
+     - ``logic`` with COMP_EN on and off; ``model`` (stretch row sndr_gain, x1 through the shared RTL)
+     - closed

@@ -7,10 +7,11 @@ FLOW_SOURCES := rtl/outsar_sar.sv flow/config.mk flow/constraint.sdc flow/post_c
 flow: build/flow/flow.done
 
 # ORFS tracks neither this configuration nor the hook script, so any change to the sources starts the flow
-# afresh. It is started inside build/flow so that nothing it writes lands in the source tree.
+# afresh. It is started inside build/flow so that nothing it writes lands in the source tree, and on one job:
+# under make -j its floorplan targets race (no rule for 2_1_floorplan.sdc).
 build/flow/flow.done: $(FLOW_SOURCES)
 	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
-	cd $(FLOW_WORK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	cd $(FLOW_WORK) && $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	  WORK_HOME=$(FLOW_WORK) finish > flow.log 2>&1 || { tail -40 flow.log; echo "the flow failed: see $(FLOW_WORK)/flow.log"; exit 1; }
 	for file in $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef \
 	    $(FLOW_WORK)/logs/sky130hd/outsar_sar/base/5_2_route.json; do \

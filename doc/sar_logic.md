@@ -28,7 +28,9 @@ gives it as the complement of CMPP).
 | 15 | rise | 0 | 0 | | D and VALID change |
 | 15 | fall | 0 | 0 | both back to (1,0), lower bits 0 | |
 
-CMPCLK is high for 11 half-cycles a conversion (k = 3, 5..14). Decisions and the DAC are captured and
+The decisions c are not a register of their own. A positive decision raises the N side, so c[9] and
+c[8:1] are read from BN[9] and BN[7:0], which hold them until the DAC resets in cycle 15, and only c[0]
+(decision 10, which switches nothing) has a flop. CMPCLK is high for 11 half-cycles a conversion (k = 3, 5..14). Decisions and the DAC are captured and
 switched on the falling edge that ends CMPCLK; the comparator's SR latch holds the decision through its
 reset, so this is safe (R8). Between the pre-set (3 fall) and the end of sampling (4 rise) there is half a
 cycle, 31.25 ns.
@@ -135,27 +137,29 @@ second conversion). A reset in mid-conversion stops it at once; the DAC returns 
 
 ## Checks run
 
-On this release's RTL (with the 280.5 LSB shift):
+The logic is held by the `logic` bench in CI (rows logic_bench and logic_reset). Its Verilator testbench
+(tests/logic/outsar_logic_tb.sv) runs the logic inside the real-number model with ideal weights, once with
+alpha = G and once with alpha = 1. It checks every raw bin from -800 to 800 on both polarities, every
+decision both ways, both saturations in both modes, every boundary from code 760 to 776, the doubled codes
+710 and 826 (found by bisection, twice as wide as their neighbours), COMP_EN switched between and within
+conversions, every output in every half cycle against the cycle table, and resets asserted with CMPCLK, SMP
+and VALID high. It reads GAIN_Q and the doubled-code list from this document and fails if they disagree with
+the RTL. The Icarus test (tests/logic/outsar_reset_tb.sv) holds RST_N low from time 0 with no clock edge and
+again in mid-conversion, and counts every output bit that is X or Z and every one of SMP, CMPCLK and VALID
+that is not 0. The planted fault preset_unit_wrong_side (the N side's shift unit pre-set on the P side) must
+make the bench fail.
 
-- `yosys -p "read_slang rtl/outsar_sar.sv; synth -top outsar_sar; stat"`: passes, 639 generic cells,
-  54 flip-flops (20 rising, 34 falling edge), no latch.
-- `verilator --lint-only -Wall` on the wrapper and the logic: clean.
-- The output formula against floor(768 + m GAIN_Q / 2^15 + 1/2) for every p and c, and the list of doubled
-  codes above: a short scratch script, not kept.
-- The whole ADC in ngspice (`signoff sim signoff/outsar.toml static --corner tt`): the eight static inputs,
-  the range ends at -763 and +763 LSB (codes 4 and 1532 against 5 and 1531) and the over-range inputs (0 and
-  1535) are read correctly.
+Other checks, run by hand on this release's RTL: `verilator --lint-only -Wall` is clean, and a scratch script
+compared the output formula for every p and c with the release 2 form and listed the doubled codes above.
 
-On release 1's RTL (before the shift changed; not run again): an Icarus self-test with an ideal SR-latched
-comparator and an ideal top-plate DAC (cycle table, DAC words every cycle, CMPCLK in both half-cycles, VALID
-and D timing, reset at time 0 and in mid-conversion, codes over -1.0 to +1.0 V, 0 errors), and an ngspice
-d_cosim smoke test of the library against the cycle table (53 cycles, 0 mismatches). The logic's
-self-checking bench and the Icarus reset test come with the model release.
+The flow (`make flow`, flow/) synthesises and routes the logic on sky130hd. Reading the decisions from the N
+side's DAC word instead of a register of their own, and showing them to the arithmetic only in cycle 14, took
+its power from 90 to 76 uW at tt (doc/failures.md).
 
 ## d_cosim notes
 
 - Output vectors wider than 32 bits do not work with the shim of ngspice 45 (int shift `1 << i`): the
-  wrapper has one 4-bit input and two 18-bit outputs. Node order in the instance: CLK RST_N CMPP CMPN, then
+  wrapper has one 5-bit input and two 18-bit outputs. Node order in the instance: CLK RST_N COMP_EN CMPP CMPN, then
   SMP CMPCLK DP9..DP0 DPU DN9..DN0 DNU D10..D0 VALID, first node = MSB.
 - d_cosim's own `delay` defaults to 1 ns, like the bridges: set it.
 - A library that fails to load is a warning only; ngspice runs on with the outputs at 0 and exits 0.
