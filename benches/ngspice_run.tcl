@@ -89,17 +89,19 @@ proc bench::write_deck {source name {edits {}}} {
 }
 
 # Run ngspice in batch mode in the run folder; fail on a non-zero exit, an Error line or a failed analysis.
+# Its messages go to LOG.err: written to the same file, a note could land inside a printed number.
 proc bench::run {deck log} {
     variable run_dir
     set path [file join $run_dir $log]
-    set status [catch {exec ngspice -b $deck > $path 2>@1} message options]
+    set status [catch {exec ngspice -b $deck > $path 2> $path.err} message options]
     set text [bench::read_file $path]
+    set messages [bench::read_file $path.err]
     if {$status} {
-        bench::fail "ngspice failed on $deck ([string trim $message]); see $path"
+        bench::fail "ngspice failed on $deck ([string trim $message]); see $path and $path.err"
     }
-    foreach line [split $text \n] {
+    foreach line [split "$text\n$messages" \n] {
         if {[regexp {^\s*Error} $line] || [string match "*failed!*" $line]} {
-            bench::fail "$deck: [string trim $line]; see $path"
+            bench::fail "$deck: [string trim $line]; see $path and $path.err"
         }
     }
     return $text

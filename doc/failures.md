@@ -304,3 +304,10 @@
   annotated and the rest took OpenSTA's default activity.
 - Fix: the testbench dumps two levels (3,215 pins annotated). The simulation has zero delay, so glitches are
   not counted.
+
+## Model bench: a solver note inside a printed weight
+- What: CI's first run of the model bench stopped at ff_cold: a weight read "0.0309513Note:".
+- Cause: at ff_cold every AC run's operating point needs gmin stepping, and ngspice wrote its note to
+  stderr, which shared the log file with stdout, in the middle of a printed line.
+- Fix: the benches' shared ngspice runner writes stderr to a file of its own (LOG.err) and checks both for
+  errors; the model bench ran at ff_cold afterwards (signoff sim, code_diff 1 LSB, SNDR 61.5 dB).
