@@ -1,10 +1,4 @@
-# Outsar: builds every view from source into build/.
-#   make          xschem netlists of the leaf cells, the d_cosim library of the SAR logic, the two layouts and
-#                 the OpenROAD flow of the logic
-#   make demo     the main job: the whole ADC at tt converting the static inputs
-#   make test     the project's own tests, signoff run on each configuration in signoff/, then signoff/pending
-#   make crossings  block benches at the crossing corners (not in CI), results in doc/crossings.md
-#   make plots    the datasheet's plots from the last signoff run
+# Outsar: every view built from source into build/ (targets in the README)
 SHELL := /bin/bash
 export HOME ?= /tmp
 PDK_ROOT ?= /opt/pdk

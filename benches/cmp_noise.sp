@@ -1,31 +1,21 @@
 outsar_comparator noise bench: first stage at mid-integration, .noise filtered by the integration window
-* Method (design review R5). Instance xnz: CLK held high, the integration nodes FN and FP held by DC
-* sources at the middle of their swing, inputs at VCM. The output of .noise is the differential current
-* through the two holding sources, turned into a voltage by noiseless CCVSs (1 V/A), and the input reference
-* is the INP source, so inoise_spectrum is the input-referred density e(f) (V/rtHz).
-* Instance xtr runs free in a transient with a 1 mV input at VCM: it gives T, the integration time (CLK
-* rise at 50% to the moment the latch nodes LP/LN leave ground, i.e. the second stage takes over, at
-* 10% of VDD), the first-stage swing at T (sets the holding voltage) and the first-stage gain A1 at T.
-* vn1^2 = integral e(f)^2 sinc^2(pi f T) df over 1 kHz .. 100 GHz (sinc^2 replaced by its average
-* 1/(2 (pi f T)^2) above 2/T, where log points do not resolve its lobes).
-* Second stage share (an estimate): its input-referred noise taken as sqrt(2 kT / C2) with C2 = 10 fF
-* (latch node LP/LN capacitance, from the netlist's device sizes), divided by A1.
-* Figures: vn_mv (total rms), vn1_mv (first stage), T_ns, e_nv (e at 10 MHz in nV/rtHz), a1 (gain at T).
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* --- noise instance, biased at mid-integration
+* noise instance, CLK high, FN and FP held at mid-integration (R5)
 Vclkh clkh 0 {vdd}
 Vinp inpn 0 dc {vcm} ac 1
 Vinn innn 0 dc {vcm}
 Xnz inpn innn clkh nzop nzon vdd vss outsar_comparator
+* holding sources, set from the transient before .noise
 Vhfn xnz.fn 0 dc 1.2
 Vhfp xnz.fp 0 dc 1.2
+* their differential current as the output, through noiseless CCVSs (1 V/A)
 Hp hp 0 Vhfn 1
 Hn nzout hp Vhfp -1
 
-* --- free-running instance for T and A1
+* free-running instance for T and A1
 Vclk clk 0 PULSE(0 {vdd} 5n 0.1n 0.1n 31.15n 62.5n)
 Vtp inpt 0 {vcm+0.0005}
 Vtn innt 0 {vcm-0.0005}
@@ -49,15 +39,19 @@ let fcm = (v(xtr.fn) + v(xtr.fp))/2
 let fdif = v(xtr.fp) - v(xtr.fn)
 let tck = -1
 let ttk = -1
+* T, from CLK at 50% to the latch nodes leaving ground (the second stage taking over)
 meas tran tck when v(clk)=$&hv rise=1 > /dev/null
 meas tran ttk when lmax=$&v10 rise=1 td=5n > /dev/null
 if ttk > tck
   if tck > 0
     let tint = ttk - tck
+* first-stage swing and gain at T
     meas tran vsw find fcm at=$&ttk > /dev/null
     meas tran vdf find fdif at=$&ttk > /dev/null
     let a1 = vdf/1m
+* FN and FP held halfway between VDD and their level at T
     let vmid = (vddv + vsw)/2
+* carried into the noise plot as variables
     set tint = $&tint
     set a1 = $&a1
     set tc = $&tc
@@ -73,6 +67,8 @@ if ttk > tck
     let vmid = $vmid
     let f = frequency
     let e2 = inoise_spectrum^2
+
+* integration window sinc^2(pi f T). Above 2/T the log points miss its lobes, so its average is used there.
     let x = pi*f*tint
     let w = (sin(x)/x)^2
     let n = length(f)
@@ -87,11 +83,15 @@ if ttk > tck
     let df = f[1,n-1] - f[0,n-2]
     let ym = (y[1,n-1] + y[0,n-2])/2
     let vn1sq = mean(ym*df)*(n-1)
+* The second stage's share is an estimate, sqrt(2 kT / C2) over A1, with C2 = 10 fF at LP and LN from
+* the device sizes.
     let kt = 1.380649e-23*(tc + 273.15)
     let vn2sq = 2*kt/10f/a1^2
     let vn_mv = sqrt(vn1sq + vn2sq)*1e3
     let vn1_mv = sqrt(vn1sq)*1e3
     let t_ns = tint*1e9
+
+* density at 10 MHz
     let k = 0
     while f[k] < 10e6
       let k = k + 1

@@ -1,13 +1,10 @@
 outsar_comparator offset bench: DC input bisected inside one run
-* The comparator alone with the run's fixed-seed mismatch draw, common mode at VCM. The differential input
-* Vd is altered between short transients (two clock cycles each, no reset or reload): 12 bisection steps
-* over +-40 mV (resolution 0.02 mV). offset_mv = the differential input (INP - INN) at which the decision
-* flips, signed, in mV. A decision is read as OUTP - OUTN at the end of the second compare phase.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk 0 PULSE(0 {vdd} 5n 0.1n 0.1n 31.15n 62.5n)
 Vcm cm 0 {vcm}
+* differential input, altered between transients
 Vd dn 0 dc 0
 Einp inp cm dn 0 0.5
 Einn inn cm dn 0 -0.5
@@ -18,6 +15,7 @@ Cloadn outn 0 10f
 .control
 set num_threads=1
 save v(outp) v(outn)
+* Each step is a short transient in the same run, with no reset or reload, so the models are parsed once (R12).
 let lo = -40m
 let hi = 40m
 let nok = 0
@@ -26,6 +24,7 @@ while k < 12
   let mid = (lo + hi)/2
   alter Vd dc = $&mid
   tran 20p 98n
+* decision at the end of the second compare phase
   let dv = v(outp) - v(outn)
   let dec = 0
   meas tran dec find dv at=97n > /dev/null

@@ -1,17 +1,12 @@
 outsar_comparator speed bench: decision time, energy per decision, large inputs, kickback
-* Figures: t_dec_ns (largest decision time, 0.3 mV at CM 0.6 V and 1.1 V, both signs), e_pj (energy per
-* decision from VDD over those four decisions), t_large_ns (largest decision time of six large inputs with
-* each input in 0.35..1.25 V), errors (wrong or missing decisions among all ten), kick_mv (largest top-plate
-* step of an 8.1 pF input node during a decision). The runner supplies models, .temp and .param vdd/vcm.
-* Decision time: CLK rise at 50% to the later of OUTP and OUTN crossing VDD/2. The inputs alternate in sign
-* every cycle, so the SR-latched outputs toggle at every decision.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* 16 MHz clock, 50% duty, 0.1 ns edges; rising edge k (k = 0..9) at 10 ns + k*62.5 ns, 50% point 0.05 ns later
+* 16 MHz clock
 Vclk clk 0 PULSE(0 {vdd} 10n 0.1n 0.1n 31.15n 62.5n)
 
-* Inputs change mid-reset (20 ns before each rising edge). Cycle: (INP, INN)
+* Inputs change mid-reset and alternate in sign, so the SR-latched outputs toggle at every decision.
+* cycle: (INP, INN)
 *  0: CM 0.6 +0.3 mV   1: CM 0.6 -0.3 mV   2: CM 1.1 +0.3 mV   3: CM 1.1 -0.3 mV
 *  4: (1.25, 0.35)  5: (0.35, 1.25)  6: (1.25, 0.95)  7: (0.95, 1.25)  8: (0.65, 0.35)  9: (0.35, 0.65)
 Vinp inp 0 PWL(0 0.60015 52.5n 0.60015 52.6n 0.59985 115n 0.59985 115.1n 1.10015 177.5n 1.10015
@@ -24,12 +19,11 @@ Vinn inn 0 PWL(0 0.59985 52.5n 0.59985 52.6n 0.60015 115n 0.60015 115.1n 1.09985
 Xdut inp inn clk outp outn vdd vss outsar_comparator
 Cloadp outp 0 10f
 Cloadn outn 0 10f
-* start the output latch in the state opposite to the first decision
+* output latch opposite to the first decision
 .ic v(outp)=0 v(outn)={vdd}
 
-* Kickback: a second instance whose inputs are 8.1 pF top plates held only by 1 GOhm to VCM (tau 8.1 s),
-* with a 10 mV input; the step of the top plate during the decision is the kickback. Its own supply
-* (Vddk) keeps it out of the energy figure.
+* Kickback instance on 8.1 pF top plates held only through 1 GOhm. Its own supply (Vddk) keeps it out of
+* the energy figure.
 Vk vkp 0 {vcm+0.005}
 Vkn vkn 0 {vcm-0.005}
 Rkp vkp tpp 1G
@@ -49,6 +43,8 @@ let hv = vddv/2
 let tmax = 0
 let tlarge = 0
 let nerr = 0
+
+* decision times and errors, from CLK at 50% to the later output crossing VDD/2
 let k = 0
 while k < 10
   let tk = 10.05n + k*62.5n
@@ -74,6 +70,7 @@ while k < 10
       let td = tn
     end
     let td = td - tk
+* a decision after the compare phase is an error
     if td > 31n
       let ok = 0
     end
@@ -100,12 +97,13 @@ if nerr = 0
   echo "t_dec_ns = $&t_dec_ns"
   echo "t_large_ns = $&t_large_ns"
 end
-* energy from VDD over the four small-input decisions (cycles 0..3, 0 to 250 ns after 7.55 ns)
+
+* energy over the four small-input decisions
 meas tran qdd integ i(vdd) from=7.55n to=257.55n > /dev/null
 let e_pj = -qdd*vddv/4*1e12
 echo "e_pj = $&e_pj"
-* kickback: largest step of each top plate in the first kickback decision (CLK rise at 72.5 ns,
-* i.e. cycle 1), against its value just before the edge
+
+* kickback in cycle 1, the largest step of each top plate from its value before the edge
 meas tran vp0 find v(tpp) at=72.5n > /dev/null
 meas tran vn0 find v(tpn) at=72.5n > /dev/null
 meas tran vpmin min v(tpp) from=72.5n to=103n > /dev/null

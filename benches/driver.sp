@@ -1,19 +1,16 @@
 Outsar driver bench: settling of an MSB-half driver into its capacitor line (design review R3, R10)
-* One driver bank and the capacitor arrays; the top plates held at VCM, as the tracking switch holds them
-* during the pre-set. IN[8] (MSBL) steps low then high with 0.2 ns edges from a logic buffer, so the 256-unit
-* line (2.0 pF) swings from VREFN to VREFP and back; the other lines stay put.
-* Figures: tau_ns, the larger of the rise and fall time constants (input at VDD/2 to the line at 63.2% of its
-* swing); settle_ns, the larger time to come within 0.25 mV of the final level (0.06 mV, 0.05 LSB, on the top
-* plate), which the pre-set must meet in the 29 ns before the end of sampling.
 .include spice/outsar_adc.spice
 VDD vdd 0 {vdd}
 VREFP vrefp 0 {vrefp}
 VREFN vrefn 0 {vrefn}
+* top plates held at VCM, as the tracking switch holds them in the pre-set
 VTOP topp 0 {vcm}
 VTON topn 0 {vcm}
-* DP = ~BP: IN high puts the line at VREFN. Lines 9 and 7..0 fixed: 9 at VREFP (IN low), the rest at VREFN.
+
+* MSBL step through a logic buffer
 VIN8 in8l 0 PWL(0 {vdd} 10n {vdd} 10.2n 0 60n 0 60.2n {vdd})
 XB8 in8l in8 vdd 0 outsar_buf
+* IN high puts a line at VREFN (DP = ~BP). Line 9 stays at VREFP and the others at VREFN.
 XDRV 0 in8 vdd vdd vdd vdd vdd vdd vdd vdd bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefp vrefn vdd 0 vdd bpu outsar_dac_driver
 XDAC topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn bpu vrefn outsar_cdac
 VVDD nvdd 0 {vdd}
@@ -21,6 +18,8 @@ VVDD nvdd 0 {vdd}
 .control
 set num_threads=1
 run
+
+* time constants, input at VDD/2 to 63.2% of the line's swing
 let half = v(nvdd)[0]/2
 let vp = v(vrefp)[0]
 let vn = v(vrefn)[0]
@@ -36,6 +35,8 @@ let tau_ns = taur
 if tauf gt tau_ns
   let tau_ns = tauf
 end
+
+* settling: 0.25 mV on the line is 0.06 mV (0.05 LSB) on the top plate
 let eh = abs(v(bp8) - vp)
 let el = abs(v(bp8) - vn)
 meas tran sr when eh=0.25m fall=last from=10n to=59n

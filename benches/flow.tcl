@@ -1,28 +1,15 @@
 # Flow bench: the routed SAR logic from `make flow`, timed in OpenSTA at the slow and fast corners
 source [file join [file dirname [info script]] ngspice_run.tcl]
+source [file join [file dirname [info script]] routed.tcl]
 bench::init flow
 set started [clock milliseconds]
 
-set work build/flow
-set results $work/results/sky130hd/outsar_sar/base
-set reports $work/reports/sky130hd/outsar_sar/base
-set logs $work/logs/sky130hd/outsar_sar/base
-set sdc flow/constraint.sdc
+set reports build/flow/reports/sky130hd/outsar_sar/base
+set logs build/flow/logs/sky130hd/outsar_sar/base
 set library [file join [bench::env PDK_ROOT] sky130A/libs.ref/sky130_fd_sc_hd/lib]
 set corners [dict create slow sky130_fd_sc_hd__ss_100C_1v60 fast sky130_fd_sc_hd__ff_n40C_1v95]
 
-# Inputs, and a flow older than its sources
-foreach file [list $work/flow.done $results/6_final.v $results/6_final.spef $reports/5_route_drc.rpt \
-                  $logs/5_2_route.json] {
-    if {![file exists $file]} {
-        bench::fail "$file is missing: run make flow"
-    }
-}
-foreach source [concat rtl/outsar_sar.sv [glob flow/*]] {
-    if {[file mtime $source] > [file mtime $work/flow.done]} {
-        bench::fail "$source is newer than the flow's result: run make flow"
-    }
-}
+routed::check [list $reports/5_route_drc.rpt $logs/5_2_route.json]
 
 # Detailed router's remaining violations, from its report and from its metrics
 set violations 0
@@ -40,14 +27,7 @@ if {$metric != $violations} {
 puts "route_violations = $violations"
 
 # One OpenSTA session for each corner, with that corner's Liberty alone
-set script {
-    if {[catch {
-        read_liberty %LIBERTY%
-        read_verilog %NETLIST%
-        link_design outsar_sar
-        read_spef %SPEF%
-        set ::clock_tree_built 1
-        read_sdc %SDC%
+set body {
         set_timing_derate -early 0.95
         set_timing_derate -late 1.05
         check_setup -verbose
@@ -59,24 +39,13 @@ set script {
                     [get_full_name [get_property $path_end endpoint]] [get_property $path_end slack]]
             }
         }
-    } message]} {
-        puts "Error: $message"
-        exit 1
-    }
 }
 foreach {corner liberty} $corners {
-    set path [file join $bench::run_dir sta_$corner.tcl]
-    bench::write_file $path [string map [list %LIBERTY% [file join $library $liberty.lib] \
-        %NETLIST% $results/6_final.v %SPEF% $results/6_final.spef %SDC% $sdc] $script]
     set log [file join $bench::run_dir sta_$corner.log]
-    if {[catch {exec sta -no_init -no_splash -exit $path > $log 2>@1} message]} {
-        bench::fail "OpenSTA failed at $liberty ([string trim $message]); see $log"
-    }
+    set text [routed::sta sta_$corner [file join $library $liberty.lib] $body]
     set slacks [dict create]
-    foreach line [split [bench::read_file $log] \n] {
-        if {[regexp {^Error} $line]} {
-            bench::fail "OpenSTA at $liberty: $line; see $log"
-        } elseif {[regexp {^Warning: There (is|are) } $line]} {
+    foreach line [split $text \n] {
+        if {[regexp {^Warning: There (is|are) } $line]} {
             bench::fail "check_setup at $liberty: $line; see $log"
         } elseif {[regexp {^(setup|hold): ([-+0-9.eE]+)$} $line -> kind value]} {
             dict set slacks $kind $value

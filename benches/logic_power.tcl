@@ -1,28 +1,16 @@
 # Power bench post script: the routed SAR logic's power at tt from its own activity, added to the deck's analog_uw
 source [file join [file dirname [info script]] ngspice_run.tcl]
+source [file join [file dirname [info script]] routed.tcl]
 bench::init logic_power
 set started [clock milliseconds]
 
-set work build/flow
-set results $work/results/sky130hd/outsar_sar/base
+set results $routed::results
 set kit [file join [bench::env PDK_ROOT] sky130A/libs.ref/sky130_fd_sc_hd]
 set testbench benches/logic_power_tb.sv
 set vcd [file join $bench::run_dir logic_power.vcd]
 
-# Inputs, and a flow older than its sources
-set inputs [list $work/flow.done $results/6_final.v $results/6_final.spef flow/constraint.sdc $testbench \
-    $kit/verilog/primitives.v $kit/verilog/sky130_fd_sc_hd.v $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
-    [file join $bench::run_dir run.log]]
-foreach file $inputs {
-    if {![file exists $file]} {
-        bench::fail "$file is missing"
-    }
-}
-foreach source [concat rtl/outsar_sar.sv [glob flow/*]] {
-    if {[file mtime $source] > [file mtime $work/flow.done]} {
-        bench::fail "$source is newer than the flow's result: run make flow"
-    }
-}
+routed::check [list $testbench $kit/verilog/primitives.v $kit/verilog/sky130_fd_sc_hd.v \
+    $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib [file join $bench::run_dir run.log]]
 
 # Analog share from the deck
 set analog [bench::figures [bench::read_file [file join $bench::run_dir run.log]]]
@@ -51,37 +39,17 @@ if {![file exists $vcd] || [file size $vcd] == 0} {
 }
 
 # Power in OpenSTA at tt, routed parasitics
-set script [file join $bench::run_dir logic_power_sta.tcl]
-bench::write_file $script [string map [list %LIBERTY% $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
-        %NETLIST% $results/6_final.v %SPEF% $results/6_final.spef %SDC% flow/constraint.sdc %VCD% $vcd] {
-    if {[catch {
-        read_liberty %LIBERTY%
-        read_verilog %NETLIST%
-        link_design outsar_sar
-        read_spef %SPEF%
-        set ::clock_tree_built 1
-        read_sdc %SDC%
+set text [routed::sta logic_power_sta $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib [string map [list %VCD% $vcd] {
         read_vcd -scope logic_power_tb/dut %VCD%
         report_activity_annotation
         report_power -digits 6
-    } message]} {
-        puts "Error: $message"
-        exit 1
-    }
-}]
-set log [file join $bench::run_dir logic_power_sta.log]
-if {[catch {exec sta -no_init -no_splash -exit $script > $log 2>@1} message]} {
-    bench::fail "OpenSTA failed ([string trim $message]); see $log"
-}
+}]]
 set total {}
-foreach line [split [bench::read_file $log] \n] {
-    if {[regexp {^Error} $line]} {
-        bench::fail "OpenSTA: $line; see $log"
-    }
+foreach line [split $text \n] {
     regexp {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s} $line -> total
 }
 if {![string is double -strict $total] || $total <= 0} {
-    bench::fail "OpenSTA printed no total power; see $log"
+    bench::fail "OpenSTA printed no total power; see [file join $bench::run_dir logic_power_sta.log]"
 }
 
 set logic_uw [expr {$total * 1e6}]

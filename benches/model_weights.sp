@@ -1,8 +1,8 @@
 Outsar model bench: DAC bit weights of both sides through the whole top in its hold state
-* Run by benches/model.tcl, which puts a 0 V source with an AC magnitude in series with every bottom-plate
-* line of its copy of the top (VW<line>). The whole ADC is held in reset: switches off, comparator in reset,
-* DAC lines driven. One AC run a line gives that bit's top-plate step over its bottom-plate step, with Cp.
+* benches/model.tcl puts a 0 V AC source (VW<line>) in series with each bottom-plate line of its top copy.
 .include spice/outsar_adc.spice
+
+* whole ADC held in reset, inputs at VCM
 VDD vdd 0 {vdd}
 VREFP vrefp 0 {vrefp}
 VREFN vrefn 0 {vrefn}

@@ -1,13 +1,4 @@
 Outsar power bench: supply and reference power of the whole ADC on transistors at 1 MS/s over varied codes
-* The analog blocks (switches, comparator, drivers and arrays, and the buffers that stand in for the logic's
-* output cells) on transistors; the SAR logic itself runs in d_cosim and draws nothing here: its power comes
-* from OpenSTA on the routed netlist, which is not built yet, so this bench prints analog_uw only and the
-* specification's total stays pending until logic_uw exists.
-* Power is averaged over four conversions after the first, with inputs of -0.7, +0.2, +0.55 and -0.1 V, taken
-* from a transient (a failed operating point would silently become one; design review note on idle current).
-* Sources drive through 100 ohm a side. Each supply and reference is counted by the power it delivers on
-* average, -(V I); a source that absorbs power on average (VREFN sinks the arrays' and drivers' current) is
-* counted as zero, since the reference that holds it must burn that power, not return it.
 .include spice/outsar_adc.spice
 .param t0=250n tc=1u ts=20n
 VDD vdd 0 {vdd}
@@ -15,10 +6,13 @@ VREFP vrefp 0 {vrefp}
 VREFN vrefn 0 {vrefn}
 VCLK clk 0 PULSE(0 {vdd} 62.5n 0.2n 0.2n 31.05n 62.5n)
 VRST rst_n 0 PWL(0 0 105n 0 105.2n {vdd})
+
+* one input a conversion
 VD vd 0 PWL(0 0 {t0+600n} 0 {t0+600n+ts} -0.7 {t0+tc+600n} -0.7 {t0+tc+600n+ts} 0.2
 + {t0+2*tc+600n} 0.2 {t0+2*tc+600n+ts} 0.55 {t0+3*tc+600n} 0.55 {t0+3*tc+600n+ts} -0.1)
 BINP srcp 0 V = {vcm} + 0.5*v(vd)
 BINN srcn 0 V = {vcm} - 0.5*v(vd)
+* source resistance
 RSP srcp vinp 100
 RSN srcn vinn 100
 XADC vinp vinn vrefp vrefn clk rst_n d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 outsar_adc
@@ -30,14 +24,21 @@ run
 let pvdd = -v(vdd)*i(vdd)
 let pvrefp = -v(vrefp)*i(vrefp)
 let pvrefn = -v(vrefn)*i(vrefn)
+
+* four conversions after the first
 meas tran pvddavg avg pvdd from=1.25u to=5.25u
 meas tran prefpavg avg pvrefp from=1.25u to=5.25u
 meas tran prefnavg avg pvrefn from=1.25u to=5.25u
 meas tran irefp avg i(vrefp) from=1.25u to=5.25u
 meas tran irefn avg i(vrefn) from=1.25u to=5.25u
+
+* A source that absorbs power on average (VREFN) counts as zero, because the reference that holds it
+* must burn that power, not return it (F6).
 let vdd_uw = (pvddavg gt 0)*pvddavg*1e6
 let vrefp_uw = (prefpavg gt 0)*prefpavg*1e6
 let vrefn_uw = (prefnavg gt 0)*prefnavg*1e6
+* The SAR logic runs in d_cosim and draws nothing here, but the buffers that stand in for its output cells
+* do. The post script benches/logic_power.tcl adds the routed logic's power at tt (logic_uw) and total_uw.
 let analog_uw = vdd_uw + vrefp_uw + vrefn_uw
 let i_vrefp_ua = -irefp*1e6
 let i_vrefn_ua = -irefn*1e6

@@ -1,18 +1,5 @@
 Outsar ramp bench: the pre-set on inputs slewing at 2.77 V/us, whole ADC on transistors with comparator noise
-* Use case 2 of the specification and design review R4. Run by benches/ramp.tcl, which measures the
-* comparator's noise (benches/cmp_noise.sp) and decision time (benches/cmp_speed.sp) at the same corner first,
-* writes the input source (RAMP_SOURCE) and the slot count (RAMP_SLOTS), and puts a seeded per-decision noise
-* source of that rms in series with the comparator's positive input in its own copy of the top.
-* Each slot after the first conversion ramps at 2.77 V/us, the peak slope of a 0.9 V, 490 kHz sine, from 100 ns
-* before the polarity comparison (CMPCLK rises 187.5 ns into the slot) until 30 ns after the end of sampling,
-* so the held input is never capped at +-0.3 V. Zero crossings sit 50 ns before, at and 30 ns after the start
-* of the polarity comparison, and at six points over the comparator's decision time after it, where a late
-* decision leaves the largest residue (about Vref/2 + 2.77 V/us x (Tpre - t_decision)); both slopes.
-* Inputs through 100 ohm a side, the largest source resistance the datasheet allows.
-* Figures: residue_mv, the largest |TOPP - TOPN| after the reset phase (just before the first conversion
-* comparison, when the held input has been shifted by the compensation); tpre_pct, the largest time from the
-* start of the polarity comparison (CMPCLK at the comparator rising through VDD/2, an upper bound on the time
-* from the decision) to the end of sampling (SMP at the switches falling through VDD/2), in % of Ts = 1 us.
+* benches/ramp.tcl puts the comparator's noise source in its own copy of the top (F5).
 .include spice/outsar_adc.spice
 
 .param t0=250n tc=1u
@@ -22,9 +9,12 @@ VREFP vrefp 0 {vrefp}
 VREFN vrefn 0 {vrefn}
 VCLK clk 0 PULSE(0 {vdd} 62.5n 0.2n 0.2n 31.05n 62.5n)
 VRST rst_n 0 PWL(0 0 105n 0 105.2n {vdd})
+
+* input ramps, one a slot, written by benches/ramp.tcl (R4, F3)
 RAMP_SOURCE
 BINP srcp 0 V = {vcm} + 0.5*v(vd)
 BINN srcn 0 V = {vcm} - 0.5*v(vd)
+* source resistance
 RSP srcp vinp 100
 RSN srcn vinn 100
 XADC vinp vinn vrefp vrefn clk rst_n d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 outsar_adc

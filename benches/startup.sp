@@ -1,30 +1,28 @@
 Outsar start-up bench: VDD ramped from 0 with empty boost capacitors, RST_N released while VDD is still rising
-* Design review R6, review of release 1 F4 and P2. Every node starts at 0 V (uic), so the switches' boost
-* capacitors are empty. VDD, the references and the input ramp up in 1 us; CLK and RST_N follow VDD, and RST_N
-* is released at 0.6 us, while VDD is at 60%. The first conversion then starts before the supply is up and
-* must not be flagged VALID.
-* Input +0.5 V (ideal code 768 + 0.5/LSB = 1195) through 100 ohm a side.
-* Figures: first_valid_pulses, VALID pulses from RST_N's rise to the start of the second conversion;
-* code_error_lsb, the worst |D - ideal| of every VALID-flagged code from VDD = 0 on; boost_ratio, the smaller
-* of the two boost capacitors' voltages (BT - BB) at the start of the first VALID-flagged track, over VDD.
 .include spice/outsar_adc.spice
 .param lsb = {2*(vrefp-vrefn)/1024}
 .param vin = 0.5
+* RST_N released while VDD is at 60% (F4)
 .param trst = 0.6u
+
+* supply, references and input ramp up together
 VDD vdd 0 PWL(0 0 1u {vdd})
 VREFP vrefp 0 PWL(0 0 1u {vrefp})
 VREFN vrefn 0 PWL(0 0 1u {vrefn})
+* CLK and RST_N follow VDD
 VCLK1 clk1 0 PULSE(0 1 62.5n 0.2n 0.2n 31.05n 62.5n)
 BCLK clk 0 V = v(vdd)*v(clk1)
 BRST rst_n 0 V = v(vdd)*min(max((time - {trst})/0.2n, 0), 1)
 BINP srcp 0 V = v(vrefn)/{vrefn}*({vcm} + 0.5*{vin})
 BINN srcn 0 V = v(vrefn)/{vrefn}*({vcm} - 0.5*{vin})
+* source resistance
 RSP srcp vinp 100
 RSN srcn vinn 100
 XADC vinp vinn vrefp vrefn clk rst_n d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 outsar_adc
 VVDD nvdd 0 {vdd}
 VLSB nlsb 0 {lsb}
 VTR ntr 0 {trst}
+* Every node starts at 0 V (uic), so the boost capacitors start empty (R6).
 .tran 0.2n 4.9u uic
 .control
 set num_threads=1
@@ -69,6 +67,7 @@ while i lt n
   if v0 lt half
     if v1 ge half
       let npulse = npulse + 1
+* a pulse after RST_N rises and before the second track is in the first conversion (P2)
       if tnow gt trst
         if ttrack2 lt 0
           let nfirst = nfirst + 1
@@ -96,6 +95,7 @@ end
 * the first VALID-flagged conversion's track starts at the last SMP rise before its VALID (15 cycles earlier)
 let tlo = tfirst - 1000n
 meas tran ttrack when v(xadc.smpb)=$&half rise=1 from=$&tlo
+* boost capacitors (BT - BB) just before that track
 let tb = ttrack - 1n
 meas tran vbp find v(xadc.xswp.bt) at=$&tb
 meas tran vbbp find v(xadc.xswp.bb) at=$&tb

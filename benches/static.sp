@@ -1,23 +1,15 @@
 Outsar static bench: the whole ADC on transistors converting eight static inputs over +-0.88 V, the range ends and two over-range inputs
-* Use case 1 of the specification. One transient (design review R12): reset, one conversion whose code is not
-* valid (boost capacitors, R6), then eight static inputs, the range ends -763 and +763 LSB and the over-range
-* inputs -1.0 V and +1.0 V, one a conversion. No noise source, no mismatch. The inputs are driven through 100 ohm a side, the largest source
-* resistance the datasheet allows (the pre-set kick settles through it).
-* Figures: code_error_lsb, the largest |D - ideal D| over the eight inputs (ideal D = 768 + Vin/LSB, each
-* input at the centre of its code); range_ends_lsb, the same at +-763 LSB, where a search that falls short of
-* +-0.9 V reads 4 to 5 LSB wrong (inputs beyond the reach all read 0 or 1535, so codes at +-765 LSB or more
-* cannot show it); overrange_lsb, the largest distance of the over-range codes from 0 and 1535 (a wrap or a
-* missed clip shows here).
 .include spice/outsar_adc.spice
 
 .param lsb = {2*(vrefp-vrefn)/1024}
-* the eight inputs and the range ends, in LSB
+* The eight inputs and the range ends, in LSB. At the range ends (P1) a search that falls short of +-0.9 V
+* reads 4 to 5 LSB wrong. Inputs beyond its reach all read 0 or 1535 and cannot show that.
 .include tests/cases/static_inputs.spice
-* conversion slots start at t0 = 250 ns (the logic starts the first conversion at the third CLK rise after
-* RST_N is released at 105 ns: 125, 187.5, 250 ns) and every 1 us;
-* each input changes 600 ns into the slot before its own, while the switches are off, and is still for 250 ns
-* of tracking (the slot may start one or two CLK cycles late without harm)
+* The first conversion starts at the third CLK rise after RST_N is released (t0). Each input changes while
+* the switches are off, 600 ns into the slot before its own, and holds through tracking even if the slot
+* starts a cycle or two late.
 .param t0=250n tc=1u ts=20n
+* over-range input (case 3)
 .param vov=1.0
 
 VDD vdd 0 {vdd}
@@ -25,8 +17,8 @@ VREFP vrefp 0 {vrefp}
 VREFN vrefn 0 {vrefn}
 VCLK clk 0 PULSE(0 {vdd} 62.5n 0.2n 0.2n 31.05n 62.5n)
 VRST rst_n 0 PWL(0 0 105n 0 105.2n {vdd})
-* differential input vd(t), one value a slot: slot 0 (not valid) at 0 V, slots 1 to 8 the static inputs,
-* slots 9 and 10 the range ends, slots 11 and 12 the over-range inputs
+* one input a slot: slot 0 (not valid) at 0 V, slots 1 to 8 the static inputs, 9 and 10 the range ends,
+* 11 and 12 over-range
 VD vd 0 PWL(0 0
 + {t0+0*tc+600n} 0 {t0+0*tc+600n+ts} {n1*lsb}
 + {t0+1*tc+600n} {n1*lsb} {t0+1*tc+600n+ts} {n2*lsb}
@@ -42,13 +34,15 @@ VD vd 0 PWL(0 0
 + {t0+11*tc+600n} {-vov} {t0+11*tc+600n+ts} {vov})
 BINP srcp 0 V = {vcm} + 0.5*v(vd)
 BINN srcn 0 V = {vcm} - 0.5*v(vd)
+* source resistance
 RSP srcp vinp 100
 RSN srcn vinn 100
 XADC vinp vinn vrefp vrefn clk rst_n d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0 outsar_adc
-* reference for the control block: the LSB and the supply as node voltages
+* LSB and supply as node voltages
 VLSB nlsb 0 {lsb}
 VVDD nvdd 0 {vdd}
 
+* one transient for every input (R12)
 .tran 0.2n {t0+12*tc+1050n}
 .control
 set num_threads=1
@@ -73,6 +67,7 @@ repeat 12
   meas tran vin find v(vd) at=$&tsm
   meas tran code find dcode at=$&tq
   let code = floor(code + 0.5)
+* ideal code, clipped
   let ideal = floor(768 + vin/lsbv + 0.5)
   if ideal lt 0
     let ideal = 0

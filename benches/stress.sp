@@ -1,22 +1,15 @@
 outsar_bootstrap stress bench: largest terminal voltages of every device with full-scale and over-range steps (R9)
-* Two switches (outsar_bootstrap) at the corner the runner gives: XA driven by an ideal source, XB through the
-* project's maximum source resistance of 100 ohm. Each drives the 8.1 pF top-plate load, which holds the previous
-* sample, so every track starts with a full step between VIN and VOUT (the worst the DAC can leave: after a
-* conversion the top plate sits near the input common mode, about half as far).
-* SMP at 1 MS/s: high (track) 250 ns, low (hold) 750 ns, 0.2 ns edges, tracks at 50 ns + k us.
-* VIN by period k = 0..7: 1.25 0.35 1.25 0.35 (full scale) 1.34 0.26 1.34 0.26 (10% over-range), each step
-* 10 ns before the track starts (1 ns edges).
-* Figures: vmax_v = largest of |Vgs|, |Vgd|, |Vds| over every MOSFET of both switches from 20 ns on (limit 1.98 V);
-* vmax_<device>_v the same per device; vfwd_v = largest forward bias of any source/drain or well junction;
-* vcb_v = largest voltage on the boost capacitor.
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VSMP smp 0 PULSE(0 {vdd} 50n 0.2n 0.2n 249.8n 1u)
+* full-scale steps in periods 0 to 3, then 10% over-range, each 10 ns before its track
 VSRC src 0 PWL(0 1.25 1040n 1.25 1041n 0.35 2040n 0.35 2041n 1.25 3040n 1.25 3041n 0.35
 + 4040n 0.35 4041n 1.34 5040n 1.34 5041n 0.26 6040n 0.26 6041n 1.34 7040n 1.34 7041n 0.26)
 RSB src vinb 100
 
+* Switch A from an ideal source, switch B through 100 ohm. The load holds the previous sample, so every
+* track starts from a full step, twice what a conversion leaves (the top plate ends near the common mode).
 XA src vouta smp vdd vss outsar_bootstrap
 CLA vouta 0 8.1p
 XB vinb voutb smp vdd vss outsar_bootstrap
@@ -54,8 +47,8 @@ BB_M9   sb_m9   0 V = max(max(abs(v(xb.smpd)-v(vdd)), abs(v(xb.smpd)-v(xb.x))), 
 BB_MI   sb_mi   0 V = max(max(max(abs(v(smp)-v(vdd)), abs(v(smp)-v(xb.smpb))), max(abs(v(xb.smpb)-v(vdd)), abs(v(smp)))), abs(v(xb.smpb)))
 BB_MJ   sb_mj   0 V = max(max(max(abs(v(xb.n7)-v(vdd)), abs(v(xb.n7)-v(xb.ng1))), max(abs(v(xb.ng1)-v(vdd)), abs(v(xb.n7)))), abs(v(xb.ng1)))
 BB_MK   sb_mk   0 V = max(max(max(abs(v(smp)-v(vdd)), abs(v(smp)-v(xb.ng1))), max(abs(v(smp)-v(xb.ns)), abs(v(xb.ns)))), max(abs(v(xb.n7)-v(xb.ns)), abs(v(xb.ng1)-v(xb.ns))))
-* junction forward bias: n+ nodes below VSS (NMOS bulks on VSS), p+ nodes above their well (VDD for MI1
-* and M9, BT for M2 and M3), and the BT well below VSS
+* junction forward bias: n+ nodes below VSS, p+ nodes above their well (VDD, or BT for M2 and M3), and the
+* BT well below VSS
 BFA fa 0 V = max(max(max(-v(xa.smpb), -v(xa.x)), max(-v(xa.bb), -v(xa.n7))), max(max(-v(xa.g), -v(src)), max(-v(vouta), -v(xa.bt))))
 BFA2 fa2 0 V = max(max(max(v(xa.smpb)-v(vdd), v(xa.x)-v(vdd)), max(v(vdd)-v(xa.bt), v(xa.g)-v(xa.bt))), max(v(xa.ng1)-v(vdd), -v(xa.ng1)))
 BFB fb 0 V = max(max(max(-v(xb.smpb), -v(xb.x)), max(-v(xb.bb), -v(xb.n7))), max(max(-v(xb.g), -v(vinb)), max(-v(voutb), -v(xb.bt))))

@@ -1,22 +1,12 @@
 outsar_bootstrap switch bench: Ron over VIN, Vgs at end of track, turn-off, hold leakage, pre-set kick, power
-* One switch (outsar_bootstrap) at the corner the runner gives (.param vdd, vrefp, vrefn, vcm; models; .temp).
-* Source: ideal PWL behind the project's stated 100 ohm source resistance. Load: the DAC top plate, 8.1 pF, of
-* which 2.0 pF (a 256-unit half of the MSB) is the kick capacitor whose far plate steps by Vref = 0.6 V
-* (2 ns edges), a 148 mV kick on VOUT, 29 ns before the end of a track.
-*
-* Time line: VDD ramps 0 -> vdd in 0..20 ns with every capacitor empty (power-up, design review R6) and SMP low;
-* then SMP at 1 MS/s, high (track) 250 ns, low (hold) 750 ns, 0.2 ns edges, tracks at 50 ns + k us, k = 0..10:
-*  k=0   VIN 1.25: first track after power-up (vgs_first, toff); hold: VIN -> 0.35, leakage of a 1.25 V sample
-*  k=1   VIN 0.35: toff; hold: VIN -> 1.25, leakage of a 0.35 V sample; power over this period
-*  k=2   VIN 1.25: +150 mV kick at 2271 ns, residual at 2298 ns (27 ns later)
-*  k=3   VIN 1.25: -150 mV kick at 3271 ns, residual at 3298 ns
-*  k=4..10 VIN 0.35, 0.50, 0.65, 0.80, 0.95, 1.10, 1.25: Ron from +-50 uA drawn from VOUT while tracking,
-*        (dV(+I) - dV(-I)) / 2I with dV = V(VIN pin) - V(VOUT); vgs_end at the end of k=10 (VIN 1.25)
 
+* VDD ramps up with every capacitor empty (R6)
 VDD vdd 0 PWL(0 0 20n {vdd})
 VSS vss 0 0
+* tracks at 50 ns + k us
 VSMP smp 0 PULSE(0 {vdd} 50n 0.2n 0.2n 249.8n 1u)
 
+* Input, moved in the holds. The holds of periods 0 and 1 see the whole input range across the switch.
 VSRC src 0 PWL(0 1.25 305n 1.25 307n 0.35 1305n 0.35 1307n 1.25
 + 3700n 1.25 3702n 0.35 4700n 0.35 4702n 0.50 5700n 0.50 5702n 0.65 6700n 0.65 6702n 0.80
 + 7700n 0.80 7702n 0.95 8700n 0.95 8702n 1.10 9700n 1.10 9702n 1.25)
@@ -24,11 +14,13 @@ RSRC src vin 100
 
 XSW vin vout smp vdd vss outsar_bootstrap
 
+* top-plate load, CK an MSB half
 CL vout 0 6.1p
 CK vout kb 2.0p
+* pre-set kicks of +-148 mV (Vref on an MSB half) in periods 2 and 3, 29 ns before the track ends
 VK kb 0 PWL(0 0 2271n 0 2273n 0.6 3271n 0.6 3273n 0)
 
-* Ron test current, drawn from VOUT only while tracking (k = 4..10: +50 uA, then -50 uA, then 0)
+* Ron test current, drawn from VOUT while tracking in periods 4 to 10
 IT vout 0 PWL(0 0
 + 4150n 0 4155n 50u 4205n 50u 4215n -50u 4255n -50u 4260n 0
 + 5150n 0 5155n 50u 5205n 50u 5215n -50u 5255n -50u 5260n 0
@@ -38,7 +30,7 @@ IT vout 0 PWL(0 0
 + 9150n 0 9155n 50u 9205n 50u 9215n -50u 9255n -50u 9260n 0
 + 10150n 0 10155n 50u 10205n 50u 10215n -50u 10255n -50u 10260n 0)
 
-* Switch gate over the lower of its two terminals: its effective Vgs (off once below 0)
+* effective Vgs, the gate over the lower terminal (off below 0)
 BVGS vgsn 0 V = v(xsw.g) - min(v(vin), v(vout))
 * kick residual against the ideal source value, and the drop across the switch
 BKR kres 0 V = v(vout) - v(src)
@@ -51,13 +43,13 @@ BDV dv 0 V = v(vin) - v(vout)
 set num_threads=1
 save v(vout) v(vgsn) v(kres) v(dv) v(vdd) i(VDD)
 run
-* effective switch Vgs just before SMP falls (end of track) at VIN = 1.25 V
+* Vgs at the end of tracks 0 and 10, VIN = 1.25 V (track 0 is the first after power-up)
 meas tran vgs_k0 find v(vgsn) at=299.9n
 meas tran vgs_k10 find v(vgsn) at=10299.9n
-* turn-off: SMP at half swing (300.1 ns, 1300.1 ns) to the gate crossing the lower terminal
+* turn-off, SMP at half swing to the gate crossing the lower terminal
 meas tran toff_k0 trig at=300.1n targ v(vgsn) val=0 fall=1 td=300.1n
 meas tran toff_k1 trig at=1300.1n targ v(vgsn) val=0 fall=1 td=1300.1n
-* held-node drift from 12 ns after SMP falls (VIN moved at 5..7 ns) to the end of the hold (738 ns)
+* held-node drift, from 12 ns after SMP falls (VIN moves at 5 to 7 ns) to the end of the hold
 meas tran vh_a0 find v(vout) at=312n
 meas tran vh_a1 find v(vout) at=1049.9n
 meas tran vh_b0 find v(vout) at=1312n
@@ -65,7 +57,7 @@ meas tran vh_b1 find v(vout) at=2049.9n
 * pre-set kick residual, 27 ns after the kick starts, against the ideal source value
 meas tran kres_p find v(kres) at=2298n
 meas tran kres_n find v(kres) at=3298n
-* Ron: V(VIN pin) - V(VOUT) with +50 uA (150 ns into the track) and -50 uA (200 ns into it)
+* Ron, the drop across the switch at +50 uA and -50 uA
 meas tran dp4 find v(dv) at=4200n
 meas tran dn4 find v(dv) at=4250n
 meas tran dp5 find v(dv) at=5200n
@@ -80,7 +72,7 @@ meas tran dp9 find v(dv) at=9200n
 meas tran dn9 find v(dv) at=9250n
 meas tran dp10 find v(dv) at=10200n
 meas tran dn10 find v(dv) at=10250n
-* supply power over one whole period (k = 1)
+* supply power over period 1
 meas tran ivdd avg i(VDD) from=1050n to=2050n
 meas tran vddv avg v(vdd) from=1050n to=2050n
 let i_t = 50e-6
@@ -121,6 +113,7 @@ let toff_ns = toff_k0 * 1e9
 if toff_k1 * 1e9 > toff_ns
   let toff_ns = toff_k1 * 1e9
 end
+* drift over 738 ns, scaled to the whole hold
 let leak_a = abs(vh_a1 - vh_a0)
 let leak_b = abs(vh_b1 - vh_b0)
 let leak_uv = leak_a * 1e6 * 750 / 738

@@ -1,8 +1,7 @@
-// Real-number model of the Outsar ADC around the SAR logic itself (rtl/outsar_sar.sv). The top plates
-// follow the inputs while SMP is high and hold them, with the switch's error, kT/C noise and the pre-set
-// residue, when it falls; every later bottom-plate step moves a top plate by its bit's weight times Vref.
-// The comparator decides on the top-plate difference plus its offset and Gaussian noise. Parameters come
-// from a file (+outsar_params=FILE) written by the model bench at one corner, or from set_ideal().
+// Real-number model of the Outsar ADC around the SAR logic itself (rtl/outsar_sar.sv). The top plates follow
+// the inputs while SMP is high and hold them, with the switch's error, kT/C noise and the pre-set residue,
+// when it falls. Every later bottom-plate step moves a top plate by its bit's weight times Vref, and the
+// comparator decides on the difference plus its offset and Gaussian noise, with parameters from the model bench.
 `timescale 1ns/1ps
 module outsar_adc_model (
     input  real         VINP,
@@ -70,8 +69,8 @@ module outsar_adc_model (
         seed          = 1;
     endtask
 
-    // parameter file: one "name value" a line; weights as weight_p0 .. weight_p9, weight_pu, and the same
-    // for n; switch points as switch_vin and switch_err pairs in rising order of vin
+    // Parameter file (+outsar_params=FILE), one "name value" a line. Weights are weight_p0 to weight_p9 and
+    // weight_pu (the same for n), and switch points come as switch_vin and switch_err pairs, vin rising.
     task automatic load(input string path);
         int    fd, count, bit_index;
         string name;
@@ -139,18 +138,11 @@ module outsar_adc_model (
         return switch_err[switch_count - 1];
     endfunction
 
-    // DAC of each side: the top-plate step of a bottom-plate word, in units of Vref
-    function automatic real dac_p(input logic [9:0] bits, input logic unit);
-        real sum = weight_pu * unit;
+    // DAC of one side (0 = P, 1 = N): the top-plate step of a bottom-plate word, in units of Vref
+    function automatic real dac(input bit side, input logic [9:0] bits, input logic unit);
+        real sum = (side ? weight_nu : weight_pu) * unit;
         for (int i = 0; i < 10; i++)
-            sum += weight_p[i] * bits[i];
-        return sum;
-    endfunction
-
-    function automatic real dac_n(input logic [9:0] bits, input logic unit);
-        real sum = weight_nu * unit;
-        for (int i = 0; i < 10; i++)
-            sum += weight_n[i] * bits[i];
+            sum += (side ? weight_n[i] : weight_p[i]) * bits[i];
         return sum;
     endfunction
 
@@ -165,22 +157,22 @@ module outsar_adc_model (
         bn_s  = bn;
         bpu_s = bpu;
         bnu_s = bnu;
-        kick  = (VREFP - VREFN) * (dac_p(bp, bpu) - dac_p(10'b10_0000_0000, 1'b0));
+        kick  = (VREFP - VREFN) * (dac(1'b0, bp, bpu) - dac(1'b0, 10'b10_0000_0000, 1'b0));
         ktc   = (c_top > 0.0) ? $sqrt(K_BOLTZMANN * (temp_c + 273.15) / c_top) : 0.0;
         held_p = VINP + switch_error(VINP) + residue_ratio * kick + ktc * gauss();
-        kick  = (VREFP - VREFN) * (dac_n(bn, bnu) - dac_n(10'b10_0000_0000, 1'b0));
+        kick  = (VREFP - VREFN) * (dac(1'b1, bn, bnu) - dac(1'b1, 10'b10_0000_0000, 1'b0));
         held_n = VINN + switch_error(VINN) + residue_ratio * kick + ktc * gauss();
     end
 
     // top plates: the inputs while tracking, the held values moved by the DAC while holding
     function automatic real top_p();
         if (SMP) return VINP;
-        return held_p + (VREFP - VREFN) * (dac_p(bp, bpu) - dac_p(bp_s, bpu_s));
+        return held_p + (VREFP - VREFN) * (dac(1'b0, bp, bpu) - dac(1'b0, bp_s, bpu_s));
     endfunction
 
     function automatic real top_n();
         if (SMP) return VINN;
-        return held_n + (VREFP - VREFN) * (dac_n(bn, bnu) - dac_n(bn_s, bnu_s));
+        return held_n + (VREFP - VREFN) * (dac(1'b1, bn, bnu) - dac(1'b1, bn_s, bnu_s));
     endfunction
 
     // comparator with its output latch: decides after CMPCLK rises and holds until the next

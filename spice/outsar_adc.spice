@@ -1,17 +1,4 @@
-* outsar_adc: the Outsar SAR ADC, top level, hand-written above the xschem leaf cells.
-*
-* Ports: VINP VINN   analog inputs, 0.35 to 1.25 V a side around VCM = 0.8 V; source resistance at most
-*                    100 ohm a side (the pre-set kick settles through it; see the datasheet)
-*        VREFP VREFN reference rails, 1.1 V and 0.5 V (Vref = 0.6 V)
-*        CLK RST_N   16 MHz clock and active-low reset, VDD logic levels
-*        D10 .. D0   output code, offset binary, D = 768 + Vin/LSB, 0 to 1535; VALID one CLK cycle a conversion
-*        VDD VSS     1.55 to 1.98 V supply
-* Parameters: vdd (global .param, the supply, for the logic bridges' thresholds and levels)
-*
-* Blocks (architecture, block diagram): two bootstrapped switches, the two capacitor arrays, two driver banks,
-* the comparator with its output latch, and the SAR logic as a d_cosim instance built by Verilator from rtl/.
-* CMPCLK, SMP and the twenty-two DAC inputs pass through small transistor buffers (outsar_buf) so that their edges
-* are real; those buffers stand in for the logic's output cells and are powered from VDD.
+* Outsar SAR ADC top level, hand-written above the xschem leaf cells
 
 * A logic output driver: two inverters at 1.8 V, sized to drive the largest load here, the gates of a 16 um
 * PMOS and a 4 um NMOS of an MSB driver (about 60 fF), in well under 1 ns.
@@ -73,6 +60,7 @@ XDRVN DNB9 DNB8 DNB7 DNB6 DNB5 DNB4 DNB3 DNB2 DNB1 DNB0 BN9 BN8 BN7 BN6 BN5 BN4 
 XCMP TOPP TOPN CMPCLKB CMPP CMPN VDD VSS outsar_comparator
 
 * --- SAR logic (rtl/outsar_sar.sv) in d_cosim, built by Verilator (make cosim) ---
+* The bridges take their levels from the global .param vdd, which the including deck must set.
 * input vector, most significant bit first: CLK RST_N COMP_EN CMPP CMPN; the compensation is tied on (VDD)
 ASARIN [CLK RST_N VDD CMPP CMPN] [LCLK LRSTN LCOMP LCMPP LCMPN] outsar_sar_in
 ASAR [LCLK LRSTN LCOMP LCMPP LCMPN]
@@ -89,7 +77,8 @@ ADOUT [LD10 LD9 LD8 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 LVALID] [D10 D9 D8 D7 D6 D5 
 .model outsar_sar_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.2n t_fall=0.2n)
 .model outsar_sar_logic d_cosim simulation="$ROOT/build/cosim/outsar_sar.so"
 
-* --- logic output buffers (stand-ins for the logic's output cells) ---
+* --- logic output buffers ---
+* They stand in for the logic's output cells, so that CMPCLK, SMP and the DAC inputs have real edges.
 XBSMP SMPL SMPB VDD VSS outsar_buf
 XBCMP CMPCLKL CMPCLKB VDD VSS outsar_buf
 XBP9 DPL9 DPB9 VDD VSS outsar_buf

@@ -9,10 +9,13 @@ VREFP - VREFN = 0.6 V the input range is +-0.9 V differential, the LSB 1.17 mV, 
 D[10:0] = 768 + Vin/LSB, 0 to 1535, at 1 MS/s from a 16 MHz clock, on a 1.55 to 1.98 V supply from -40 to
 105 C.
 
-This is release 2: the corners and their crossings closed, the review of release 1 answered, and the
-comparator and the sampling switches drawn in Magic Tcl, so that every whole-ADC bench simulates them
-extracted. The DAC array and its drivers are still schematic, the real-number model, the logic bench and the
-OpenROAD flow come in the next release; signoff/pending lists all that is open.
+This is release 3. The corners and their crossings are closed, and the comparator and the sampling switches
+are drawn in Magic Tcl, so every whole-ADC bench simulates them extracted. The real-number model measures
+SNDR at every corner from parameters that CI's block simulations make there, and agrees with the transistors
+within 1 LSB. The SAR logic has its self-checking bench, its Icarus reset test, and a routed netlist from the
+kit's stock OpenROAD flow, whose power joins the analog power. The DAC array and its drivers are still
+schematic. Two rows stay unmet after three recorded attempts each (comparator energy and switch stress);
+signoff/pending lists them.
 
 ## Block diagram
 
@@ -24,7 +27,7 @@ VINN -[outsar_bootstrap]- TOPN -+  (P and N arrays)  +        (SR-latched)      
             |                 [outsar_dac_driver] x2 (VREFP, VREFN rails)   |          |
             |                         ^ DP[9:0],DPU  ^ DN[9:0],DNU          |          v
             +------------------------ [outsar_sar, SystemVerilog] <---------+---- CLK, RST_N
-                                                   |-> D[10:0], VALID
+                                                   |-> D[10:0], VALID       (COMP_EN tied on)
 ```
 
 | block | what it is | source | view in the benches |
@@ -33,7 +36,8 @@ VINN -[outsar_bootstrap]- TOPN -+  (P and N arrays)  +        (SR-latched)      
 | outsar_comparator | double-tail dynamic comparator with an output SR latch | xschem/outsar_comparator.sch, layout/outsar_comparator.tcl, notes doc/comparator.md | extracted (C) |
 | outsar_dac_driver | eleven inverters on VREFP/VREFN, one bank a side | xschem/outsar_dac_driver.sch | schematic |
 | outsar_cdac | both capacitor arrays, 1024 units of 7.84 fF a side (C_T 8.0 pF) and a 1u shift unit | xschem/outsar_cdac.sch | schematic, 20 fF top-plate wire estimate in the top |
-| outsar_sar | SAR logic, synthesisable SystemVerilog, in d_cosim via Verilator | rtl/outsar_sar.sv, notes doc/sar_logic.md | RTL |
+| outsar_sar | SAR logic, synthesisable SystemVerilog, in d_cosim via Verilator | rtl/outsar_sar.sv, notes doc/sar_logic.md; flow/ for OpenROAD | RTL; routed for timing and power |
+| outsar_adc_model | real-number model around the same logic | model/outsar_adc_model.sv | model |
 | outsar_adc | the top, hand-written SPICE above the leaves | spice/outsar_adc.spice | |
 
 Schematic pictures, with the netgen comparison that shows the redrawn leaves net for net equal to release 1's,
@@ -118,7 +122,8 @@ the longest runs. Commits after 6239d17 change only text.
 
 Two commands, from the repository's root, on a machine with the tools below:
 
-- `make demo` builds everything (xschem netlists, the d_cosim library, the two layouts) and runs the main job:
+- `make demo` builds everything (xschem netlists, the d_cosim library, the two layouts, the OpenROAD flow of
+  the logic) and runs the main job:
   the whole ADC at tt converting the eight static inputs, the range ends and the two over-range inputs,
   printing each input, code and ideal code.
 - `make test` runs the tests: the project's own known-answer tests (`make check`), `signoff run` whole on each
@@ -129,12 +134,14 @@ The project needs `signoff`, the sign-off tool of this workplace: it runs the be
 the drawn cells' DRC and LVS, plants the faults and holds each figure to the specification. Its last line
 decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 signoff/pending; SIGNOFF FAIL is a failure. It also needs ngspice 45 (with d_cosim), xschem, Verilator,
-Icarus, Yosys, Magic, Netgen, KLayout, Tcl 8.6 and the sky130A kit under $PDK_ROOT.
+Icarus, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts under $FLOW_HOME, Magic, Netgen, KLayout,
+Tcl 8.6 and the sky130A kit under $PDK_ROOT.
 
 Other make targets: `make crossings` (block benches at the crossing corners, outside CI, doc/crossings.md),
 `make layout-plots` (layout pictures, Tcl in Magic), `make schematic-plots` (schematic pictures; needs
-Debian's librsvg2-bin and pngquant), `make plots` (the datasheet's plots from the last signoff run; Python
-with matplotlib, `pip install matplotlib`, because Tcl has no plotting library here).
+Debian's librsvg2-bin and pngquant), `make plots` (the datasheet's plots from the last signoff run, with an SNDR sweep
+of the model; Python with matplotlib and numpy, `pip install matplotlib`, because Tcl has no plotting library
+here).
 
 Using the top in your own deck: include the four leaf netlists (build/netlist/ or, for the drawn cells,
 `signoff extract signoff/outsar_comparator.toml outsar_comparator` and the same for the switch) and
@@ -150,8 +157,10 @@ benches/ show the hook-up.
 | layout/ | Magic Tcl of the comparator and the switch, and the picture script |
 | spice/ | outsar_adc.spice, the hand-written top |
 | rtl/ | the SAR logic, its d_cosim wrapper and the build rule of the d_cosim library |
-| benches/ | ngspice decks, and the Tcl command benches ramp and scurve with their shared procedures |
+| model/ | the real-number model of the ADC around the SAR logic, and its driver for the model bench |
+| flow/ | ORFS configuration, SDC and post-CTS script of the logic on sky130hd (`make flow`) |
+| benches/ | ngspice decks, the Tcl command benches (ramp, scurve, model, logic, flow) with their shared procedures, the SNDR measurement and the logic power script |
 | signoff/ | the locked limits (outsar.limits.toml, a copy of the lock), the configurations, pending |
 | crossings/ | the crossing corners' configuration and its table script |
-| tests/ | the S-curve fit's known-answer test, its inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | known-answer tests of the S-curve fit and of the SNDR measurement, the logic bench and reset test (tests/logic/), test inputs in tests/cases/ (static inputs, ramp crossings, sine settings), planted faults in tests/faults/ |
 | doc/ | datasheet, design notes of the blocks, design failures, review table (design_review.rst), crossings, schematics |

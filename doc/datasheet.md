@@ -1,13 +1,18 @@
-# Outsar datasheet (release 2)
+# Outsar datasheet (release 3)
 
 10.5-bit, 1 MS/s differential SAR ADC with a 1.5x input range, SKY130 (sky130A). Every figure below says how
 it was obtained: **extracted** (the comparator and both sampling switches extracted from their layouts,
 capacitance only, in a top whose capacitor array and drivers are still schematic), **schematic** (transistor
-netlists from xschem, no layout) or **model** (the real-number model, not built in this release). Corners: tt
-(1.80 V, 27 C), ss_hot (1.55 V, 105 C), ss_cold (1.55 V, -40 C), ff_hot (1.98 V, 105 C), ff_cold (1.98 V,
--40 C), each with VREFP = 1.1 V, VREFN = 0.5 V, VCM = 0.8 V. Unless a row says otherwise, a figure is the
-worst over the five corners, from CI's `.ci/run` on a clean clone of commit 6239d17 (2026-12-24), the run named in
-the README's table of results.
+netlists from xschem, no layout), **model** (the real-number SystemVerilog model with the parameters that the
+model bench measured at that corner on the extracted core) or **routed** (the SAR logic after the OpenROAD
+flow, timed and powered in OpenSTA). Corners: tt (1.80 V, 27 C), ss_hot (1.55 V, 105 C), ss_cold (1.55 V,
+-40 C), ff_hot (1.98 V, 105 C), ff_cold (1.98 V, -40 C), each with VREFP = 1.1 V, VREFN = 0.5 V, VCM = 0.8 V.
+Unless a row says otherwise, a figure is the worst over the five corners, from the run named in the README's
+table of results (CI's `.ci/run` on a clean clone).
+
+The IP holds no feedback amplifier and no self-biased block: the comparator is dynamic, the switches are
+clocked, the drivers are inverters and the references and common mode come from outside. No stability or
+start-up analysis applies beyond the start-up bench (VDD ramped from 0 with empty boost capacitors).
 
 ## Operating conditions
 
@@ -17,18 +22,37 @@ the README's table of results.
 | temperature | -40 to 105 C |
 | references | VREFP = 1.1 V, VREFN = 0.5 V (Vref = 0.6 V), from outside; they carry the DAC's switching charge |
 | input | VINP, VINN around VCM = 0.8 V; full scale +-0.9 V differential (+-1.5 Vref), 0.35 to 1.25 V a side |
-| source resistance | at most 100 ohm a side, with the source's own bandwidth well above 1/(2 pi 100 ohm 8.1 pF) = 196 MHz (the pre-set kicks each top plate by about 150 mV 29 ns before the end of sampling, and the kick must settle through the source) |
+| source resistance | at most 100 ohm a side, with the source's own bandwidth well above 1/(2 pi 100 ohm 8.1 pF) = 196 MHz (the pre-set kicks each top plate by about 180 mV 31 ns before the end of sampling, and the kick must settle through the source) |
 | clock CLK | 16 MHz, 16 cycles a conversion: 1 MS/s; duty cycle 50% |
 | reset RST_N | active low, asynchronous assert, released synchronously; the first conversion after release is not valid |
+
+## Ports
+
+The top is spice/outsar_adc.spice (subcircuit outsar_adc). A deck that includes it sets the global `.param vdd`
+to the supply, from which the logic bridges take their levels.
+
+| port | direction | function |
+|---|---|---|
+| VINP, VINN | in, analog | differential input, 0.35 to 1.25 V a side around 0.8 V |
+| VREFP, VREFN | in, analog | reference rails, 1.1 V and 0.5 V |
+| CLK | in | 16 MHz clock, VDD levels |
+| RST_N | in | active-low reset, VDD levels |
+| D10 to D0 | out | output code, offset binary, 768 + Vin/LSB |
+| VALID | out | high for one CLK cycle when D holds a new code |
+| VDD, VSS | supply | 1.55 to 1.98 V, ground |
 
 ## Transfer
 
 D[10:0] = 768 + Vin/LSB, offset binary, 0 to 1535, LSB = 2 Vref/1024 = 1.172 mV. Inputs beyond +-0.9 V read
 0 or 1535 (saturation is detected before the digital gain, so there is no wrap). The search itself reaches
-+-alpha (768 + 24.5) LSB, 785.6 LSB at the lowest alpha of the corners, so every code from 0 to 1535 occurs.
-The digital gain G = 0.99246 leaves twelve codes twice as wide (DNL +0.985: 44, 176, 307, 439, 571, 702,
-834, 965, 1097, 1229, 1360 and 1492); none is near mid-scale (doc/sar_logic.md). VALID is high for one CLK
-cycle a conversion, D is stable during it and holds until the next valid code.
++-alpha (768 + 24.5) LSB, 784.8 LSB at the lowest alpha of the corners, so every code from 0 to 1535 occurs.
+The digital gain G = 0.991486 leaves fourteen codes twice as wide (DNL +0.98: 11, 128, 244, 360, 477, 593,
+710, 826, 943, 1059, 1176, 1292, 1408 and 1525); none is near mid-scale (doc/sar_logic.md). VALID is high
+for one CLK cycle a conversion, D is stable during it and holds until the next valid code.
+
+The logic has a compensation-enable input (COMP_EN), tied on in the top. With it off the converter is a plain
+x1 SAR over +-0.6 V with codes 256 to 1279 in the same scale. Only the model uses that mode here, for the
+SNDR gain figure.
 
 ## Timing
 
@@ -43,19 +67,34 @@ cycle a conversion, D is stable during it and holds until the next valid code.
 
 After RST_N rises, SMP rises on the third rising CLK edge (two for the synchroniser, then cycle 0).
 
-## Figures
+## Dynamic performance (model)
+
+The model (model/outsar_adc_model.sv) runs the SAR logic itself and takes its parameters from block
+simulations at the same corner, all through the whole top with the extracted core: the per-bit DAC weights of
+both sides with Cp (AC runs in the hold state), the comparator's noise (the cmp_noise method) and offset
+without mismatch, the switch's held value over 0.35 to 1.25 V, and the share of the pre-set kick left at the
+end of sampling. Noise is seeded (seed 1). The sine is coherent: 4096 samples, 2003 cycles, 489.0 kHz.
+
+| figure | value | view | bench, corner |
+|---|---|---|---|
+| SNDR at -0.5 dBFS of +-0.9 V | 60.67 dB worst (ff_hot); 60.67 to 61.68 dB over the corners | model | model, five corners |
+| SFDR, same sine (stretch row, 70 dB) | 72.82 dB worst (ff_hot) | model | model, five corners |
+| SNDR gain over x1 (-0.5 dBFS of +-0.6 V, compensation off, same noise; stretch row, 3 dB) | 3.95 dB worst (ff_hot) | model | model, five corners |
+| model codes against the whole ADC on transistors, eight static inputs | 1 LSB at most | model and extracted | model, five corners |
+
+## Static and block figures
 
 | figure | value | view | bench, corner |
 |---|---|---|---|
 | resolution, range | 10.5 bits: 1536 codes over +-0.9 V differential, LSB 1.172 mV | design | |
 | static code error, eight inputs over +-0.88 V | 1 LSB at tt; 2 LSB worst (ff_hot, ff_cold) | extracted | static, five corners |
-| range ends, -763 and +763 LSB | 0 LSB at tt; 2 LSB worst (ff_cold) | extracted | static, five corners |
+| range ends, -763 and +763 LSB | 1 LSB at tt; 2 LSB worst (ss_hot, ss_cold) | extracted | static, five corners |
 | over-range inputs +-1.0 V | codes 0 and 1535 exactly | extracted | static, five corners |
-| search reach alpha (768 + 24.5) | 785.6 LSB at least (limit 776, 1% beyond +-0.9 V) | extracted | cp, five corners |
-| gain left after G at +-0.88 V | 0.99 LSB at most (1.12 LSB at the crossings) | extracted | cp, five corners and doc/crossings.md |
-| top-plate parasitic Cp, alpha | 58.5 to 60.4 fF; alpha 0.99126 (ff) to 0.99377 (ss) against G = 0.99246 | extracted | cp, five corners |
+| search reach alpha (768 + 24.5) | 784.8 LSB at least (limit 776, 1% beyond +-0.9 V) | extracted | cp, five corners |
+| gain left after G at +-0.88 V | 1.00 LSB at most (1.13 LSB at the crossings) | extracted | cp, five corners and doc/crossings.md |
+| top-plate parasitic Cp, search gain alpha | 58.5 to 60.4 fF; alpha 0.99030 (ff, low MIM) to 0.99280 (ss, high MIM) against G = 0.991486 | extracted | cp, five corners |
 | start-up from VDD = 0, RST_N released at 60% of the ramp | no VALID in the first conversion; every VALID-flagged code within 1 LSB; boost capacitors at 1.0 VDD at the first VALID-flagged track | extracted | startup, tt, ss_hot, ss_cold |
-| held residue on the 2.77 V/us ramp, crossings swept over the decision time | 505 mV at most (inside +-600 mV) | extracted | ramp, five corners |
+| held residue on the 2.77 V/us ramp, crossings swept over the decision time | 504.5 mV at most (inside +-600 mV) | extracted | ramp, five corners |
 | polarity decision to end of sampling (upper bound, from the start of the comparison) | 6.25% of Ts | extracted | ramp, five corners |
 | comparator input-referred noise (an estimate from .noise over the integration window) | 0.297 mV rms | extracted | cmp_noise, ss_hot |
 | the noise bench's weighting against decision statistics (injected white noise) | ratio 1.004 (row: 0.8 to 1.25) | extracted | scurve, ss_hot |
@@ -67,42 +106,86 @@ After RST_N rises, SMP rises on the third rising CLK edge (two for the synchroni
 | switch off after SMP falls | 4.99 ns at most (ss_cold; limit 5 ns) | extracted | switch, five corners |
 | held-node leakage over 750 ns | 1.2 uV | extracted | switch, ff_hot |
 | pre-set kick left after 27 ns, 100 ohm source | 4.2 uV at most | extracted | switch, five corners |
-| largest device voltage of the switch | 2.000 V: over the 1.98 V limit, pending | extracted | stress, ff_hot, ff_cold |
+| largest device voltage of the switch | 2.000 V: over the 1.98 V limit, unmet after three attempts | extracted | stress, ff_hot, ff_cold |
 | MSB-half driver tau into its 2.0 pF line | 2.53 ns at most (ss_hot) | schematic | driver, five corners |
-| analog power at 1 MS/s, power delivered by VDD, VREFP and VREFN | 17.9 uW (VDD 10.6 uW, VREFP 7.3 uW at 6.6 uA; VREFN absorbs 6.6 uA and is counted as zero) | extracted | power, tt |
-| total power with the logic | not measured: OpenSTA on the routed logic, next release | | |
-| SNDR, SFDR, SNDR gain over x1 | not measured: the model, next release | model | |
 
 The comparator's offset is untrimmed and drawn from the kit's vth0 mismatch only (the combined models draw no
 voff term; doc/comparator.md gives the hand estimate with it).
+
+## Power
+
+| part | at tt, 1.8 V, 1 MS/s | view | how |
+|---|---|---|---|
+| analog blocks | 17.9 uW: VDD 10.6 uW, VREFP 7.3 uW at 6.6 uA; VREFN absorbs 6.6 uA and is counted as zero | extracted | power deck, the whole ADC over varied codes |
+| SAR logic | 76.1 uW: flops 33.0, combinational 26.0, clock tree 17.1 | routed | OpenSTA on the routed netlist with its SPEF |
+| total | 94.0 uW (limit 100) | | power bench, total_uw |
+
+The logic's activity comes from an Icarus simulation of the routed netlist (benches/logic_power_tb.sv) at
+1 MS/s: 40 conversions with the compensation on and a seeded random decision for every comparison. The
+simulation has zero delay, so glitches are not counted. The logic stands at twice the architecture's 35 uW
+budget (doc/failures.md); the analog blocks' 17.9 uW against their 33 uW leave the total within its limit.
+The stand-in output buffers in the top (outsar_buf) are counted in the analog share, and the logic's own
+output cells in OpenSTA's, so those drivers are counted twice.
+
+## Logic
+
+| figure | value | view | bench |
+|---|---|---|---|
+| self-checking bench around the model with ideal weights | 0 failures | RTL | logic |
+| outputs unknown after reset (Icarus, RST_N low from time 0 and in mid-conversion) | 0 | RTL | logic |
+| routed on sky130hd | 914 cells (46 flops), 6608 um2 of cells, no route violation | routed | flow |
+| setup and hold slack, ss_100C_1v60 with a 5% derate | 0.163 ns and 0.761 ns, after a setup uncertainty of 6.35 ns | routed | flow |
+| setup and hold slack, ff_n40C_1v95 with a 5% derate | 1.969 ns and 0.197 ns | routed | flow |
+
+The slow Liberty is at 1.60 V while the supply goes down to 1.55 V, so the SDC adds 10% of the period to the
+setup uncertainty: a setup slack of 0 ns at ss_100C_1v60 is 6.35 ns of margin there. The comparator loop is
+constrained with the least and most decision times that cmp_speed measures (1.57 and 6.10 ns).
 
 ## Error budget (architecture, Budgets), against what was measured
 
 | contribution to the static code error at +-0.88 V | budget tt (corners) | measured, and how |
 |---|---|---|
 | quantisation | 0.5 | inherent; the logic scales the middle of each bin (doc/sar_logic.md) |
-| gain after G | 0.3 (1.2) | gain_spread row: 0.19 LSB at tt, 0.99 LSB at worst over the corners, 1.12 LSB over the crossings, extracted |
-| systematic offset | 0.3 (0.5) | the comparator's offset without mismatch on the drawn cell: -0.03 to 0.05 mV (cmp_offset with no samples, tt, ss_hot and ff_cold, doc/comparator.md) |
-| pre-set residue and settling | 0.3 (0.5) | switch_kick row (4.2 uV) and the driver row (2.53 ns, settled to 0.25 mV in 12.6 ns of the 29 ns), extracted switch, schematic driver |
+| gain after G | 0.3 (1.2) | gain_spread row: 0.20 LSB at tt, 1.00 LSB at worst over the corners, 1.13 LSB over the crossings, extracted |
+| systematic offset | 0.3 (0.5) | the comparator's offset without mismatch: -0.03 to 0.05 mV (model bench, five corners) |
+| pre-set residue and settling | 0.3 (0.5) | the model bench's residue share, 3e-6 to 6e-5 of the kick, and the driver row (2.53 ns, settled to 0.25 mV in 12.6 ns of the 29 ns), extracted switch, schematic driver |
 | hold leakage | 0.1 (0.5) | switch_leakage row: 1.2 uV, extracted |
-| switch sampling error | 0.2 (0.3) | a 0.054% gain term (0.4 LSB at full scale) from the switch's pedestal, a scratch run on the first-cut switch (doc/bootstrap.md): over its share, and not re-run on the revised switch |
+| switch sampling error | 0.2 (0.3) | the model bench's held value at tt: -2.9 to -3.0 mV on each side, common to both, 0.1 mV of it differential at full scale (0.09 LSB) |
 | total | 1.7 (3.5) | static bench: 1 LSB at tt, 2 LSB at worst (codes_typical and codes_corners rows), extracted core |
 
-The SNDR budget (model, next release) takes the comparator noise from the cmp_noise bench, now extracted.
+| contribution to SNDR at -0.5 dBFS (0.601 V rms), rms at the input | budget | measured, and how |
+|---|---|---|
+| quantisation | 0.338 mV | 0.46 mV: the digital gain rounds a second time, so the ideal converter with alpha = G reads 62.3 dB (the model with ideal weights, a run by hand) |
+| comparator noise | 0.45 mV | 0.19 to 0.30 mV, the cmp_noise estimate at each corner |
+| kT/C | below 0.06 mV | 0.04 mV at most, from the measured top-plate capacitance (6.7 to 9.6 pF a side) |
+| switch distortion | below 0.24 mV | the held value's error moves by 0.1 mV over a side's 0.9 V swing at tt, a gain term; the ideal converter's SFDR is already 72.9 dB from the doubled codes, and the model reads 72.8 to 73.8 dB |
+| pre-set residue and settling | below 0.1 mV | 3e-6 to 6e-5 of a 180 mV kick: below 11 uV |
+| total | 0.62 mV, 59.7 dB | SNDR 60.67 to 61.68 dB (model, five corners) |
+
+The second rounding is the price of a fixed digital gain on an 11-bit output: each raw bin is alpha LSB wide
+and its middle is rounded to a code, which adds a second uniform error of about the same size. It costs
+2.7 dB against an ideal 1536-code quantiser and still leaves 4.7 dB over the 56 dB row at the worst corner.
 
 The comparator's energy a decision (architecture budget 0.5 pJ at tt, 6 uW at 11 decisions a conversion)
 reads 0.687 pJ on the drawn cell, against 0.479 pJ on the schematic: the wiring on FN and FP lengthens the
-crowbar through MT2 and MR1/MR2 while the latch waits to be released. The row cmp_energy is listed in
-signoff/pending with its three recorded attempts (doc/failures.md, doc/comparator.md). The analog power of
-17.9 uW includes it and stays far inside its 65 uW share of the 100 uW row.
+crowbar through MT2 and MR1/MR2 while the latch waits to be released. The row cmp_energy stands unmet in
+signoff/pending with its three recorded attempts (doc/failures.md, doc/comparator.md), as does
+switch_stress (2.000 V against 1.98 V at the fast corners). The analog power of 17.9 uW includes the
+comparator.
 
 ## Plots
 
 ![static code error](plots/static_error.png)
 
+![model spectrum at the worst corner](plots/spectrum.png)
+
+![SNDR against amplitude, x1.5 and x1](plots/sndr_amplitude.png)
+
 ![comparator offset](plots/offset.png)
 
-Both drawn by doc/plots/plots.py (`make plots`) from the logs of the README's run (generated files).
+All four are drawn by doc/plots/plots.py (`make plots`) from the run named in the README (generated files);
+the SNDR sweep runs the model (doc/plots/sndr_sweep.tcl) with the parameters that the model bench measured at
+the corner of the lowest SNDR.
 
 ![comparator layout](plots/outsar_comparator_layout.png)
 
