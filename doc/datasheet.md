@@ -148,18 +148,18 @@ constrained with the least and most decision times that cmp_speed measures (1.57
 | quantisation | 0.5 | inherent; the logic scales the middle of each bin (doc/sar_logic.md) |
 | gain after G | 0.3 (1.2) | gain_spread row: 0.20 LSB at tt, 1.00 LSB at worst over the corners, 1.13 LSB over the crossings, extracted |
 | systematic offset | 0.3 (0.5) | the comparator's offset without mismatch: -0.03 to 0.05 mV (model bench, five corners) |
-| pre-set residue and settling | 0.3 (0.5) | the model bench's residue share, 3e-6 to 6e-5 of the kick, and the driver row (2.53 ns, settled to 0.25 mV in 12.6 ns of the 29 ns), extracted switch, schematic driver |
+| pre-set residue and settling | 0.3 (0.5) | the model bench's residue share, at most 6.2e-5 of the kick, and the driver row (2.53 ns, settled to 0.25 mV in 12.6 ns of the 29 ns), extracted switch, schematic driver |
 | hold leakage | 0.1 (0.5) | switch_leakage row: 1.2 uV, extracted |
-| switch sampling error | 0.2 (0.3) | the model bench's held value at tt: -2.9 to -3.0 mV on each side, common to both, 0.1 mV of it differential at full scale (0.09 LSB) |
+| switch sampling error | 0.2 (0.3) | the model bench's held value: -2.1 to -3.9 mV on each side, common to both; 0.02 to 0.19 mV of it differential at full scale (0.16 LSB at most, ss_hot) |
 | total | 1.7 (3.5) | static bench: 1 LSB at tt, 2 LSB at worst (codes_typical and codes_corners rows), extracted core |
 
 | contribution to SNDR at -0.5 dBFS (0.601 V rms), rms at the input | budget | measured, and how |
 |---|---|---|
 | quantisation | 0.338 mV | 0.46 mV: the digital gain rounds a second time, so the ideal converter with alpha = G reads 62.3 dB (the model with ideal weights, a run by hand) |
-| comparator noise | 0.45 mV | 0.19 to 0.30 mV, the cmp_noise estimate at each corner |
+| comparator noise | 0.45 mV | 0.19 to 0.31 mV, the cmp_noise estimate at each corner (0.31 mV at ff_hot, 0.30 mV at ss_hot) |
 | kT/C | below 0.06 mV | 0.04 mV at most, from the measured top-plate capacitance (6.7 to 9.6 pF a side) |
-| switch distortion | below 0.24 mV | the held value's error moves by 0.1 mV over a side's 0.9 V swing at tt, a gain term; the ideal converter's SFDR is already 72.9 dB from the doubled codes, and the model reads 72.8 to 73.8 dB |
-| pre-set residue and settling | below 0.1 mV | 3e-6 to 6e-5 of a 180 mV kick: below 11 uV |
+| switch distortion | below 0.24 mV | the held value's error moves by at most 0.19 mV over a side's 0.9 V swing, nearly a gain term; the ideal converter's SFDR is already 72.9 dB from the doubled codes, and the model reads 72.8 to 73.8 dB |
+| pre-set residue and settling | below 0.1 mV | at most 6.2e-5 of a 180 mV kick: below 11 uV |
 | total | 0.62 mV, 59.7 dB | SNDR 60.67 to 61.68 dB (model, five corners) |
 
 The second rounding is the price of a fixed digital gain on an 11-bit output: each raw bin is alpha LSB wide

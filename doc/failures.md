@@ -311,3 +311,9 @@
   stderr, which shared the log file with stdout, in the middle of a printed line.
 - Fix: the benches' shared ngspice runner writes stderr to a file of its own (LOG.err) and checks both for
   errors; the model bench ran at ff_cold afterwards (signoff sim, code_diff 1 LSB, SNDR 61.5 dB).
+
+## Flow: ORFS stopped under make -j in CI
+- What: the first CI run with the flow stopped at once: "No rule to make target ... 2_1_floorplan.sdc".
+- Cause: CI builds with `make -j4 all`, and the jobserver reached ORFS's own makefile, whose floorplan targets
+  race when run in parallel. The flow had only been run alone (`make flow`) before.
+- Fix: flow/Makefile.inc calls ORFS with -j1; `make -j4 flow` then built the same result.
