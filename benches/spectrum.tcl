@@ -3,10 +3,13 @@
 namespace eval spectrum {
     variable full_scale_peak 768.0
     variable top_code 1535
+    variable top_code_fine 3070
 }
 
-proc spectrum::read_codes {path count} {
-    variable top_code
+proc spectrum::read_codes {path count {top_code {}}} {
+    if {$top_code eq ""} {
+        set top_code $spectrum::top_code
+    }
     if {[catch {open $path r} channel]} {
         error "cannot read code file $path"
     }

@@ -130,6 +130,9 @@ check "missing code file rejected" {[fails_with {spectrum::read_codes [file join
 check "garbled code file rejected" {[fails_with {spectrum::read_codes [file join $cases spectrum_garbled.txt] 7} "*not an integer*"]}
 check "short code file rejected" {[fails_with {spectrum::read_codes [file join $cases spectrum_short.txt] 7} "*holds 3 codes, expected 7"]}
 check "code out of range rejected" {[fails_with {spectrum::read_codes [file join $cases spectrum_range.txt] 4} "*outside 0 to 1535"]}
+check "fine code file read" {[spectrum::read_codes [file join $cases spectrum_fine_codes.txt] 5 3070] eq {0 1 1536 3069 3070}}
+check "fine code file rejected on the coarse scale" {[fails_with {spectrum::read_codes [file join $cases spectrum_fine_codes.txt] 5} "*1536 outside 0 to 1535"]}
+check "fine code out of range rejected" {[fails_with {spectrum::read_codes [file join $cases spectrum_fine_range.txt] 3 3070} "*3071 outside 0 to 3070"]}
 
 puts "spectrum: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,4 +1,4 @@
-# SNDR against input amplitude, x1.5 and x1, from the model with one corner's parameters
+# SNDR against input amplitude, x1.5 and x1, D and DF/2, from the model with one corner's parameters
 # usage: tclsh doc/plots/sndr_sweep.tcl PARAMS.txt OUT.csv
 source [file join [file dirname [info script]] ../../benches/spectrum.tcl]
 
@@ -19,7 +19,8 @@ set work [file join [file dirname [file normalize $out]] sweep]
 file mkdir $work
 
 # Model build
-set sources [lmap file {model/outsar_model_tb.sv model/outsar_adc_model.sv rtl/outsar_sar.sv} {file join $root $file}]
+set sources [concat [lmap file {model/outsar_model_tb.sv model/outsar_adc_model.sv} {file join $root $file}] \
+    [lsort [glob -directory [file join $root rtl] *.sv]]]
 if {[catch {exec iverilog -g2012 -o [file join $work model.vvp] {*}$sources 2>@1} message]} {
     fail "iverilog failed: $message"
 }
@@ -29,17 +30,21 @@ set samples 4096
 set cycles 2003
 set csv [open $out w]
 puts $csv "mode,level_dbfs,amplitude_v,sndr_db"
-foreach {mode full_scale comp} {x1.5 0.9 1 x1 0.6 0} {
+foreach {mode full_scale range} {x1.5 0.9 1 x1 0.6 0} {
     foreach level {-40 -30 -20 -10 -6 -3 -1 -0.5} {
         set amplitude [expr {$full_scale * pow(10.0, $level / 20.0)}]
         set codes [file join $work codes.txt]
+        set fine [file join $work fine.txt]
         if {[catch {exec vvp -n [file join $work model.vvp] +mode=sine +samples=$samples +cycles=$cycles \
-                +amplitude=$amplitude +comp=$comp +vrefp=1.1 +vrefn=0.5 +vcm=0.8 +codes=$codes \
+                +amplitude=$amplitude +range=$range +vrefp=1.1 +vrefn=0.5 +vcm=0.8 +codes=$codes +fine=$fine \
                 +outsar_params=[file normalize $params] 2>@1} message]} {
             fail "model run failed: $message"
         }
-        set result [spectrum::measure [spectrum::read_codes $codes $samples] $cycles]
-        puts $csv [format "%s,%.1f,%.6f,%.3f" $mode $level $amplitude [dict get $result sndr_db]]
+        set coarse [spectrum::measure [spectrum::read_codes $codes $samples] $cycles]
+        set halves [lmap code [spectrum::read_codes $fine $samples $spectrum::top_code_fine] {expr {$code / 2.0}}]
+        set fine_result [spectrum::measure $halves $cycles]
+        puts $csv [format "%s D,%.1f,%.6f,%.3f" $mode $level $amplitude [dict get $coarse sndr_db]]
+        puts $csv [format "%s DF/2,%.1f,%.6f,%.3f" $mode $level $amplitude [dict get $fine_result sndr_db]]
     }
 }
 close $csv

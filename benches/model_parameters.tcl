@@ -1,0 +1,127 @@
+# Model parameters at this corner from the leaf cells through the top, and the model built to run on them
+set root $bench::root
+set run_dir $bench::run_dir
+
+set vrefp [bench::env SIGNOFF_VREFP]
+set vrefn [bench::env SIGNOFF_VREFN]
+set vcm [bench::env SIGNOFF_VCM]
+set temp [bench::env SIGNOFF_TEMP]
+set lsb [expr {2.0 * ($vrefp - $vrefn) / 1024}]
+
+# Sine settings
+set sine [bench::read_settings tests/cases/model_sine.txt {samples cycles level_dbfs full_scale_v full_scale_x1_v seed}]
+set samples [dict get $sine samples]
+set cycles [dict get $sine cycles]
+set level [expr {pow(10.0, [dict get $sine level_dbfs] / 20.0)}]
+set amplitude [expr {$level * [dict get $sine full_scale_v]}]
+set amplitude_x1 [expr {$level * [dict get $sine full_scale_x1_v]}]
+
+# DAC weights of both sides with Cp, through the whole top in its hold state
+set lines {}
+foreach side {P N} {
+    foreach bit {9 8 7 6 5 4 3 2 1 0 U} {
+        lappend lines $side$bit
+    }
+}
+set array_old "XDAC TOPP TOPN BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VREFN BPU BNU"
+set array_new ""
+foreach line $lines {
+    append array_new "VW$line W$line B$line DC 0 AC 0\n"
+}
+append array_new "XDAC TOPP TOPN [join [lmap line [lrange $lines 0 9] {string cat W $line}]]"
+append array_new " [join [lmap line [lrange $lines 11 20] {string cat W $line}]] VREFN WPU WNU"
+set runs {}
+foreach line [string tolower $lines] {
+    lappend runs "alter @v.xadc.vw$line\[acmag\] = 1" "ac lin 1 1meg 1meg" "let wp = real(v(xadc.topp))" \
+        "let wn = real(v(xadc.topn))" "echo \"weight $line \$&wp \$&wn\"" "alter @v.xadc.vw$line\[acmag\] = 0"
+}
+set edits [list [list $array_old $array_new] [list WEIGHT_RUNS [join $runs \n]]]
+set deck [bench::write_deck benches/model_weights.sp weights.sp $edits]
+if {[string first "VWP9" [bench::read_file [file join $run_dir outsar_adc.spice]]] < 0} {
+    bench::fail "the array instance was not found in the top: no weight sources were placed"
+}
+set log [bench::run $deck weights.log]
+set c_top [bench::figure [bench::figures $log] c_top weights]
+set weights [dict create]
+foreach line [split $log \n] {
+    if {[regexp {^weight (\S+) (\S+) (\S+)} $line -> name wp wn]} {
+        dict set weights [string toupper $name] [list $wp $wn]
+    }
+}
+foreach line $lines {
+    if {![dict exists $weights $line]} {
+        bench::fail "the weights run printed no weight for line $line"
+    }
+}
+
+# Comparator noise and offset without mismatch
+set noise_mv [bench::figure [bench::figures [bench::run [bench::write_deck benches/cmp_noise.sp noise.sp] noise.log]] vn_mv noise]
+set offset_mv [bench::figure [bench::figures [bench::run [bench::write_deck benches/cmp_offset.sp offset.sp] offset.log]] offset_mv offset]
+
+# Switch: held value against input, and the pre-set kick's residue
+set log [bench::run [bench::write_deck benches/model_switch.sp switch.sp] switch.log]
+set held {}
+foreach line [split $log \n] {
+    if {[regexp {^held (\d+) (\S+) (\S+)} $line -> k vin error]} {
+        lappend held $k $vin $error
+    }
+}
+if {[llength $held] != 36} {
+    bench::fail "the switch run printed [expr {[llength $held] / 3}] held values, not 12"
+}
+set kick [expr {($vrefp - $vrefn) * 2.0 / 8.1}]
+set residue_ratio [expr {([lindex $held 32] - [lindex $held 35]) / (2.0 * $kick)}]
+
+# Parameter files: the full set, and the static one without the random terms (the transistor run has none)
+proc write_params {path weights lines values} {
+    set text ""
+    foreach line $lines {
+        lassign [dict get $weights $line] wp wn
+        set side [string index $line 0]
+        set bit [string tolower [string index $line 1]]
+        append text [format "weight_%s%s %.9e\n" [string tolower $side] $bit [expr {$side eq "P" ? $wp : $wn}]]
+    }
+    dict for {name value} $values {
+        if {$name eq "switch"} {
+            foreach {vin error} $value {
+                append text [format "switch_vin %.6f\nswitch_err %.6e\n" $vin $error]
+            }
+        } else {
+            append text [format "%s %.9e\n" $name $value]
+        }
+    }
+    bench::write_file $path $text
+}
+
+set switch_points {}
+foreach {k vin error} [lrange $held 0 29] {
+    lappend switch_points $vin $error
+}
+set values [dict create c_top $c_top temp_c $temp noise_rms [expr {$noise_mv * 1e-3}] \
+    offset [expr {-$offset_mv * 1e-3}] residue_ratio $residue_ratio seed [dict get $sine seed] switch $switch_points]
+write_params [file join $run_dir params.txt] $weights $lines $values
+dict set values c_top 0
+dict set values noise_rms 0
+write_params [file join $run_dir params_static.txt] $weights $lines $values
+
+# Model build and runs (Icarus)
+set sources [concat [lmap file {model/outsar_model_tb.sv model/outsar_adc_model.sv} {file join $root $file}] \
+    [lsort [glob -directory [file join $root rtl] *.sv]]]
+if {[catch {exec iverilog -g2012 -o [file join $run_dir model.vvp] {*}$sources 2>@1} message]} {
+    bench::fail "iverilog failed: $message"
+}
+
+proc run_model {name args} {
+    set run_dir $bench::run_dir
+    set codes [file join $run_dir $name.codes]
+    set common [list +vrefp=$::vrefp +vrefn=$::vrefn +vcm=$::vcm +codes=$codes]
+    if {[catch {exec vvp -n [file join $run_dir model.vvp] {*}$common {*}$args > [file join $run_dir $name.log] 2>@1} message]} {
+        bench::fail "the model run $name failed: $message"
+    }
+    set text [bench::read_file [file join $run_dir $name.log]]
+    if {[regexp -line {^(FATAL|ERROR|VVP ERROR).*$} $text line]} {
+        bench::fail "the model run $name: $line"
+    }
+    return $codes
+}
+
