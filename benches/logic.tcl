@@ -27,7 +27,7 @@ proc echo_failures {text} {
     }
 }
 
-# The gain and its doubled codes as sar_logic.md states them
+# The gain, the doubled codes of both ranges and the x1 ends as sar_logic.md states them
 set doc [bench::read_file [file join $root doc sar_logic.md]]
 if {![regexp {In the RTL: `GAIN_Q = (\d+)`} $doc -> gain_q]} {
     bench::fail "doc/sar_logic.md states no GAIN_Q (In the RTL: `GAIN_Q = N`)"
@@ -36,6 +36,13 @@ if {![regexp {the doubled codes are\s*\n\s*\n\s*(\d[\d, ]*\d)\s*\n} $doc -> doub
     bench::fail "doc/sar_logic.md lists no doubled codes"
 }
 set doubled [string map {" " ""} $doubled]
+if {![regexp {In x1 the doubled codes are\s*\n\s*\n\s*(\d[\d, ]*\d)\s*\n} $doc -> doubled_x1]} {
+    bench::fail "doc/sar_logic.md lists no x1 doubled codes"
+}
+set doubled_x1 [string map {" " ""} $doubled_x1]
+if {![regexp {the x1 ends are D = (\d+) at c = 0 and D = (\d+) at c = 1023} $doc -> low_x1 high_x1]} {
+    bench::fail "doc/sar_logic.md states no x1 ends (the x1 ends are D = N at c = 0 and D = N at c = 1023)"
+}
 
 cd $dir
 
@@ -45,7 +52,8 @@ step "verilator build" verilator_build.log \
     verilator --binary --timing -j 2 --Mdir $build --top-module outsar_logic_tb -o outsar_logic_tb \
     [file join $root tests logic outsar_logic_tb.sv] [file join $root model outsar_adc_model.sv] $rtl
 set logic [step "verilator run" logic.log \
-    [file join $build outsar_logic_tb] +gain_q=$gain_q +doubled=$doubled]
+    [file join $build outsar_logic_tb] +gain_q=$gain_q +doubled=$doubled \
+    +doubled_x1=$doubled_x1 +ends_x1=$low_x1,$high_x1]
 
 # Icarus: the reset test on the same logic
 set vvp [file join $dir outsar_reset_tb.vvp]

@@ -10,10 +10,11 @@ module outsar_adc_model (
     input  real         VREFN,
     input  logic        CLK,
     input  logic        RST_N,
-    input  logic        COMP_EN,
+    input  logic        RANGE,
     output logic        SMP,
     output logic        CMPCLK,
     output logic [10:0] D,
+    output logic [11:0] DF,
     output logic        VALID
 );
 
@@ -27,8 +28,8 @@ module outsar_adc_model (
     logic       dpu, dnu;
 
     outsar_sar sar (
-        .CLK(CLK), .RST_N(RST_N), .COMP_EN(COMP_EN), .CMPP(cmpp), .CMPN(!cmpp),
-        .SMP(SMP), .CMPCLK(CMPCLK), .DP(dp), .DPU(dpu), .DN(dn), .DNU(dnu), .D(D), .VALID(VALID)
+        .CLK(CLK), .RST_N(RST_N), .COMP_EN(RANGE), .CMPP(cmpp), .CMPN(!cmpp),
+        .SMP(SMP), .CMPCLK(CMPCLK), .DP(dp), .DPU(dpu), .DN(dn), .DNU(dnu), .D(D), .DF(DF), .VALID(VALID)
     );
 
     // bottom-plate levels: the drivers invert

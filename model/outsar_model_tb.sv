@@ -1,4 +1,5 @@
-// Model bench driver: converts a list of static inputs or a coherent sine and writes one code a line.
+// Model bench driver: converts a list of static inputs or a coherent sine and writes one code a line (D, and DF
+// with +fine).
 `timescale 1ns/1ps
 module outsar_model_tb;
 
@@ -8,21 +9,22 @@ module outsar_model_tb;
     real  vinp, vinn, vrefp, vrefn, vcm;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
-    logic comp_en = 1'b1;
+    logic range_x15 = 1'b1;
     logic smp, cmpclk, valid;
     logic [10:0] d;
+    logic [11:0] df;
 
     outsar_adc_model adc (
         .VINP(vinp), .VINN(vinn), .VREFP(vrefp), .VREFN(vrefn),
-        .CLK(clk), .RST_N(rst_n), .COMP_EN(comp_en),
-        .SMP(smp), .CMPCLK(cmpclk), .D(d), .VALID(valid)
+        .CLK(clk), .RST_N(rst_n), .RANGE(range_x15),
+        .SMP(smp), .CMPCLK(cmpclk), .D(d), .DF(df), .VALID(valid)
     );
 
     always #(T_CLK / 2) clk = !clk;
 
     // settings
-    string mode, inputs_path, codes_path;
-    int    samples, cycles, comp, out, count;
+    string mode, inputs_path, codes_path, fine_path;
+    int    samples, cycles, range_pin, out, fine, count;
     real   amplitude, frequency, vd;
     real   inputs [$];
 
@@ -32,8 +34,8 @@ module outsar_model_tb;
         if (!$value$plusargs("vrefp=%f", vrefp)) $fatal(1, "tb: no +vrefp");
         if (!$value$plusargs("vrefn=%f", vrefn)) $fatal(1, "tb: no +vrefn");
         if (!$value$plusargs("vcm=%f", vcm)) $fatal(1, "tb: no +vcm");
-        if (!$value$plusargs("comp=%d", comp)) comp = 1;
-        comp_en = (comp != 0);
+        if (!$value$plusargs("range=%d", range_pin)) range_pin = 1;
+        range_x15 = (range_pin != 0);
         vd = 0.0;
 
         if (mode == "static") begin
@@ -56,6 +58,11 @@ module outsar_model_tb;
 
         out = $fopen(codes_path, "w");
         if (out == 0) $fatal(1, "tb: cannot write %s", codes_path);
+        fine = 0;
+        if ($value$plusargs("fine=%s", fine_path)) begin
+            fine = $fopen(fine_path, "w");
+            if (fine == 0) $fatal(1, "tb: cannot write %s", fine_path);
+        end
         count = 0;
         vinp = vcm;
         vinn = vcm;
@@ -81,9 +88,11 @@ module outsar_model_tb;
     // codes
     always @(posedge valid) begin
         $fdisplay(out, "%0d", d);
+        if (fine != 0) $fdisplay(fine, "%0d", df);
         count++;
         if (count == samples) begin
             $fclose(out);
+            if (fine != 0) $fclose(fine);
             $finish;
         end
     end

@@ -21,10 +21,12 @@ module outsar_logic_tb;
         logic        dnu;
         logic [10:0] d;
         logic        valid;
+        logic [11:0] df;
     } outputs_t;
 
     localparam outputs_t RESET_OUTPUTS = '{smp: 1'b0, cmpclk: 1'b0, dp: ~DAC_RESET, dpu: 1'b1,
-                                           dn: ~DAC_RESET, dnu: 1'b1, d: 11'd0, valid: 1'b0};
+                                           dn: ~DAC_RESET, dnu: 1'b1, d: 11'd0, valid: 1'b0,
+                                           df: 12'd0};
 
     typedef struct {
         real vd;
@@ -32,6 +34,7 @@ module outsar_logic_tb;
         bit  p;
         int  c;
         int  d;
+        int  df;
         int  fixed;
     } conversion_t;
 
@@ -40,14 +43,15 @@ module outsar_logic_tb;
     real  vinn = VCM;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
-    logic comp_en = 1'b1;
+    logic range_pin = 1'b1;
     logic smp, cmpclk, valid;
     logic [10:0] d;
+    logic [11:0] df;
 
     outsar_adc_model adc (
         .VINP(vinp), .VINN(vinn), .VREFP(VREFP), .VREFN(VREFN),
-        .CLK(clk), .RST_N(rst_n), .COMP_EN(comp_en),
-        .SMP(smp), .CMPCLK(cmpclk), .D(d), .VALID(valid)
+        .CLK(clk), .RST_N(rst_n), .RANGE(range_pin),
+        .SMP(smp), .CMPCLK(cmpclk), .D(d), .DF(df), .VALID(valid)
     );
 
     always #(T_HALF) clk = !clk;
@@ -57,7 +61,7 @@ module outsar_logic_tb;
     wire [9:0] dn  = adc.dn;
     wire       dpu = adc.dpu;
     wire       dnu = adc.dnu;
-    wire outputs_t outputs_now = {smp, cmpclk, dp, dpu, dn, dnu, d, valid};
+    wire outputs_t outputs_now = {smp, cmpclk, dp, dpu, dn, dnu, d, valid, df};
 
     // failures
     int failures = 0;
@@ -70,26 +74,37 @@ module outsar_logic_tb;
             $display("fail: more failures follow, counted but not printed");
     endfunction
 
-    // documented gain (+gain_q) and doubled codes (+doubled, a comma-separated list), from sar_logic.md
+    // documented gain (+gain_q), doubled codes of each range (+doubled, +doubled_x1, comma-separated lists)
+    // and x1 ends (+ends_x1, two codes), from sar_logic.md
     int  gain_q;
     real gain;
     int  doubled [$];
+    int  doubled_x1 [$];
+    int  ends_x1 [$];
 
-    function automatic void read_documented();
+    function automatic void read_list(input string name, output int values [$]);
         string text;
         int value = -1;
-        if (!$value$plusargs("gain_q=%d", gain_q)) $fatal(1, "bench: no +gain_q");
-        if (!$value$plusargs("doubled=%s", text)) $fatal(1, "bench: no +doubled");
-        gain = gain_q / 32768.0;
+        values.delete();
+        if (!$value$plusargs({name, "=%s"}, text)) $fatal(1, "bench: no +%s", name);
         for (int i = 0; i <= text.len(); i++)
             if (i < text.len() && text[i] >= "0" && text[i] <= "9")
                 value = ((value < 0) ? 0 : value * 10) + int'(text[i]) - 48;
             else if (value >= 0) begin
-                doubled.push_back(value);
+                values.push_back(value);
                 value = -1;
             end
-        if (gain_q < 16384 || gain_q > 32768 || doubled.size() == 0)
-            $fatal(1, "bench: +gain_q=%0d +doubled=%s cannot be right", gain_q, text);
+        if (values.size() == 0) $fatal(1, "bench: +%s=%s holds no number", name, text);
+    endfunction
+
+    function automatic void read_documented();
+        if (!$value$plusargs("gain_q=%d", gain_q)) $fatal(1, "bench: no +gain_q");
+        gain = gain_q / 32768.0;
+        read_list("doubled", doubled);
+        read_list("doubled_x1", doubled_x1);
+        read_list("ends_x1", ends_x1);
+        if (gain_q < 16384 || gain_q > 32768 || ends_x1.size() != 2)
+            $fatal(1, "bench: +gain_q=%0d and %0d x1 ends cannot be right", gain_q, ends_x1.size());
     endfunction
 
     // reference: the held input's raw bin, then the output code
@@ -103,22 +118,35 @@ module outsar_logic_tb;
         return 768 + floor_div(longint'(m) * gain_q + 16384, 32768);
     endfunction
 
+    function automatic int scaled_fine(input int m);
+        return 1536 + floor_div(longint'(2 * m) * gain_q + 16384, 32768);
+    endfunction
+
+    // the middle of raw bin c in LSB / alpha: whole in both ranges
+    function automatic int middle_of(input int c, input bit comp, input bit p);
+        return !comp ? c - 511 : p ? c - 231 : c - 792;
+    endfunction
+
     function automatic int output_code(input int c, input bit comp, input bit p);
         int y;
-        if (comp) begin
-            if (c == 0 && !p) return 0;
-            if (c == 1023 && p) return 1535;
-            y = scaled(p ? c - 231 : c - 792);
-        end else begin
-            if (c == 0) return 256;
-            if (c == 1023) return 1279;
-            y = 768 + floor_div(longint'(2 * c - 1023) * gain_q + 32768, 65536);
-        end
+        if (comp && c == 0 && !p) return 0;
+        if (comp && c == 1023 && p) return 1535;
+        y = scaled(middle_of(c, comp, p));
         return (y < 0) ? 0 : (y > 1535) ? 1535 : y;
     endfunction
 
+    function automatic int fine_code(input int c, input bit comp, input bit p);
+        int y;
+        if (comp && c == 0 && !p) return 0;
+        if (comp && c == 1023 && p) return 3070;
+        y = scaled_fine(middle_of(c, comp, p));
+        return (y < 0) ? 0 : (y > 3070) ? 3070 : y;
+    endfunction
+
+    // The shift that the pre-set takes off the held input: the P side's unit in x1, the MSB half and more
+    // in x1.5
     function automatic real shift_of(input bit comp, input bit p);
-        return !comp ? 0.0 : p ? 280.5 : -280.5;
+        return !comp ? 0.5 : p ? 280.5 : -280.5;
     endfunction
 
     // Code c holds x - shift in (c - 512, c - 511], with x in LSB / alpha. The upper end is closed because the
@@ -134,20 +162,30 @@ module outsar_logic_tb;
         raw     = longint'($ceil(x - shift_of(comp, r.p))) + 511;
         r.c     = (raw < 0) ? 0 : (raw > 1023) ? 1023 : int'(raw);
         r.d     = output_code(r.c, comp, r.p);
+        r.df    = fine_code(r.c, comp, r.p);
         r.fixed = -1;
         return r;
     endfunction
 
-    // first raw bin m of output code n with the compensation on
-    function automatic int first_bin(input int n);
-        for (int m = -792; m <= 792; m++)
+    // raw bins of each range, less the two open ends
+    function automatic int lowest_bin(input bit comp);
+        return comp ? -792 : -511;
+    endfunction
+
+    function automatic int highest_bin(input bit comp);
+        return comp ? 792 : 512;
+    endfunction
+
+    // first raw bin m of output code n
+    function automatic int first_bin(input int n, input bit comp = 1'b1);
+        for (int m = lowest_bin(comp); m <= highest_bin(comp); m++)
             if (scaled(m) == n) return m;
         return 1000;
     endfunction
 
-    function automatic int bins_of(input int n);
+    function automatic int bins_of(input int n, input bit comp = 1'b1);
         int count = 0;
-        for (int m = -791; m <= 791; m++)
+        for (int m = lowest_bin(comp) + 1; m <= highest_bin(comp) - 1; m++)
             if (scaled(m) == n) count++;
         return count;
     endfunction
@@ -200,7 +238,9 @@ module outsar_logic_tb;
         bnu = 1'b0;
         if (n < 0 || k < 0) return;
         c = 10'(conversions[n].c);
-        if (k == 3 && conversions[n].comp) begin
+        if (k == 3 && !conversions[n].comp)
+            bpu = 1'b1;
+        else if (k == 3) begin
             if (conversions[n].p) begin bp[8] = 1'b1; bp[4:3] = 2'b11; bpu = 1'b1; bn[9] = 1'b0; end
             else                  begin bp[9] = 1'b0; bn[8] = 1'b1; bn[4:3] = 2'b11; bnu = 1'b1; end
         end else if (k >= 5 && k <= 14) begin
@@ -229,6 +269,7 @@ module outsar_logic_tb;
         e.valid  = (k == 15) && (n >= 1);
         last     = (k == 15) ? n : n - 1;
         e.d      = (last >= 1) ? 11'(conversions[last].d) : 11'd0;
+        e.df     = (last >= 1) ? 12'(conversions[last].df) : 12'd0;
         dac_after(n, high ? k - 1 : k, bp, bn, bpu, bnu);
         e.dp  = ~bp;
         e.dn  = ~bn;
@@ -246,6 +287,8 @@ module outsar_logic_tb;
             fail($sformatf("%s: VALID %b, expected %b", context_text, seen.valid, want.valid));
         if (seen.d !== want.d)
             fail($sformatf("%s: D %0d, expected %0d", context_text, seen.d, want.d));
+        if (seen.df !== want.df)
+            fail($sformatf("%s: DF %0d, expected %0d", context_text, seen.df, want.df));
         if ({seen.dp, seen.dpu, seen.dn, seen.dnu} !== {want.dp, want.dpu, want.dn, want.dnu})
             fail($sformatf("%s: DP %b DPU %b DN %b DNU %b, expected %b %b %b %b", context_text,
                            seen.dp, seen.dpu, seen.dn, seen.dnu, want.dp, want.dpu, want.dn, want.dnu));
@@ -256,10 +299,10 @@ module outsar_logic_tb;
         conversion_t r = conversions[n];
         string text = where($realtime);
         if (high) begin
-            if (int'(adc.sar.c) != r.c)
-                fail($sformatf("%s: decisions %b, expected %b", text, adc.sar.c, 10'(r.c)));
-            if (r.comp && adc.sar.p != r.p)
-                fail($sformatf("%s: polarity %b, expected %b", text, adc.sar.p, r.p));
+            if (int'(adc.sar.copy_c) != r.c)
+                fail($sformatf("%s: decisions %b, expected %b", text, adc.sar.copy_c, 10'(r.c)));
+            if (adc.sar.copy_p != r.p)
+                fail($sformatf("%s: polarity %b, expected %b", text, adc.sar.copy_p, r.p));
             for (int i = 0; i < 10; i++)
                 covered[r.comp][r.p][i][(r.c >> i) & 1]++;
             if (n >= 1 && r.fixed >= 0 && d != 11'(r.fixed))
@@ -313,8 +356,8 @@ module outsar_logic_tb;
         t = $realtime;
         changed = outputs_now ^ last_outputs;
         if (changed != '0 && t > 0.0 && t != reset_time) begin
-            if ((changed.smp || changed.valid || changed.d != '0) && !on_grid(t, T_HALF))
-                fail($sformatf("%s: SMP, D or VALID changed away from a rising CLK edge", where(t)));
+            if ((changed.smp || changed.valid || changed.d != '0 || changed.df != '0) && !on_grid(t, T_HALF))
+                fail($sformatf("%s: SMP, D, DF or VALID changed away from a rising CLK edge", where(t)));
             if (changed.cmpclk && !on_grid(t, T_HALF) && !on_grid(t, 0.0))
                 fail($sformatf("%s: CMPCLK changed away from a CLK edge", where(t)));
             if ((changed.dp != '0 || changed.dpu || changed.dn != '0 || changed.dnu) && !on_grid(t, 0.0))
@@ -351,14 +394,14 @@ module outsar_logic_tb;
         rst_n    = 1'b1;
     endtask
 
-    // Inputs and COMP_EN for conversion n are set in cycle 15 of conversion n - 1, before the rising edge
-    // that latches COMP_EN.
+    // Inputs and RANGE for conversion n are set in cycle 15 of conversion n - 1, before the rising edge
+    // that latches RANGE.
     task automatic convert(input real vd, input bit comp, input int fixed = -1);
         conversion_t r;
         wait_until(start0 + (16 * conversions.size() - 1) * T_CLK + 10.0);
         vinp    = VCM + vd / 2.0;
         vinn    = VCM - vd / 2.0;
-        comp_en = comp;
+        range_pin = comp;
         r       = reference(vd, comp);
         r.fixed = fixed;
         if (distance_to_threshold(vd, comp) < 1e-9)
@@ -366,17 +409,18 @@ module outsar_logic_tb;
         conversions.push_back(r);
     endtask
 
-    // COMP_EN flips in cycle k of this conversion: only the next conversion may follow it
+    // RANGE flips in cycle k of this conversion: only the next conversion may follow it
     task automatic convert_flipped(input real vd, input bit comp, input int k);
         convert(vd, comp);
         wait_until(start0 + (16 * (conversions.size() - 1) + k) * T_CLK + 10.0);
-        comp_en = !comp;
+        range_pin = !comp;
     endtask
 
-    task automatic convert_read(input real vd, output int code);
-        convert(vd, 1'b1);
+    task automatic convert_read(input real vd, input bit comp, output int code, output int fine);
+        convert(vd, comp);
         wait_until(start0 + (16 * conversions.size() - 1) * T_CLK + 5.0);
         code = int'(d);
+        fine = int'(df);
     endtask
 
     task automatic reset_during(input int k, input bit high, input string why);
@@ -411,50 +455,55 @@ module outsar_logic_tb;
 
     // The input where the output steps from code - 1 to code, by bisection, in LSB / alpha. The step sits at
     // 0.6 of the first bracket, so that no midpoint lands on it and the reference stays decided.
-    task automatic find_edge(input int code, output real x_edge);
+    function automatic string range_name(input bit comp);
+        return comp ? "x1.5" : "x1";
+    endfunction
+
+    task automatic find_edge(input int code, input bit comp, output real x_edge);
         real low, high, middle;
-        int  got_low, got_high, got;
-        low  = first_bin(code) - 0.5 - 0.3;
-        high = first_bin(code) - 0.5 + 0.2;
-        convert_read(input_of(low), got_low);
-        convert_read(input_of(high), got_high);
+        int  got_low, got_high, got, fine;
+        low  = first_bin(code, comp) - 0.5 - 0.3;
+        high = first_bin(code, comp) - 0.5 + 0.2;
+        convert_read(input_of(low), comp, got_low, fine);
+        convert_read(input_of(high), comp, got_high, fine);
         if (got_low >= code || got_high < code) begin
-            fail($sformatf("alpha %.6f: no step into code %0d between %.3f and %.3f LSB (codes %0d, %0d)",
-                           alpha, code, low * alpha, high * alpha, got_low, got_high));
+            fail($sformatf("alpha %.6f, %s: no step into code %0d between %.3f and %.3f LSB (codes %0d, %0d)",
+                           alpha, range_name(comp), code, low * alpha, high * alpha, got_low, got_high));
             x_edge = 0.0;
             return;
         end
         repeat (26) begin
             middle = (low + high) / 2.0;
-            convert_read(input_of(middle), got);
+            convert_read(input_of(middle), comp, got, fine);
             if (got >= code) high = middle;
             else             low = middle;
         end
         x_edge = (low + high) / 2.0;
-        if (magnitude(x_edge - (first_bin(code) - 0.5)) > 1e-4)
-            fail($sformatf("alpha %.6f: code %0d starts at %.6f LSB, expected %.6f", alpha, code,
-                           x_edge * alpha, (first_bin(code) - 0.5) * alpha));
+        if (magnitude(x_edge - (first_bin(code, comp) - 0.5)) > 1e-4)
+            fail($sformatf("alpha %.6f, %s: code %0d starts at %.6f LSB, expected %.6f", alpha, range_name(comp),
+                           code, x_edge * alpha, (first_bin(code, comp) - 0.5) * alpha));
     endtask
 
-    // a doubled code and its neighbours: widths from the model's own steps
-    task automatic check_doubled(input int code);
+    // A code and its neighbours: widths from the model's own steps, in raw bins (2 for a doubled code)
+    task automatic check_widths(input int code, input bit comp, input int raw_bins);
         real edges [4];
         real width;
         if (code < 2 || code > 1533) begin
             fail($sformatf("sar_logic.md lists no doubled code on one side of mid-scale"));
             return;
         end
-        if (bins_of(code) != 2 || bins_of(code - 1) != 1 || bins_of(code + 1) != 1)
-            fail($sformatf("reference: codes %0d, %0d, %0d hold %0d, %0d, %0d raw bins, not 1, 2, 1", code - 1,
-                           code, code + 1, bins_of(code - 1), bins_of(code), bins_of(code + 1)));
+        if (bins_of(code, comp) != raw_bins || bins_of(code - 1, comp) != 1 || bins_of(code + 1, comp) != 1)
+            fail($sformatf("reference, %s: codes %0d, %0d, %0d hold %0d, %0d, %0d raw bins, not 1, %0d, 1",
+                           range_name(comp), code - 1, code, code + 1, bins_of(code - 1, comp),
+                           bins_of(code, comp), bins_of(code + 1, comp), raw_bins));
         for (int i = 0; i < 4; i++)
-            find_edge(code - 1 + i, edges[i]);
+            find_edge(code - 1 + i, comp, edges[i]);
         for (int i = 0; i < 3; i++) begin
             width = (edges[i + 1] - edges[i]) * alpha;
-            $display("alpha %.6f: code %0d is %.6f LSB wide", alpha, code - 1 + i, width);
-            if (magnitude(width - (i == 1 ? 2.0 : 1.0) * alpha) > 1e-3)
-                fail($sformatf("alpha %.6f: code %0d is %.6f LSB wide, expected %.6f", alpha, code - 1 + i,
-                               width, (i == 1 ? 2.0 : 1.0) * alpha));
+            $display("alpha %.6f, %s: code %0d is %.6f LSB wide", alpha, range_name(comp), code - 1 + i, width);
+            if (magnitude(width - (i == 1 ? raw_bins : 1.0) * alpha) > 1e-3)
+                fail($sformatf("alpha %.6f, %s: code %0d is %.6f LSB wide, expected %.6f", alpha,
+                               range_name(comp), code - 1 + i, width, (i == 1 ? raw_bins : 1.0) * alpha));
         end
     endtask
 
@@ -465,28 +514,64 @@ module outsar_logic_tb;
         return text;
     endfunction
 
-    // the doubled codes that sar_logic.md lists, against the rule
-    task automatic check_doc_pattern();
+    // The doubled codes and x1 ends that sar_logic.md lists, against the rule. Between the ends every code
+    // holds one or two raw bins.
+    task automatic check_doc_pattern(input bit comp);
         int found [$];
-        for (int n = 1; n <= 1534; n++) begin
-            if (bins_of(n) == 0) fail($sformatf("reference: code %0d is missing", n));
-            if (bins_of(n) > 2) fail($sformatf("reference: code %0d holds %0d raw bins", n, bins_of(n)));
-            if (bins_of(n) == 2) found.push_back(n);
+        int low, high;
+        low  = comp ? 0 : output_code(0, 1'b0, 1'b0);
+        high = comp ? 1535 : output_code(1023, 1'b0, 1'b0);
+        if (!comp && (low != ends_x1[0] || high != ends_x1[1]))
+            fail($sformatf("reference: the x1 ends for GAIN_Q %0d are %0d and %0d, sar_logic.md gives %0d and %0d",
+                           gain_q, low, high, ends_x1[0], ends_x1[1]));
+        for (int n = low + 1; n <= high - 1; n++) begin
+            if (bins_of(n, comp) == 0) fail($sformatf("reference, %s: code %0d is missing", range_name(comp), n));
+            if (bins_of(n, comp) > 2)
+                fail($sformatf("reference, %s: code %0d holds %0d raw bins", range_name(comp), n, bins_of(n, comp)));
+            if (bins_of(n, comp) == 2) found.push_back(n);
         end
-        if (found != doubled)
+        if (comp && found != doubled)
             fail($sformatf("reference: the doubled codes for GAIN_Q %0d are %s, sar_logic.md lists %s", gain_q,
                            list_text(found), list_text(doubled)));
+        if (!comp && found != doubled_x1)
+            fail($sformatf("reference: the x1 doubled codes for GAIN_Q %0d are %s, sar_logic.md lists %s", gain_q,
+                           list_text(found), list_text(doubled_x1)));
     endtask
 
     // the listed doubled codes on either side of mid-scale
-    function automatic int nearest_doubled(input bit above);
+    function automatic int nearest_doubled(input bit above, input int codes [$]);
         int best = -1;
-        foreach (doubled[i])
-            if (above ? (doubled[i] > 768 && (best < 0 || doubled[i] < best))
-                      : (doubled[i] < 768 && doubled[i] > best))
-                best = doubled[i];
+        foreach (codes[i])
+            if (above ? (codes[i] > 768 && (best < 0 || codes[i] < best))
+                      : (codes[i] < 768 && codes[i] > best))
+                best = codes[i];
         return best;
     endfunction
+
+    // A slow ramp from low to high in steps of step (LSB / alpha): DF against the raw bin middles, to a
+    // quarter LSB of G m unless clipped, and never falling
+    task automatic ramp_fine(input real low, input real high, input real step, input bit comp);
+        int  code, fine, last_fine, middle, steps;
+        real x, value;
+        conversion_t r;
+        last_fine = -1;
+        steps = int'($floor((high - low) / step + 0.5));
+        for (int i = 0; i <= steps; i++) begin
+            x = low + i * step;
+            r = reference(clear_of_thresholds(input_of(x), comp), comp);
+            convert_read(r.vd, comp, code, fine);
+            middle = middle_of(r.c, comp, r.p);
+            value  = 1536.0 + 2.0 * gain * middle;
+            if (fine < last_fine)
+                fail($sformatf("alpha %.6f, %s: DF falls from %0d to %0d at %.3f LSB", alpha, range_name(comp),
+                               last_fine, fine, x * alpha));
+            if (fine == 0 && value > 0.5 || fine == 3070 && value < 3069.5 ||
+                fine > 0 && fine < 3070 && magnitude(fine - value) > 0.5 + 1e-9)
+                fail($sformatf("alpha %.6f, %s: DF %0d at %.3f LSB, raw bin middle %0d scales to %.3f",
+                               alpha, range_name(comp), fine, x * alpha, middle, value));
+            last_fine = fine;
+        end
+    endtask
 
     // fixed-seed draws for the mixed section
     int unsigned draw_state = 32'd20240611;
@@ -525,7 +610,7 @@ module outsar_logic_tb;
             convert(input_of(decision_codes[i] - 792), 1'b1);
         end
 
-        // every raw bin with the compensation on, and beyond the range
+        // every raw bin in x1.5, and beyond the range
         for (int m = -800; m <= 800; m++)
             convert(input_of(m), 1'b1);
 
@@ -542,11 +627,14 @@ module outsar_logic_tb;
             convert(input_of(x + 0.02), 1'b1);
         end
 
-        // doubled codes nearest mid-scale
-        check_doubled(nearest_doubled(1'b0));
-        check_doubled(nearest_doubled(1'b1));
+        // doubled codes nearest mid-scale in both ranges, and 768 one raw bin wide in x1
+        check_widths(nearest_doubled(1'b0, doubled), 1'b1, 2);
+        check_widths(nearest_doubled(1'b1, doubled), 1'b1, 2);
+        check_widths(nearest_doubled(1'b0, doubled_x1), 1'b0, 2);
+        check_widths(nearest_doubled(1'b1, doubled_x1), 1'b0, 2);
+        check_widths(768, 1'b0, 1);
 
-        // saturation with the compensation on
+        // saturation in x1.5
         if (alpha <= gain) begin
             convert(0.901, 1'b1, 1535);
             convert(-0.901, 1'b1, 0);
@@ -556,24 +644,32 @@ module outsar_logic_tb;
             convert(-beyond_full[i], 1'b1, 0);
         end
 
-        // compensation off: every raw code, and saturation beyond +-0.6 V
+        // x1: every raw code, and the ends beyond +-0.6 V
         for (int c = 0; c <= 1023; c++)
-            convert(input_of(c - 511.5), 1'b0);
+            convert(input_of(c - 511), 1'b0);
         foreach (beyond_x1[i]) begin
-            convert(beyond_x1[i], 1'b0, 1279);
-            convert(-beyond_x1[i], 1'b0, 256);
+            convert(beyond_x1[i], 1'b0, ends_x1[1]);
+            convert(-beyond_x1[i], 1'b0, ends_x1[0]);
         end
 
-        // compensation switched from conversion to conversion
+        // DF on a slow ramp around mid-scale in both ranges, and through both clips and both x1 ends
+        ramp_fine(-40.05, 40.05, 0.1, 1'b1);
+        ramp_fine(-40.05, 40.05, 0.1, 1'b0);
+        ramp_fine(-800.05, -760.05, 0.1, 1'b1);
+        ramp_fine(760.05, 800.05, 0.1, 1'b1);
+        ramp_fine(-530.05, -490.05, 0.1, 1'b0);
+        ramp_fine(490.05, 530.05, 0.1, 1'b0);
+
+        // range switched from conversion to conversion
         repeat (200) begin
             comp = draw() < 0.5;
             convert(clear_of_thresholds(2.2 * draw() - 1.1, comp), comp);
         end
 
-        // COMP_EN changed in mid-conversion
+        // RANGE changed in mid-conversion
         foreach (flip_cycles[i]) begin
             convert_flipped(input_of(-120.25), 1'b1, flip_cycles[i]);
-            convert_flipped(input_of(80.5), 1'b0, flip_cycles[i]);
+            convert_flipped(input_of(80.0), 1'b0, flip_cycles[i]);
             convert_flipped(input_of(300.25), 1'b1, flip_cycles[i]);
         end
 
@@ -583,28 +679,28 @@ module outsar_logic_tb;
         release_reset();
         convert(input_of(200.0), 1'b1);
         convert(input_of(-200.0), 1'b1);
-        convert(input_of(-400.5), 1'b0);
+        convert(input_of(-400.0), 1'b0);
         reset_during(2, 1'b0, "with SMP high");
         release_reset();
-        convert(input_of(50.5), 1'b0);
+        convert(input_of(50.0), 1'b0);
         convert(input_of(-50.0), 1'b1);
         convert(input_of(600.0), 1'b1);
         reset_during(15, 1'b1, "with VALID high");
         release_reset();
         convert(input_of(-700.0), 1'b1);
         convert(input_of(700.0), 1'b1);
-        convert(input_of(-5.5), 1'b0);
+        convert(input_of(-5.0), 1'b0);
         convert(input_of(5.0), 1'b1);
         finish_segment();
 
-        // every decision both ways on both polarities, and with the compensation off (polarity 0 there)
+        // every decision both ways on both polarities, and in x1 (polarity 0 there)
         for (int a = 0; a < 2; a++)
             for (int b = 0; b <= a; b++)
                 for (int i = 0; i < 10; i++)
                     for (int v = 0; v < 2; v++)
                         if (covered[a][b][i][v] == 0)
-                            fail($sformatf("alpha %.6f: decision %0d never gave %0d (compensation %0d, polarity %0d)",
-                                           alpha, 10 - i, v, a, b));
+                            fail($sformatf("alpha %.6f: decision %0d never gave %0d (%s, polarity %0d)",
+                                           alpha, 10 - i, v, range_name(1'(a)), b));
         $display("alpha %.6f: %0d conversions checked", alpha, checked - start);
     endtask
 
@@ -616,7 +712,8 @@ module outsar_logic_tb;
         read_documented();
         if (adc.sar.GAIN_Q != gain_q)
             fail($sformatf("rtl/outsar_sar.sv has GAIN_Q %0d, sar_logic.md %0d", adc.sar.GAIN_Q, gain_q));
-        check_doc_pattern();
+        check_doc_pattern(1'b1);
+        check_doc_pattern(1'b0);
         run_pass(gain);
         assert_reset("between passes");
         run_pass(1.0);

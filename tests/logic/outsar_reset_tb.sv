@@ -12,10 +12,11 @@ module outsar_reset_tb;
     logic smp, cmpclk, dpu, dnu, valid;
     logic [9:0]  dp, dn;
     logic [10:0] d;
+    logic [11:0] df;
 
     outsar_sar dut (
         .CLK(clk), .RST_N(rst_n), .COMP_EN(comp_en), .CMPP(cmpp), .CMPN(!cmpp),
-        .SMP(smp), .CMPCLK(cmpclk), .DP(dp), .DPU(dpu), .DN(dn), .DNU(dnu), .D(d), .VALID(valid)
+        .SMP(smp), .CMPCLK(cmpclk), .DP(dp), .DPU(dpu), .DN(dn), .DNU(dnu), .D(d), .DF(df), .VALID(valid)
     );
 
     always #(T_CLK / 2) clk = !clk;
@@ -32,7 +33,7 @@ module outsar_reset_tb;
     // unknown output bits, and SMP, CMPCLK or VALID high
     int unknowns = 0;
 
-    function automatic int unknown_bits(input logic [35:0] bits);
+    function automatic int unknown_bits(input logic [47:0] bits);
         int count = 0;
         foreach (bits[i])
             if (bits[i] === 1'bx || bits[i] === 1'bz) count++;
@@ -41,10 +42,10 @@ module outsar_reset_tb;
 
     task automatic sample(input string when);
         int count;
-        count = unknown_bits({smp, cmpclk, dp, dpu, dn, dnu, d, valid});
+        count = unknown_bits({smp, cmpclk, dp, dpu, dn, dnu, d, valid, df});
         if (count != 0)
-            $display("fail: %s, %.3f ns: %0d unknown bits (SMP %b CMPCLK %b DP %b DPU %b DN %b DNU %b D %b VALID %b)",
-                     when, $realtime, count, smp, cmpclk, dp, dpu, dn, dnu, d, valid);
+            $display("fail: %s, %.3f ns: %0d unknown bits (SMP %b CMPCLK %b DP %b DPU %b DN %b DNU %b D %b VALID %b DF %b)",
+                     when, $realtime, count, smp, cmpclk, dp, dpu, dn, dnu, d, valid, df);
         unknowns += count;
         if (smp === 1'b1)    begin unknowns++; $display("fail: %s, %.3f ns: SMP high in reset", when, $realtime); end
         if (cmpclk === 1'b1) begin unknowns++; $display("fail: %s, %.3f ns: CMPCLK high in reset", when, $realtime); end

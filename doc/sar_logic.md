@@ -98,6 +98,12 @@ for some m. For GAIN_Q = 32489 the doubled codes are
 G LSB wide (DNL -0.0085), for a DAC whose alpha equals G. No code is missing. Codes 0 and 1535 also hold every input beyond the range.
 The list follows from GAIN_Q alone and changes with it.
 
+In x1 the doubled codes are
+
+    360, 477, 593, 710, 826, 943, 1059, 1176
+
+and the x1 ends are D = 261 at c = 0 and D = 1276 at c = 1023.
+
 ## Compensation disabled (COMP_EN low)
 
 COMP_EN is tied high in the top. The model's x1 mode drives it low, and the later range pin will reuse it.
