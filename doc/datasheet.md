@@ -37,8 +37,10 @@ to the supply, from which the logic bridges take their levels.
 | VREFP, VREFN | in, analog | reference rails, 1.1 V and 0.5 V |
 | CLK | in | 16 MHz clock, VDD levels |
 | RST_N | in | active-low reset, VDD levels |
+| RANGE | in | input range, VDD levels: high for x1.5 (+-0.9 V), low for x1 (+-0.593 V); taken once a conversion |
 | D10 to D0 | out | output code, offset binary, 768 + Vin/LSB |
-| VALID | out | high for one CLK cycle when D holds a new code |
+| DF11 to DF0 | out | fine output word, the same value in half LSBs: 1536 + 2 Vin/LSB |
+| VALID | out | high for one CLK cycle when D and DF hold a new code |
 | VDD, VSS | supply | 1.55 to 1.98 V, ground |
 
 ## Transfer
@@ -50,20 +52,36 @@ The digital gain G = 0.991486 leaves fourteen codes twice as wide (DNL +0.98: 11
 710, 826, 943, 1059, 1176, 1292, 1408 and 1525); none is near mid-scale (doc/sar_logic.md). VALID is high
 for one CLK cycle a conversion, D is stable during it and holds until the next valid code.
 
-The logic has a compensation-enable input (COMP_EN), tied on in the top. With it off the converter is a plain
-x1 SAR over +-0.6 V with codes 256 to 1279 in the same scale. Only the model uses that mode here, for the
-SNDR gain figure.
+DF[11:0] carries the same scaled value rounded to half a LSB instead of a whole one, 0 to 3070, so DF/2 is
+768 + Vin/LSB on a grid of whole and half codes. It is registered with D and does not change D. Each raw bin
+of the search is alpha LSB wide, slightly less than an output LSB, and D rounds its middle a second time.
+DF keeps most of what that second rounding loses (1.2 dB of SNDR at tt, and the doubled codes' spurs). Near
+mid-scale the scaled middles fall on whole codes, so there DF is exactly 2 D. DF clips at 0 and 3070 and is
+monotonic at both ends.
+
+### Range pin
+
+RANGE selects the input range. It is sampled once a conversion, on the rising CLK edge that starts the
+track, so a change never touches the conversion in flight, and the first conversion after a change is valid
+and right for its new range. With RANGE low there is no polarity comparison and no Vref/2 shift: the
+converter is a plain SAR whose search reaches -alpha 511.5 to +alpha 512.5 LSB. At the lowest alpha of the
+corners and crossings (0.99001) that is -506.4 to +507.4 LSB, so the x1 range is stated as +-0.593 V. Its
+end codes are the logic's own arithmetic at the first and last search word, D = 261 and 1276 (DF = 523 and
+2551), and every input beyond reads them, with no wrap. The shift unit alone is pre-set in track on the P
+side and reset after sampling, a half-LSB shift that the arithmetic adds back, so 768 is one LSB wide in x1
+too. In x1 the doubled codes are 360, 477, 593, 710, 826, 943, 1059 and 1176.
 
 ## Timing
 
 | event | CLK cycle of 16 | time into the conversion |
 |---|---|---|
 | track (SMP high) | 0 to 3 | 0 to 250 ns |
-| polarity comparison | 3, high half | 187.5 ns |
-| pre-set (MSB half, bits 4 and 3, shift unit, on one side) | 3, falling edge | 218.75 ns |
+| RANGE sampled | rising edge of 0 | 0 ns |
+| polarity comparison (x1.5 only) | 3, high half | 187.5 ns |
+| pre-set (x1.5: MSB half, bits 4 and 3, shift unit, on one side; x1: the P side's shift unit) | 3, falling edge | 218.75 ns |
 | end of sampling | 4, rising edge | 250 ns |
 | 10 conversion decisions | 5 to 14 | 312.5 to 937.5 ns |
-| D, VALID | 15 | 937.5 ns, one cycle |
+| D, DF, VALID | 15 | 937.5 ns, one cycle |
 
 After RST_N rises, SMP rises on the third rising CLK edge (two for the synchroniser, then cycle 0).
 
