@@ -2,8 +2,8 @@
 // side, the reset of that shift after sampling, ten comparisons, and the output cycle. In x1.5 (COMP_EN high)
 // the shift is the MSB half and more, on the side a polarity comparison picks; in x1 it is the P side's unit.
 // D and DF are the raw code scaled by the fixed digital gain G, rounded to a LSB and to half a LSB. Apart from
-// the counter, the reset synchroniser and the comparator enable, each register group is clocked through a
-// gate only in the cycles where one of its bits can change.
+// the cycle counter, every register group is clocked through a gate only in the cycles where one of its
+// bits can change.
 `timescale 1ns/1ps
 module outsar_sar (
     input  logic        CLK,
@@ -41,16 +41,21 @@ module outsar_sar (
     localparam logic [10:0] D_MAX   = 11'd1535;
     localparam logic [11:0] DF_MAX  = 12'd3070;
 
-    // reset synchroniser
+    // Reset synchroniser. It stops its own clock once it has run: the gate idles high while rst_sync[1] is
+    // set, and RST_N clears that bit asynchronously, which starts the clock again.
     logic [1:0] rst_sync;
-    always_ff @(posedge CLK or negedge RST_N)
+    logic       clk_sync;
+
+    outsar_clock_gate #(.FALLING(1'b1)) gate_sync (.CLK(CLK), .EN(!rst_sync[1]), .GCLK(clk_sync));
+
+    always_ff @(posedge clk_sync or negedge RST_N)
         if (!RST_N) rst_sync <= 2'b00;
         else        rst_sync <= {rst_sync[0], 1'b1};
 
     // RST_N also acts directly, so that outputs are defined when RST_N is low from time 0 with no edge
     wire rst_n = rst_sync[1] & RST_N;
 
-    // cycle counter
+    // cycle counter, the only register clocked in every cycle
     logic [3:0] k;
     wire  [3:0] k_next = k + 4'd1;
 
@@ -58,32 +63,13 @@ module outsar_sar (
         if (!rst_n) k <= 4'd15;
         else        k <= k_next;
 
-    // Clock gates and the cycles whose edge each passes. A rising-edge group is enabled in the cycle before
-    // its edge. A falling-edge group is enabled in the high half of the same cycle, so its gate must pass
-    // the falling edge (OR type, latch open while CLK is high).
-    logic first;
-    logic clk_sequence, clk_code, clk_msb, clk_upper, clk_middle, clk_lower, clk_copy;
-
-    wire enable_sequence = (k == 4'd3) || (k >= 4'd14);
-    wire enable_code     = (k == 4'd14) && !first;
-    wire enable_msb      = (k >= 4'd3) && (k <= 4'd5) || (k == 4'd15);
-    wire enable_upper    = (k >= 4'd6) && (k <= 4'd8) || (k == 4'd15);
-    wire enable_middle   = (k == 4'd3) || (k == 4'd4) || (k == 4'd9) || (k == 4'd10) || (k == 4'd15);
-    wire enable_lower    = (k >= 4'd11) && (k <= 4'd13) || (k == 4'd15);
-    wire enable_copy     = (k == 4'd14);
-
-    outsar_clock_gate gate_sequence (.CLK(CLK), .EN(enable_sequence), .GCLK(clk_sequence));
-    outsar_clock_gate gate_code     (.CLK(CLK), .EN(enable_code),     .GCLK(clk_code));
-
-    outsar_clock_gate #(.FALLING(1'b1)) gate_msb    (.CLK(CLK), .EN(enable_msb),    .GCLK(clk_msb));
-    outsar_clock_gate #(.FALLING(1'b1)) gate_upper  (.CLK(CLK), .EN(enable_upper),  .GCLK(clk_upper));
-    outsar_clock_gate #(.FALLING(1'b1)) gate_middle (.CLK(CLK), .EN(enable_middle), .GCLK(clk_middle));
-    outsar_clock_gate #(.FALLING(1'b1)) gate_lower  (.CLK(CLK), .EN(enable_lower),  .GCLK(clk_lower));
-    outsar_clock_gate #(.FALLING(1'b1)) gate_copy   (.CLK(CLK), .EN(enable_copy),   .GCLK(clk_copy));
-
     // SMP, VALID, range (rising edge, cycles 3, 14 and 15)
+    logic first;
     logic comp;
     logic smp_q, valid_q;
+    logic clk_sequence;
+
+    outsar_clock_gate gate_sequence (.CLK(CLK), .EN((k == 4'd3) || (k >= 4'd14)), .GCLK(clk_sequence));
 
     always_ff @(posedge clk_sequence or negedge rst_n)
         if (!rst_n) begin
@@ -98,113 +84,110 @@ module outsar_sar (
             if (k == 4'd15) comp <= COMP_EN;
         end
 
-    // comparator enable (falling edge, every cycle)
+    // comparator enable (falling edge, cycles 2, 3, 4 and 14)
     logic cmp_en;
+    logic clk_cmp_en;
 
-    always_ff @(negedge CLK or negedge rst_n)
+    outsar_clock_gate #(.FALLING(1'b1)) gate_cmp_en (.CLK(CLK), .EN((k >= 4'd2) && (k <= 4'd4) || (k == 4'd14)),
+                                                     .GCLK(clk_cmp_en));
+
+    always_ff @(negedge clk_cmp_en or negedge rst_n)
         if (!rst_n) cmp_en <= 1'b0;
-        else        cmp_en <= ((k == 4'd2) && comp) || ((k >= 4'd4) && (k <= 4'd13));
+        else        cmp_en <= (k == 4'd4) || (k == 4'd2) && comp;
 
-    // DAC words (falling edge)
+    // DAC words (falling edge). Each group is clocked at its pre-set, its reset after sampling, its decision
+    // and the reset in cycle 15, so that its next value needs no hold term.
     logic [9:8] bp_msb, bn_msb;
-    logic [7:5] bp_upper, bn_upper;
-    logic [4:3] bp_middle, bn_middle;
-    logic [2:0] bp_lower, bn_lower;
+    logic [7:0] bp_low, bn_low;
     logic       bpu, bnu;
     logic       p;
 
-    wire [9:0] bp = {bp_msb, bp_upper, bp_middle, bp_lower};
-    wire [9:0] bn = {bn_msb, bn_upper, bn_middle, bn_lower};
+    wire [9:0] bp = {bp_msb, bp_low};
+    wire [9:0] bn = {bn_msb, bn_low};
 
-    // MSB halves, the units and the polarity: pre-set, reset after sampling, decision 1, reset
+    // MSB halves: pre-set and its reset in x1.5, decision 1, reset
+    logic clk_msb;
+
+    outsar_clock_gate #(.FALLING(1'b1)) gate_msb (.CLK(CLK),
+                                                  .EN(comp && (k == 4'd3 || k == 4'd4) || k == 4'd5 || k == 4'd15),
+                                                  .GCLK(clk_msb));
+
     always_ff @(negedge clk_msb or negedge rst_n)
         if (!rst_n) begin
             bp_msb <= DAC_RST[9:8];
             bn_msb <= DAC_RST[9:8];
-            bpu    <= 1'b0;
-            bnu    <= 1'b0;
-            p      <= 1'b0;
-        end else
-            case (k)
-                // pre-set: the P side's unit alone in x1, the side the polarity picks in x1.5
-                4'd3: begin
-                    p <= comp & CMPP;
-                    if (!comp)     bpu <= 1'b1;
-                    else if (CMPP) begin bp_msb[8] <= 1'b1; bpu <= 1'b1; bn_msb[9] <= 1'b0; end
-                    else           begin bp_msb[9] <= 1'b0; bn_msb[8] <= 1'b1; bnu <= 1'b1; end
-                end
-                // decision 1 with both MSB halves
-                4'd5:
-                    if (CMPP) begin bp_msb <= 2'b00; bn_msb <= 2'b11; end
-                    else      begin bp_msb <= 2'b11; bn_msb <= 2'b00; end
-                // reset after sampling and after the conversion
-                default: begin
-                    bp_msb <= DAC_RST[9:8];
-                    bn_msb <= DAC_RST[9:8];
-                    bpu    <= 1'b0;
-                    bnu    <= 1'b0;
-                end
-            endcase
+        end else if (k == 4'd3) begin
+            bp_msb <= {2{CMPP}};
+            bn_msb <= {2{!CMPP}};
+        end else if (k == 4'd5) begin
+            bp_msb <= {2{!CMPP}};
+            bn_msb <= {2{CMPP}};
+        end else begin
+            bp_msb <= DAC_RST[9:8];
+            bn_msb <= DAC_RST[9:8];
+        end
 
-    // bits 7 to 5: decisions 2 to 4, reset
-    always_ff @(negedge clk_upper or negedge rst_n)
-        if (!rst_n) begin
-            bp_upper <= '0;
-            bn_upper <= '0;
-        end else if (k == 4'd15) begin
-            bp_upper <= '0;
-            bn_upper <= '0;
-        end else
-            for (int i = 5; i <= 7; i++)
-                if (k == 4'(13 - i)) begin
-                    if (CMPP) bn_upper[i] <= 1'b1;
-                    else      bp_upper[i] <= 1'b1;
-                end
+    // Bits 7 to 0, one gate a pair: decision 2 to 9 raises the bit of the side below, cycle 15 clears
+    // both. Bits 4 and 3 are also pre-set and reset in x1.5.
+    for (genvar i = 0; i < 8; i++) begin : bit_pair
+        localparam logic [3:0] DECISION = 4'(13 - i);
+        localparam bit         PRESET   = (i == 4) || (i == 3);
 
-    // bits 4 and 3: pre-set with the MSB half, reset after sampling, decisions 5 and 6, reset
-    always_ff @(negedge clk_middle or negedge rst_n)
-        if (!rst_n) begin
-            bp_middle <= '0;
-            bn_middle <= '0;
-        end else
-            case (k)
-                4'd3:
-                    if (comp) begin
-                        if (CMPP) bp_middle <= 2'b11;
-                        else      bn_middle <= 2'b11;
-                    end
-                4'd9:
-                    if (CMPP) bn_middle[4] <= 1'b1;
-                    else      bp_middle[4] <= 1'b1;
-                4'd10:
-                    if (CMPP) bn_middle[3] <= 1'b1;
-                    else      bp_middle[3] <= 1'b1;
-                default: begin
-                    bp_middle <= '0;
-                    bn_middle <= '0;
-                end
-            endcase
+        logic gclk;
+        logic bp_q, bn_q;
 
-    // bits 2 to 0: decisions 7 to 9, reset
-    always_ff @(negedge clk_lower or negedge rst_n)
+        outsar_clock_gate #(.FALLING(1'b1)) gate (.CLK(CLK),
+                                                  .EN(k == DECISION || k == 4'd15 ||
+                                                      PRESET && comp && (k == 4'd3 || k == 4'd4)),
+                                                  .GCLK(gclk));
+
+        always_ff @(negedge gclk or negedge rst_n)
+            if (!rst_n) begin
+                bp_q <= 1'b0;
+                bn_q <= 1'b0;
+            end else if (PRESET && k == 4'd3) begin
+                bp_q <= CMPP;
+                bn_q <= !CMPP;
+            end else if (k == DECISION) begin
+                bp_q <= !CMPP;
+                bn_q <= CMPP;
+            end else begin
+                bp_q <= 1'b0;
+                bn_q <= 1'b0;
+            end
+
+        assign bp_low[i] = bp_q;
+        assign bn_low[i] = bn_q;
+    end
+
+    // Units and polarity: pre-set and reset after sampling. In x1 the P side's unit alone is pre-set, in
+    // x1.5 the unit of the side the polarity picks.
+    logic clk_unit;
+
+    outsar_clock_gate #(.FALLING(1'b1)) gate_unit (.CLK(CLK), .EN(k == 4'd3 || k == 4'd4), .GCLK(clk_unit));
+
+    always_ff @(negedge clk_unit or negedge rst_n)
         if (!rst_n) begin
-            bp_lower <= '0;
-            bn_lower <= '0;
-        end else if (k == 4'd15) begin
-            bp_lower <= '0;
-            bn_lower <= '0;
-        end else
-            for (int i = 0; i <= 2; i++)
-                if (k == 4'(13 - i)) begin
-                    if (CMPP) bn_lower[i] <= 1'b1;
-                    else      bp_lower[i] <= 1'b1;
-                end
+            bpu <= 1'b0;
+            bnu <= 1'b0;
+            p   <= 1'b0;
+        end else if (k == 4'd3) begin
+            bpu <= !comp || CMPP;
+            bnu <= comp && !CMPP;
+            p   <= comp && CMPP;
+        end else begin
+            bpu <= 1'b0;
+            bnu <= 1'b0;
+        end
 
     // Copy of the decisions for the arithmetic, loaded with decision 10 (which switches nothing), so that
     // the arithmetic switches once a conversion. A positive decision raises the N side, so decisions 1 to 9
     // are read from BN[9] and BN[7:0].
     logic [9:0] copy_c;
     logic       copy_p, copy_comp;
+    logic       clk_copy;
+
+    outsar_clock_gate #(.FALLING(1'b1)) gate_copy (.CLK(CLK), .EN(k == 4'd14), .GCLK(clk_copy));
 
     always_ff @(negedge clk_copy or negedge rst_n)
         if (!rst_n) begin
@@ -249,6 +232,9 @@ module outsar_sar (
     // D and DF (rising edge that starts cycle 15, from the second conversion after reset)
     logic [10:0] d_q;
     logic [11:0] df_q;
+    logic        clk_code;
+
+    outsar_clock_gate gate_code (.CLK(CLK), .EN((k == 4'd14) && !first), .GCLK(clk_code));
 
     always_ff @(posedge clk_code or negedge rst_n)
         if (!rst_n) begin
@@ -272,10 +258,13 @@ module outsar_sar (
 
 endmodule
 
-// Clock gate. The latch holds EN through the half cycle that carries the gated edge: for rising-edge
-// registers it is open while CLK is low and the gate is an AND, for falling-edge registers it is open while
-// CLK is high and the gate is an OR, which idles high.
-// Kept in this file so that every file list of the logic stays one file.
+// Clock gate. For rising-edge registers it is the kit's integrated gate, a latch open while CLK is low and
+// an AND. For falling-edge registers it is an OR with the inverted enable, which idles high. The OR needs
+// no latch because its enable must come from rising-edge registers: the enable settles while CLK is high,
+// where it cannot reach the output, and is steady while CLK is low.
+// Synthesis gets the kit's cells, so that each gate stays one cell with CLK on one input, where the flow's
+// gating checks find it; the simulators get the same function in plain RTL. The module is kept in this file
+// so that every file list of the logic stays one file.
 /* verilator lint_off DECLFILENAME */
 module outsar_clock_gate #(
     parameter bit FALLING = 1'b0
@@ -284,14 +273,21 @@ module outsar_clock_gate #(
     input  logic EN,
     output logic GCLK
 );
-    logic enable;
-
     if (FALLING) begin : or_gate
-        always_latch if (CLK) enable = EN;
-        assign GCLK = CLK | !enable;
+        wire stop = !EN;
+`ifdef SYNTHESIS
+        sky130_fd_sc_hd__or2_1 gate (.A(CLK), .B(stop), .X(GCLK));
+`else
+        assign GCLK = CLK | stop;
+`endif
     end else begin : and_gate
+`ifdef SYNTHESIS
+        sky130_fd_sc_hd__dlclkp_1 gate (.CLK(CLK), .GATE(EN), .GCLK(GCLK));
+`else
+        logic enable;
         always_latch if (!CLK) enable = EN;
         assign GCLK = CLK & enable;
+`endif
     end
 endmodule
 /* verilator lint_on DECLFILENAME */

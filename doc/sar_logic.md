@@ -1,52 +1,139 @@
 # outsar_sar: SAR logic notes
 
-Sources: `rtl/outsar_sar.sv` (the logic, synthesisable SystemVerilog), `rtl/outsar_sar_cosim.v` (d_cosim
-wrapper for Verilator), `rtl/Makefile.inc` (builds `build/cosim/outsar_sar.so` with `ngspice -b vlnggen`).
+The logic runs one conversion every 16 CLK cycles. It tracks for four cycles while a shift is pre-set on
+one side of the DAC, resets that shift after sampling, makes ten comparisons and then outputs two codes, D
+(to a LSB) and DF (to half a LSB), both the raw code scaled by a fixed digital gain G. In x1.5 the shift is
+the MSB half and a little more, on the side that a polarity comparison picks. In x1 it is the P side's unit
+alone, half a LSB. Every register group except the cycle counter is clocked through a gate only in the
+cycles where one of its bits can change.
+
+Sources: `rtl/outsar_sar.sv` (the logic and its clock gate, synthesisable SystemVerilog),
+`rtl/outsar_sar_cosim.v` (d_cosim wrapper for Verilator), `rtl/Makefile.inc` (builds
+`build/cosim/outsar_sar.so` with `ngspice -b vlnggen`).
 
 ## Ports
 
-`CLK RST_N COMP_EN CMPP CMPN` in; `SMP CMPCLK DP[9:0] DPU DN[9:0] DNU D[10:0] VALID` out. DAC words are
-bottom-plate levels BP/BN (1 = VREFP) inside the logic; the drivers invert, so the outputs are DP = ~BP,
-DN = ~BN (review R1). Bit order a side: [9] MSBH 256u, [8] MSBL 256u, [7:0] 256u, 128u, ..., 2u. DPU and DNU
-drive the 1u shift unit of each side, which moves only with the pre-set. CMPN is not used (the SR latch
-gives it as the complement of CMPP).
+| port | direction | function |
+|---|---|---|
+| CLK | in | 16 MHz clock |
+| RST_N | in | active-low reset, asynchronous assert, synchronous release |
+| COMP_EN | in | range: high for x1.5, low for x1; the top's RANGE pin drives it |
+| CMPP, CMPN | in | comparator decision (CMPN is its complement and is not used) |
+| SMP | out | sampling switch on while high |
+| CMPCLK | out | comparator clock |
+| DP[9:0], DPU | out | P side's DAC drivers, DP = ~BP, DPU = ~BPU |
+| DN[9:0], DNU | out | N side's DAC drivers, DN = ~BN, DNU = ~BNU |
+| D[10:0] | out | output code, offset binary, 0 to 1535 |
+| DF[11:0] | out | fine output code in half LSBs, 0 to 3070 |
+| VALID | out | high for cycle 15 of every conversion but the first after reset |
+
+Inside the logic the DAC words are bottom-plate levels BP and BN (1 = VREFP). The drivers invert, so the
+outputs are their complements. Bit order on a side: [9] MSBH 256u, [8] MSBL 256u, [7:0] 256u, 128u, ...,
+2u. DPU and DNU drive the 1u shift unit of each side, which moves only with the pre-set.
 
 ## Cycle table as built
 
-16 CLK cycles (62.5 ns) a conversion, k = 0..15. "rise" and "fall" are the CLK edges of cycle k.
+Cycle k = 0..15 of a conversion is 62.5 ns. "rise" and "fall" are the CLK edges of cycle k.
 
 | k | edge | SMP | CMPCLK | DAC (BP / BN, bits 9,8 and the rest) | other |
 |---|---|---|---|---|---|
-| 0..3 | rise of 0 | 1 from the rise of cycle 0 | 0 (cycles 0..2) | both (1,0), lower bits 0 | |
-| 3 | rise | 1 | high for the high half: polarity comparison of the tracking top plates | | |
-| 3 | fall | 1 | falls | p = 1: BP = (1,1), BP[4:3] = 11, BPU = 1, BN = (0,0); p = 0: BP = (0,0), BN = (1,1), BN[4:3] = 11, BNU = 1 | p = CMPP captured |
+| 0..3 | rise of 0 | 1 from the rise of cycle 0 | 0 (cycles 0..2) | both (1,0), lower bits 0 | range latched at the rise of cycle 0 |
+| 3 | rise | 1 | x1.5: high for the high half (polarity comparison of the tracking top plates); x1: 0 | | |
+| 3 | fall | 1 | falls | x1.5, p = 1: BP = (1,1), BP[4:3] = 11, BPU = 1, BN = (0,0). x1.5, p = 0: BP = (0,0), BN = (1,1), BN[4:3] = 11, BNU = 1. x1: BPU = 1 alone | p = CMPP captured (0 in x1) |
 | 4 | rise | 0 (end of sampling) | 0 | pre-set held | |
-| 4 | fall | 0 | 0 | both back to (1,0), bits 4, 3 and the units 0: held input shifted by -280.5 LSB (p = 1) or +280.5 LSB (p = 0) | |
+| 4 | fall | 0 | 0 | both back to (1,0), bits 4, 3 and the units 0 | |
 | 5 | fall | 0 | high half | decision 1 = CMPP: 1: BP = (0,0), BN = (1,1); 0: BP = (1,1), BN = (0,0) | c[9] |
 | 6..13 | fall | 0 | high half | decision 2..9 = CMPP sets bit 13-k (7 down to 0): of BN if 1, of BP if 0 | c[14-k] |
-| 14 | fall | 0 | high half | nothing switched | c[0] (decision 10) |
-| 15 | rise | 0 | 0 | | D and VALID change |
+| 14 | fall | 0 | high half | nothing switched | c[0] (decision 10); decisions, p and range copied for the arithmetic |
+| 15 | rise | 0 | 0 | | D, DF and VALID change |
 | 15 | fall | 0 | 0 | both back to (1,0), lower bits 0 | |
 
-The decisions c are not a register of their own. A positive decision raises the N side, so c[9] and
-c[8:1] are read from BN[9] and BN[7:0], which hold them until the DAC resets in cycle 15, and only c[0]
-(decision 10, which switches nothing) has a flop. CMPCLK is high for 11 half-cycles a conversion (k = 3, 5..14). Decisions and the DAC are captured and
-switched on the falling edge that ends CMPCLK; the comparator's SR latch holds the decision through its
-reset, so this is safe (R8). Between the pre-set (3 fall) and the end of sampling (4 rise) there is half a
-cycle, 31.25 ns.
+CMPCLK is high for 11 half-cycles a conversion in x1.5 (k = 3, 5..14) and 10 in x1. Decisions and the DAC
+are captured and switched on the falling edge that ends CMPCLK. The comparator's SR latch holds the
+decision through its reset, so this is safe (R8). Between the pre-set (3 fall) and the end of sampling
+(4 rise) there is half a cycle, 31.25 ns.
+
+A positive decision raises the N side, so decisions 1 to 9 are read from BN[9] and BN[7:0], which hold
+them until the DAC resets in cycle 15. At the falling edge of cycle 14 a copy register takes them with
+decision 10, p and the range. The arithmetic is fed from this copy alone, so it switches once a conversion.
 
 ## How CMPCLK is made
 
 `CMPCLK = CLK & cmp_en & rst_n`, where `cmp_en` is a falling-edge flop set in the low half of cycle k-1
-when cycle k needs a comparison (k = 3 and 5..14). `cmp_en` changes only while CLK is low, so the AND gives
-whole high half-cycles with no glitch, and CMPCLK rises with CLK (its delay is one gate). It is plain
-synthesisable logic: yosys finds no latch, and the flow can time it as a clock gate (clock-gating check on
-the AND). A kit integrated clock gate (sky130_fd_sc_hd__dlclkp) would do the same with a latch inside a
-cell, but needs a cell instance in the RTL and the Icarus/Verilator models of that cell; the falling-edge
-flop gives the same waveform in generic RTL. rst_n is in the AND only so that CMPCLK is 0 from the moment
-RST_N is low; it rises only while cmp_en is 0, so it adds no edge.
+when cycle k needs a comparison (k = 3 in x1.5, and 5..14). `cmp_en` changes only while CLK is low, so the
+AND gives whole high half-cycles with no glitch, and CMPCLK rises with CLK (its delay is one gate). The
+flow times the AND as a clock gate. rst_n is in the AND only so that CMPCLK is 0 from the moment RST_N is
+low. It rises only while cmp_en is 0, so it adds no edge.
 
-## Range shift
+## Clock gating
+
+Release 3 clocked every flop in every cycle and its logic drew 76 uW at tt (flops 33, combinational 26,
+clock tree 17). Most of its bits change once or twice a conversion, so we now clock each group only at the
+edges where it can change. The gate is the module `outsar_clock_gate` at the end of `rtl/outsar_sar.sv`.
+
+- For rising-edge registers (`FALLING = 0`) it is the kit's integrated clock gate,
+  sky130_fd_sc_hd__dlclkp_1: a latch that is open while CLK is low, and an AND. Its enable is decoded from
+  the counter in the cycle before the gated edge.
+- For falling-edge registers (`FALLING = 1`) it is sky130_fd_sc_hd__or2_1 with CLK on A and the inverted
+  enable (`stop`) on B. It idles high and passes the falling edge of every cycle whose enable is high
+  (H9). The enable is decoded from rising-edge registers (the counter and the latched range), so it
+  settles while CLK is high, where the OR's output is held high, and is steady while CLK is low. The OR
+  therefore needs no latch. An AND gate with the same enable would be one cycle late for these registers,
+  and the pre-set would be lost.
+
+Synthesis (where `SYNTHESIS` is defined) instantiates the two kit cells, so that each gate stays one cell
+and is not merged into the decode. Verilator and Icarus read the same function in plain RTL, a latch and
+an AND or an OR.
+
+| gate cell | kit cell | registers | edge | enabled in cycles |
+|---|---|---|---|---|
+| gate_sync.or_gate.gate | or2_1 | rst_sync[1:0] | rise | while rst_sync[1] is 0 (from RST_N low until two edges after release) |
+| gate_sequence.and_gate.gate | dlclkp_1 | smp_q, valid_q, first, comp | rise | 3, 14, 15 |
+| gate_code.and_gate.gate | dlclkp_1 | d_q[10:0], df_q[11:0] | rise | 14 (not in the first conversion) |
+| gate_cmp_en.or_gate.gate | or2_1 | cmp_en | fall | 2, 3, 4, 14 |
+| gate_msb.or_gate.gate | or2_1 | BP[9:8], BN[9:8] | fall | 3 and 4 in x1.5, 5, 15 |
+| bit_pair[i].gate.or_gate.gate (i = 7..0) | or2_1 | BP[i], BN[i] | fall | 13 - i, 15, and for i = 4, 3 also 3 and 4 in x1.5 |
+| gate_unit.or_gate.gate | or2_1 | BPU, BNU, p | fall | 3, 4 |
+| gate_copy.or_gate.gate | or2_1 | copy_c[9:0], copy_p, copy_comp | fall | 14 |
+
+"Enabled in cycle k" means the enable is high in cycle k: for a dlclkp that passes the rising edge that
+starts cycle k+1, for an OR the falling edge of cycle k. The counter k[3:0] is the only register on CLK
+itself. The reset synchroniser stops its own clock once it has run, and RST_N starts it again by clearing
+rst_sync asynchronously. rst_sync[1] rises only just after a rising edge, while CLK is high, so the OR cuts
+no edge short.
+
+The dlclkp carries its own setup and hold checks in the kit's Liberty. Each OR gate needs the usual
+inferred gating checks: `stop` must settle before CLK falls and stay unchanged until CLK has risen. The
+gated clocks reach registers, so OpenSTA can infer these checks.
+
+### Power estimate by group
+
+We estimated each group before gating it, from the kit's tt Liberty. A flop's clock pin costs about
+0.047 pJ a clocked edge (0.041 pJ internal and 1.8 fF charged), 0.75 uW at 16 MHz. A gate's input pin on
+CLK costs about 0.11 uW and a latch's clock pin 0.53 uW. The figures are a conversion at 1 MS/s in x1.5.
+
+| group | flops | clocked edges a conversion | flops (uW) | gate (uW) |
+|---|---|---|---|---|
+| counter | 4 | 16 | 3.0 | none |
+| synchroniser | 2 | 0 | 0 | 0.1 |
+| sequence | 4 | 3 | 0.6 | 0.6 |
+| cmp_en | 1 | 4 | 0.2 | 0.1 |
+| MSB halves | 4 | 4 | 0.8 | 0.1 |
+| bits 7..5 and 2..0 | 12 | 2 | 1.1 | 0.7 |
+| bits 4 and 3 | 4 | 4 | 0.8 | 0.2 |
+| units and p | 3 | 2 | 0.3 | 0.1 |
+| copy | 12 | 1 | 0.6 | 0.1 |
+| D and DF | 23 | 1 | 1.1 | 0.6 |
+| total | 69 | | 8.5 | 2.6 |
+
+The clock tree now drives 21 pins (four flops, eleven OR gates, two latches and two AND gates) instead of
+release 3's 46 flops. Scaled from release 3's 17 uW at 0.37 uW a pin, it comes to about 8 uW. The
+combinational share is expected to fall from 26 uW to under 10 uW, because the arithmetic switches once a
+conversion and each DAC bit's next value depends only on CMPP and one cycle decode, with no hold term. Of
+what remains, about 3 uW charges the 60 fF that the flow's constraints hang on each DAC output. The
+estimate is about 20 uW in all, against the specification's 25 uW (aim 15).
+
+## Range shift (x1.5)
 
 The pre-set moves the MSB half (256u), bits 4 and 3 (32u and 16u) and the 1u unit on one side, and the reset
 after sampling moves them back, so the held input is shifted by 256 + 24.5 = 280.5 LSB towards zero
@@ -60,13 +147,35 @@ after sampling moves them back, so the held input is shifted by 256 + 24.5 = 280
   alpha (k + 1/2) LSB and none at zero. With G < 1 some output codes are twice as wide (below); with a
   threshold at zero one of them was 768, where a biopotential signal spends its time (P4).
 
+## x1 range
+
+With COMP_EN low there is no polarity comparison in cycle 3 (CMPCLK pulses 10 times a conversion) and no
+Vref/2 shift. Without a half-LSB shift the raw middles would fall on half codes and c = 511 and 512 would
+both give 768, which would then be two LSB wide (H6). So the P side's unit alone is pre-set at the fall of
+cycle 3, with 31 ns to settle before sampling ends, and reset at the fall of cycle 4. The held input moves
+down by half a LSB and the arithmetic adds it back (SHIFT2_X1 = 1). We took the P side because the
+thresholds then sit symmetrically at +-alpha 510.5 LSB (+-0.593 V at tt). The unit's kick is 1/1025 of a
+side's array, so it settles long before the MSB half's kick does.
+
+The search cannot leave c = 0 to 1023, and the x1 ends are simply the arithmetic's values there, with no
+saturation codes of their own (G6, H7). The range is the search's reach, +-alpha 510.5 LSB, and inputs
+beyond it read the end codes with no wrap.
+
 ## Output code and G
 
-c = the 10 decisions as a binary number, decision 1 the MSB (0..1023). The held input lies in
-[c - 512 + (2p - 1) 280.5, that + 1) LSB/alpha, whose middle is an integer,
+c = the 10 decisions as a binary number, decision 1 the MSB (0..1023). The held input lies in a raw bin
+alpha LSB wide, whose middle m is an integer in both ranges:
 
-    m = c - 231 (p = 1),   m = c - 792 (p = 0),   -792..792
-    D = 768 + G m, rounded half up, offset binary, clipped to 0..1535
+    x1.5:  m = c - 231 (p = 1),  m = c - 792 (p = 0),  -792..792
+    x1:    m = c - 511,  -511..512
+    D  = 768 + G m, rounded half up, clipped to 0..1535
+    DF = 1536 + 2 G m, rounded half up, clipped to 0..3070
+
+DF counts half LSBs, so DF/2 is on D's scale with levels on whole and half codes. It is the same scaled
+value as D, rounded once to half a LSB. A single extra bit telling which half of D's bin the value lies in
+would not do, because near mid-scale the scaled middles fall on whole codes and D -+ 1/4 would sit a
+quarter LSB off them (H1). DF is not rounded through D, and D - DF/2 is 0 or +-1/2. Both are registered
+together at the rise of cycle 15.
 
 Derivation of G. The top plates are sampled; a parasitic Cp to fixed nodes in the hold state makes every
 bottom-plate step reach the top plate scaled by alpha = C_T/(C_T + Cp). The input is not scaled (it is
@@ -81,10 +190,11 @@ C_T = 8.04 pF at tt, 6.67 pF with low MIM and 9.58 pF with high MIM. alpha is 0.
 lowest (ss transistors with low MIM, a crossing) and 0.99297 at its highest (ff transistors with high MIM).
 G sits in the middle of that spread, so every corner and crossing stays within 1.12 LSB at +-0.88 V (project
 row gain_spread, 1.2 LSB). Release 2 centred G on C_T/(C_T + Cp) and left out the unit, which put every
-corner 0.1% (0.73 LSB at full scale) off; the model bench's per-bit weights showed it (doc/failures.md).
+corner 0.1% (0.73 LSB at full scale) off; the model bench's per-bit weights showed it.
 
-The RTL works in half LSBs (m2 = 2 m, below) and forms G m2 / 2 + 1/2 as (2^15 m2 - GAIN_C m2 + 2^15) / 2^16
-with GAIN_C = 2^15 - GAIN_Q = 279, so only a small multiplier is needed.
+The RTL works in half LSBs, m2 = 2 m = 2 c - 1023 + shift, with shift = +-561 in x1.5 and +1 in x1. It
+forms G m2 as 2^15 m2 - GAIN_C m2 with GAIN_C = 2^15 - GAIN_Q = 279, so that only a small multiplier is
+needed, and rounds the one product twice: D = 768 + floor(G m2 / 2 + 1/2) and DF = 1536 + floor(G m2 + 1/2).
 
 ## Expected DNL pattern
 
@@ -98,74 +208,87 @@ for some m. For GAIN_Q = 32489 the doubled codes are
 G LSB wide (DNL -0.0085), for a DAC whose alpha equals G. No code is missing. Codes 0 and 1535 also hold every input beyond the range.
 The list follows from GAIN_Q alone and changes with it.
 
-In x1 the doubled codes are
+x1 maps the same whole middles m through the same rule, so its doubled codes are the ones above that lie
+inside its range. In x1 the doubled codes are
 
     360, 477, 593, 710, 826, 943, 1059, 1176
 
-and the x1 ends are D = 261 at c = 0 and D = 1276 at c = 1023.
+and the x1 ends are D = 261 at c = 0 and D = 1276 at c = 1023 (DF = 523 and 2551). Code 768 is one raw bin
+wide, as is every code from 262 to 1275 that is not in the list. The ends also hold every input beyond the
+x1 range, and codes below 261 and above 1276 never occur in x1.
 
-## Compensation disabled (COMP_EN low)
+DF has no doubled levels. From one raw bin to the next it moves by 2 (one LSB), and by 1 at 28 places over
+the x1.5 range, so no DF level holds two raw bins. DF never falls as the input rises, including at its clips.
 
-COMP_EN is tied high in the top. The model's x1 mode drives it low, and the later range pin will reuse it.
-It is sampled once a conversion, at the rising edge that starts cycle 0, so a change takes effect at the
-next conversion. With it low, cycle 3 has no polarity comparison (CMPCLK pulses 10 times a conversion), no
-pre-set is applied and there is no shift. The converter is then a plain x1 SAR over +-Vref (+-512 LSB):
+## Range pin
 
-    m2 = 2 c - 1023 (half LSBs),   D = 768 + floor(G m2 / 2 + 1/2)
+COMP_EN (the top's RANGE) is latched once a conversion, at the rising edge that starts cycle 0, so a change
+takes effect from the next track and never touches the conversion in flight. The first conversion after a
+change is valid and right for its new range. The latched range travels with the conversion into the copy
+register, so the arithmetic uses the range that the conversion was made in.
 
-With the compensation on, m2 = 2 c - 1023 + (2p - 1) 561 = 2 m, which is the rule above. Saturation is then
-c = 0 alone (D = 256) and c = 1023 alone (D = 1279), the ends of the x1 range in the same code scale, so a
-signal reads the same code in both modes. Without the extra reach of the shift the search covers only
-+-508 LSB at alpha = 0.992, so codes 257 to 260 and 1276 to 1278 never occur in x1 mode.
+## Saturation and clipping
 
-## Saturation rule
-
-Detected before scaling: D = 0 when p = 0 and c = 0, D = 1535 when p = 1 and c = 1023; otherwise the scaled
-value clipped to 0..1535. With the 280.5 LSB shift the scaled ends are 768 -+ 786, beyond the output range, so
-the clip alone would already reach 0 and 1535; the rule is kept so that saturation never depends on G. Every
-code from 0 to 1535 occurs; the static bench converts -763 and +763 LSB (codes 5 and 1531), where a search
-that falls short of +-0.9 V would read 4 to 5 LSB wrong.
+In x1.5, D = 0 and DF = 0 when p = 0 and c = 0, and D = 1535 and DF = 3070 when p = 1 and c = 1023, detected
+before scaling. Otherwise the scaled value is clipped, D to 0..1535 and DF to 0..3070. With the 280.5 LSB
+shift the scaled ends are 768 -+ 786, beyond the output range, so the clip alone would already reach the ends;
+the rule is kept so that saturation never depends on G. Every code from 0 to 1535 occurs. The static bench
+converts -763 and +763 LSB (codes 5 and 1531), where a search that falls short of +-0.9 V would read 4 to 5 LSB
+wrong. DF clips at 3070 rather than 3071 so that DF/2 never passes 1535 and stays monotonic into the top
+clip (H8). In x1 neither D nor DF reaches a clip.
 
 ## Reset behaviour
 
 RST_N asserts asynchronously and releases synchronously: a two-flop synchroniser on the rising edge of CLK
 (cleared by RST_N) gives rst_n = sync & RST_N, which clears every flop asynchronously. While rst_n is low:
-SMP = 0, CMPCLK = 0, VALID = 0, D = 0, DAC at its reset state (BP = BN = (1,0), lower bits 0, so
-DP = DN = 0111111111). These outputs are also forced by rst_n combinationally, so they are defined (not X)
-from the moment RST_N is low, even in a simulation that starts with RST_N low and no edge; the flops take
-their reset values at the first CLK edge in reset.
+SMP = 0, CMPCLK = 0, VALID = 0, D = 0, DF = 0, DAC at its reset state (BP = BN = (1,0), lower bits 0, so
+DP = DN = 0111111111, DPU = DNU = 1). These outputs are also forced by rst_n combinationally, so they are
+defined (not X) from the moment RST_N is low, even in a simulation that starts with RST_N low and no edge;
+the flops take their reset values at the first CLK edge in reset.
 
 After release, the synchroniser takes two rising edges; the third rising edge starts cycle 0 (SMP rises).
-The first conversion after reset is not flagged: VALID stays low and D keeps its value (R6: the track may
-start with empty boost capacitors). Every later conversion raises VALID for exactly cycle 15, and D changes
-at the rising edge that starts cycle 15 and holds until the next valid cycle 15 (D stays 0 until the
-second conversion). A reset in mid-conversion stops it at once; the DAC returns to its reset state.
+The first conversion after reset is not flagged: VALID stays low and D and DF keep their values (R6: the
+track may start with empty boost capacitors). Every later conversion raises VALID for exactly cycle 15, and
+D and DF change at the rising edge that starts cycle 15 and hold until the next valid cycle 15 (both stay 0
+until the second conversion). A reset in mid-conversion stops it at once; the DAC returns to its reset state.
 
 ## Checks run
 
 The logic is held by the `logic` bench in CI (rows logic_bench and logic_reset). Its Verilator testbench
-(tests/logic/outsar_logic_tb.sv) runs the logic inside the real-number model with ideal weights, once with
-alpha = G and once with alpha = 1. It checks every raw bin from -800 to 800 on both polarities, every
-decision both ways, both saturations in both modes, every boundary from code 760 to 776, the doubled codes
-710 and 826 (found by bisection, twice as wide as their neighbours), COMP_EN switched between and within
-conversions, every output in every half cycle against the cycle table, and resets asserted with CMPCLK, SMP
-and VALID high. It reads GAIN_Q and the doubled-code list from this document and fails if they disagree with
-the RTL. The Icarus test (tests/logic/outsar_reset_tb.sv) holds RST_N low from time 0 with no clock edge and
-again in mid-conversion, and counts every output bit that is X or Z and every one of SMP, CMPCLK and VALID
-that is not 0. The planted fault preset_unit_wrong_side (the N side's shift unit pre-set on the P side) must
-make the bench fail.
+(tests/logic/outsar_logic_tb.sv) runs the logic with its gates inside the real-number model with ideal
+weights, once with alpha = G and once with alpha = 1, about 6,700 conversions a pass. It checks:
 
-Other checks, run by hand on this release's RTL: `verilator --lint-only -Wall` is clean, and a scratch script
-compared the output formula for every p and c with the release 2 form and listed the doubled codes above.
+- every output, DF included, in every half cycle against the cycle table, in both ranges, and that each
+  changes only at its own CLK edge;
+- every raw bin from -800 to 800 in x1.5 and every raw code in x1, every decision both ways on both
+  polarities, and the decisions, p and range in the copy register;
+- both saturations in x1.5 and the x1 ends beyond +-0.6 V;
+- every boundary from code 760 to 776, the doubled codes nearest mid-scale in both ranges (found by
+  bisection, twice as wide as their neighbours), and code 768 one raw bin wide in x1;
+- DF against the middle of the held input's raw bin (within a quarter LSB of G m) and never falling, on
+  slow ramps of 0.1 LSB steps over +-40 LSB in both ranges, through both DF clips in x1.5 and across both
+  x1 ends;
+- RANGE switched between conversions (200 random conversions) and within them (in cycles 0, 2, 3, 4, 8 and
+  14), where only the next conversion may follow it;
+- resets asserted with CMPCLK, SMP and VALID high.
 
-The flow (`make flow`, flow/) synthesises and routes the logic on sky130hd. Reading the decisions from the N
-side's DAC word instead of a register of their own, and showing them to the arithmetic only in cycle 14, took
-its power from 90 to 76 uW at tt (doc/failures.md).
+It reads GAIN_Q, both doubled-code lists and the x1 ends from this document and fails if they disagree
+with the RTL. The Icarus test (tests/logic/outsar_reset_tb.sv) holds RST_N low from time 0 with no clock
+edge and again in mid-conversion, and counts every output bit, DF included, that is X or Z and every one
+of SMP, CMPCLK and VALID that is not 0. The planted faults preset_unit_wrong_side (the N side's shift unit
+pre-set on the P side) and range_applied_at_once (COMP_EN read directly instead of the latched range) both
+make this bench fail.
+
+Other checks, run by hand on this release's RTL: `verilator --lint-only -Wall` is clean; copies of the RTL
+with the MSB halves' gate made an AND gate (the H9 mistake), with the units' gate a cycle late, with bit
+6's reset left out of its gate and with DF rounded wrongly each failed the bench; and a
+d_cosim smoke test in ngspice read D = 1276 and DF = 2551 off the 48 output nodes for an x1 conversion with
+every decision positive, which shows the node order.
 
 ## d_cosim notes
 
 - Output vectors wider than 32 bits do not work with the shim of ngspice 45 (int shift `1 << i`): the
-  wrapper has one 5-bit input and two 18-bit outputs. Node order in the instance: CLK RST_N COMP_EN CMPP CMPN, then
-  SMP CMPCLK DP9..DP0 DPU DN9..DN0 DNU D10..D0 VALID, first node = MSB.
+  wrapper has one 5-bit input and three 16-bit outputs. Node order in the instance: CLK RST_N COMP_EN CMPP
+  CMPN, then SMP CMPCLK DP9..DP0 DPU DN9..DN0 DNU D10..D0 VALID DF11..DF0, first node = MSB.
 - d_cosim's own `delay` defaults to 1 ns, like the bridges: set it.
 - A library that fails to load is a warning only; ngspice runs on with the outputs at 0 and exits 0.
