@@ -105,8 +105,16 @@ module outsar_sar (
     wire [9:0] bp = {bp_msb, bp_low};
     wire [9:0] bn = {bn_msb, bn_low};
 
-    // MSB halves: pre-set and its reset in x1.5, decision 1, reset
-    logic clk_msb;
+    // MSB halves: pre-set and its reset in x1.5, decision 1, reset. Bit 9 is held inverted so that its flop
+    // resets to 0: a flop with a set is slower to its output, and the MSB outputs have the least slack at
+    // the slow corner.
+    localparam logic [9:8] MSB_FLIP = 2'b10;
+
+    logic       clk_msb;
+    logic [9:8] bp_msb_q, bn_msb_q;
+
+    assign bp_msb = bp_msb_q ^ MSB_FLIP;
+    assign bn_msb = bn_msb_q ^ MSB_FLIP;
 
     outsar_clock_gate #(.FALLING(1'b1)) gate_msb (.CLK(CLK),
                                                   .EN(comp && (k == 4'd3 || k == 4'd4) || k == 4'd5 || k == 4'd15),
@@ -114,17 +122,17 @@ module outsar_sar (
 
     always_ff @(negedge clk_msb or negedge rst_n)
         if (!rst_n) begin
-            bp_msb <= DAC_RST[9:8];
-            bn_msb <= DAC_RST[9:8];
+            bp_msb_q <= DAC_RST[9:8] ^ MSB_FLIP;
+            bn_msb_q <= DAC_RST[9:8] ^ MSB_FLIP;
         end else if (k == 4'd3) begin
-            bp_msb <= {2{CMPP}};
-            bn_msb <= {2{!CMPP}};
+            bp_msb_q <= {2{CMPP}} ^ MSB_FLIP;
+            bn_msb_q <= {2{!CMPP}} ^ MSB_FLIP;
         end else if (k == 4'd5) begin
-            bp_msb <= {2{!CMPP}};
-            bn_msb <= {2{CMPP}};
+            bp_msb_q <= {2{!CMPP}} ^ MSB_FLIP;
+            bn_msb_q <= {2{CMPP}} ^ MSB_FLIP;
         end else begin
-            bp_msb <= DAC_RST[9:8];
-            bn_msb <= DAC_RST[9:8];
+            bp_msb_q <= DAC_RST[9:8] ^ MSB_FLIP;
+            bn_msb_q <= DAC_RST[9:8] ^ MSB_FLIP;
         end
 
     // Bits 7 to 0, one gate a pair: decision 2 to 9 raises the bit of the side below, cycle 15 clears

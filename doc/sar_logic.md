@@ -109,8 +109,8 @@ gated clocks reach registers, so OpenSTA can infer these checks.
 ### Power estimate by group
 
 We estimated each group before gating it, from the kit's tt Liberty. A flop's clock pin costs about
-0.047 pJ a clocked edge (0.041 pJ internal and 1.8 fF charged), 0.75 uW at 16 MHz. A gate's input pin on
-CLK costs about 0.11 uW and a latch's clock pin 0.53 uW. The figures are a conversion at 1 MS/s in x1.5.
+0.047 pJ a clocked edge (0.041 pJ internal and 1.8 fF charged), 0.75 uW at 16 MHz. An OR gate's input on
+CLK costs about 0.1 uW and a dlclkp's clock pin 0.6 uW. The figures are for 1 MS/s in x1.5.
 
 | group | flops | clocked edges a conversion | flops (uW) | gate (uW) |
 |---|---|---|---|---|
@@ -119,19 +119,40 @@ CLK costs about 0.11 uW and a latch's clock pin 0.53 uW. The figures are a conve
 | sequence | 4 | 3 | 0.6 | 0.6 |
 | cmp_en | 1 | 4 | 0.2 | 0.1 |
 | MSB halves | 4 | 4 | 0.8 | 0.1 |
-| bits 7..5 and 2..0 | 12 | 2 | 1.1 | 0.7 |
+| bits 7..5 and 2..0 | 12 | 2 | 1.1 | 0.6 |
 | bits 4 and 3 | 4 | 4 | 0.8 | 0.2 |
 | units and p | 3 | 2 | 0.3 | 0.1 |
 | copy | 12 | 1 | 0.6 | 0.1 |
 | D and DF | 23 | 1 | 1.1 | 0.6 |
-| total | 69 | | 8.5 | 2.6 |
+| total | 69 | | 8.5 | 2.5 |
 
-The clock tree now drives 21 pins (four flops, eleven OR gates, two latches and two AND gates) instead of
-release 3's 46 flops. Scaled from release 3's 17 uW at 0.37 uW a pin, it comes to about 8 uW. The
-combinational share is expected to fall from 26 uW to under 10 uW, because the arithmetic switches once a
-conversion and each DAC bit's next value depends only on CMPP and one cycle decode, with no hold term. Of
-what remains, about 3 uW charges the 60 fF that the flow's constraints hang on each DAC output. The
-estimate is about 20 uW in all, against the specification's 25 uW (aim 15).
+The clock tree now drives 19 pins (four flops and fifteen gates) instead of release 3's 46 flops. Scaled
+from release 3's 17 uW at 0.37 uW a pin, it comes to about 7 uW, provided the gated clocks need no
+buffers of their own. The combinational share should fall from 26 uW to about 10 uW, because the
+arithmetic switches once a conversion and each DAC bit's next value depends only on CMPP and one cycle
+decode, with no hold term. About 3 uW of that charges the 60 fF that the flow's constraints hang on each
+DAC output. The estimate is about 28 uW in all, against the specification's 25 uW (aim 15).
+
+### What the routed netlist reads so far
+
+These figures come from OpenSTA at tt on the routed netlist of `make flow`, with the activity of release
+3's zero-delay gate-level run (40 conversions in x1.5, random decisions), not from the power bench.
+
+| flow | total (uW) | clock tree | flops | gates | output and input buffers | other logic |
+|---|---|---|---|---|---|---|
+| clock tree options of release 3 | 73.9 | 38.8 | 12.1 | 2.4 | 6.9 | 13.8 |
+| no insertion-delay balancing, gated clocks left to their gates | 39.2 | 6.1 | 11.3 | 3.3 | 6.1 | 12.4 |
+
+The same second netlist reads 35.7 uW in x1. The first row is the RTL before bit 9 was held inverted (one
+gate cell and two flops differ), the second the RTL as committed.
+
+With release 3's clock tree options the tree builder treats the fifteen gates as macros, balances their
+latency against the counter with delay buffers on CLK (15.3 uW) and builds a tree of three buffers for
+every gated clock, even one with two flops (23.5 uW in all). Left to their gates, the gated clocks need no
+buffers, and the tree on CLK is three buffers. The second row was run with `-no_insertion_delay` and
+`set_cts_config -skip_nets` on the gated nets, which the flow's configuration would have to take over.
+OpenSTA counts the synchroniser's two flops (1.3 uW) as if they were clocked in every cycle, although the
+run stops their clock.
 
 ## Range shift (x1.5)
 
