@@ -140,11 +140,13 @@ These figures come from OpenSTA at tt on the routed netlist of `make flow`, with
 
 | flow | total (uW) | clock tree | flops | gates | output and input buffers | other logic |
 |---|---|---|---|---|---|---|
-| clock tree options of release 3 | 73.9 | 38.8 | 12.1 | 2.4 | 6.9 | 13.8 |
+| clock tree options of release 3 | 73.7 | 38.9 | 11.6 | 2.6 | 6.6 | 14.0 |
 | no insertion-delay balancing, gated clocks left to their gates | 39.2 | 6.1 | 11.3 | 3.3 | 6.1 | 12.4 |
 
-The same second netlist reads 35.7 uW in x1. The first row is the RTL before bit 9 was held inverted (one
-gate cell and two flops differ), the second the RTL as committed.
+The second netlist reads 35.7 uW in x1. Timed in OpenSTA with the flow's constraints and DF[11:0] added
+to the code outputs, the first netlist misses setup at ss_100C_1v60 by 0.95 ns on the DAC outputs, because
+the delay buffers add to the gated clocks' latency; the second meets it with 0.105 ns (hold 0.80 ns, and
+at ff_n40C_1v95 setup 1.96 ns, hold 0.20 ns).
 
 With release 3's clock tree options the tree builder treats the fifteen gates as macros, balances their
 latency against the counter with delay buffers on CLK (15.3 uW) and builds a tree of three buffers for
