@@ -55,13 +55,23 @@ module outsar_sar (
     // RST_N also acts directly, so that outputs are defined when RST_N is low from time 0 with no edge
     wire rst_n = rst_sync[1] & RST_N;
 
-    // cycle counter, the only register clocked in every cycle
-    logic [3:0] k;
-    wire  [3:0] k_next = k + 4'd1;
+    // Cycle counter in Gray code, the only register clocked in every cycle. One bit changes a cycle, which
+    // halves the switching in the decodes that read it. at[n] is high in cycle n.
+    function automatic logic [3:0] gray(input logic [3:0] n);
+        return n ^ (n >> 1);
+    endfunction
+
+    logic [3:0]  k;
+    logic [15:0] at;
+    wire  [3:0]  k_binary = {k[3], ^k[3:2], ^k[3:1], ^k[3:0]};
 
     always_ff @(posedge CLK or negedge rst_n)
-        if (!rst_n) k <= 4'd15;
-        else        k <= k_next;
+        if (!rst_n) k <= gray(4'd15);
+        else        k <= gray(k_binary + 4'd1);
+
+    always_comb
+        for (int n = 0; n < 16; n++)
+            at[n] = (k == gray(4'(n)));
 
     // SMP, VALID, range (rising edge, cycles 3, 14 and 15)
     logic first;
@@ -69,7 +79,7 @@ module outsar_sar (
     logic smp_q, valid_q;
     logic clk_sequence;
 
-    outsar_clock_gate gate_sequence (.CLK(CLK), .EN((k == 4'd3) || (k >= 4'd14)), .GCLK(clk_sequence));
+    outsar_clock_gate gate_sequence (.CLK(CLK), .EN(at[3] || at[14] || at[15]), .GCLK(clk_sequence));
 
     always_ff @(posedge clk_sequence or negedge rst_n)
         if (!rst_n) begin
@@ -78,22 +88,22 @@ module outsar_sar (
             first   <= 1'b1;
             comp    <= 1'b1;
         end else begin
-            smp_q   <= (k_next <= 4'd3);
-            valid_q <= (k == 4'd14) && !first;
-            if (k == 4'd14) first <= 1'b0;
-            if (k == 4'd15) comp <= COMP_EN;
+            smp_q   <= at[15];
+            valid_q <= at[14] && !first;
+            if (at[14]) first <= 1'b0;
+            if (at[15]) comp <= COMP_EN;
         end
 
     // comparator enable (falling edge, cycles 2, 3, 4 and 14)
     logic cmp_en;
     logic clk_cmp_en;
 
-    outsar_clock_gate #(.FALLING(1'b1)) gate_cmp_en (.CLK(CLK), .EN((k >= 4'd2) && (k <= 4'd4) || (k == 4'd14)),
+    outsar_clock_gate #(.FALLING(1'b1)) gate_cmp_en (.CLK(CLK), .EN(at[2] || at[3] || at[4] || at[14]),
                                                      .GCLK(clk_cmp_en));
 
     always_ff @(negedge clk_cmp_en or negedge rst_n)
         if (!rst_n) cmp_en <= 1'b0;
-        else        cmp_en <= (k == 4'd4) || (k == 4'd2) && comp;
+        else        cmp_en <= at[4] || at[2] && comp;
 
     // DAC words (falling edge). Each group is clocked at its pre-set, its reset after sampling, its decision
     // and the reset in cycle 15, so that its next value needs no hold term.
@@ -117,17 +127,17 @@ module outsar_sar (
     assign bn_msb = bn_msb_q ^ MSB_FLIP;
 
     outsar_clock_gate #(.FALLING(1'b1)) gate_msb (.CLK(CLK),
-                                                  .EN(comp && (k == 4'd3 || k == 4'd4) || k == 4'd5 || k == 4'd15),
+                                                  .EN(comp && (at[3] || at[4]) || at[5] || at[15]),
                                                   .GCLK(clk_msb));
 
     always_ff @(negedge clk_msb or negedge rst_n)
         if (!rst_n) begin
             bp_msb_q <= DAC_RST[9:8] ^ MSB_FLIP;
             bn_msb_q <= DAC_RST[9:8] ^ MSB_FLIP;
-        end else if (k == 4'd3) begin
+        end else if (at[3]) begin
             bp_msb_q <= {2{CMPP}} ^ MSB_FLIP;
             bn_msb_q <= {2{!CMPP}} ^ MSB_FLIP;
-        end else if (k == 4'd5) begin
+        end else if (at[5]) begin
             bp_msb_q <= {2{!CMPP}} ^ MSB_FLIP;
             bn_msb_q <= {2{CMPP}} ^ MSB_FLIP;
         end else begin
@@ -138,25 +148,24 @@ module outsar_sar (
     // Bits 7 to 0, one gate a pair: decision 2 to 9 raises the bit of the side below, cycle 15 clears
     // both. Bits 4 and 3 are also pre-set and reset in x1.5.
     for (genvar i = 0; i < 8; i++) begin : bit_pair
-        localparam logic [3:0] DECISION = 4'(13 - i);
-        localparam bit         PRESET   = (i == 4) || (i == 3);
+        localparam int DECISION = 13 - i;
+        localparam bit PRESET   = (i == 4) || (i == 3);
 
         logic gclk;
         logic bp_q, bn_q;
 
         outsar_clock_gate #(.FALLING(1'b1)) gate (.CLK(CLK),
-                                                  .EN(k == DECISION || k == 4'd15 ||
-                                                      PRESET && comp && (k == 4'd3 || k == 4'd4)),
+                                                  .EN(at[DECISION] || at[15] || PRESET && comp && (at[3] || at[4])),
                                                   .GCLK(gclk));
 
         always_ff @(negedge gclk or negedge rst_n)
             if (!rst_n) begin
                 bp_q <= 1'b0;
                 bn_q <= 1'b0;
-            end else if (PRESET && k == 4'd3) begin
+            end else if (PRESET && at[3]) begin
                 bp_q <= CMPP;
                 bn_q <= !CMPP;
-            end else if (k == DECISION) begin
+            end else if (at[DECISION]) begin
                 bp_q <= !CMPP;
                 bn_q <= CMPP;
             end else begin
@@ -172,14 +181,14 @@ module outsar_sar (
     // x1.5 the unit of the side the polarity picks.
     logic clk_unit;
 
-    outsar_clock_gate #(.FALLING(1'b1)) gate_unit (.CLK(CLK), .EN(k == 4'd3 || k == 4'd4), .GCLK(clk_unit));
+    outsar_clock_gate #(.FALLING(1'b1)) gate_unit (.CLK(CLK), .EN(at[3] || at[4]), .GCLK(clk_unit));
 
     always_ff @(negedge clk_unit or negedge rst_n)
         if (!rst_n) begin
             bpu <= 1'b0;
             bnu <= 1'b0;
             p   <= 1'b0;
-        end else if (k == 4'd3) begin
+        end else if (at[3]) begin
             bpu <= !comp || CMPP;
             bnu <= comp && !CMPP;
             p   <= comp && CMPP;
@@ -195,7 +204,7 @@ module outsar_sar (
     logic       copy_p, copy_comp;
     logic       clk_copy;
 
-    outsar_clock_gate #(.FALLING(1'b1)) gate_copy (.CLK(CLK), .EN(k == 4'd14), .GCLK(clk_copy));
+    outsar_clock_gate #(.FALLING(1'b1)) gate_copy (.CLK(CLK), .EN(at[14]), .GCLK(clk_copy));
 
     always_ff @(negedge clk_copy or negedge rst_n)
         if (!rst_n) begin
@@ -242,7 +251,7 @@ module outsar_sar (
     logic [11:0] df_q;
     logic        clk_code;
 
-    outsar_clock_gate gate_code (.CLK(CLK), .EN((k == 4'd14) && !first), .GCLK(clk_code));
+    outsar_clock_gate gate_code (.CLK(CLK), .EN(at[14] && !first), .GCLK(clk_code));
 
     always_ff @(posedge clk_code or negedge rst_n)
         if (!rst_n) begin

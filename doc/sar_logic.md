@@ -98,7 +98,8 @@ an AND or an OR.
 
 "Enabled in cycle k" means the enable is high in cycle k: for a dlclkp that passes the rising edge that
 starts cycle k+1, for an OR the falling edge of cycle k. The counter k[3:0] is the only register on CLK
-itself. The reset synchroniser stops its own clock once it has run, and RST_N starts it again by clearing
+itself. It counts in Gray code, so that one bit changes a cycle and the decodes `at[n]` that every enable
+is built from switch about half as often as from a binary count. The reset synchroniser stops its own clock once it has run, and RST_N starts it again by clearing
 rst_sync asynchronously. rst_sync[1] rises only just after a rising edge, while CLK is high, so the OR cuts
 no edge short.
 
@@ -141,12 +142,14 @@ These figures come from OpenSTA at tt on the routed netlist of `make flow`, with
 | flow | total (uW) | clock tree | flops | gates | output and input buffers | other logic |
 |---|---|---|---|---|---|---|
 | clock tree options of release 3 | 73.7 | 38.9 | 11.6 | 2.6 | 6.6 | 14.0 |
-| no insertion-delay balancing, gated clocks left to their gates | 39.2 | 6.1 | 11.3 | 3.3 | 6.1 | 12.4 |
+| no insertion-delay balancing, gated clocks left to their gates | 37.3 | 6.2 | 8.1 | 3.4 | 6.4 | 13.2 |
 
-The second netlist reads 35.7 uW in x1. Timed in OpenSTA with the flow's constraints and DF[11:0] added
-to the code outputs, the first netlist misses setup at ss_100C_1v60 by 0.95 ns on the DAC outputs, because
-the delay buffers add to the gated clocks' latency; the second meets it with 0.105 ns (hold 0.80 ns, and
-at ff_n40C_1v95 setup 1.96 ns, hold 0.20 ns).
+The second netlist reads 33.7 uW in x1. With a binary counter it read 39.2 uW, 3.2 uW more in the
+counter's flops and 0.8 uW less in the logic. Timed in OpenSTA with the flow's constraints and DF[11:0]
+added to the code outputs, the first netlist misses setup at ss_100C_1v60 by 0.95 ns on the DAC outputs,
+because the delay buffers add to the gated clocks' latency. The second meets it with 0.018 ns (hold
+0.92 ns; at ff_n40C_1v95 setup 1.95 ns, hold 0.25 ns). Bit 9 of each MSB half is held inverted so that
+no DAC flop has a set, which is slower to its output: with the set flop the second flow missed by 0.10 ns.
 
 With release 3's clock tree options the tree builder treats the fifteen gates as macros, balances their
 latency against the counter with delay buffers on CLK (15.3 uW) and builds a tree of three buffers for
