@@ -141,12 +141,12 @@ These figures come from OpenSTA at tt on the routed netlist of `make flow`, with
 
 | flow | total (uW) | clock tree | flops | gates | output and input buffers | other logic |
 |---|---|---|---|---|---|---|
-| clock tree options of release 3 | 73.7 | 38.9 | 11.6 | 2.6 | 6.6 | 14.0 |
+| clock tree options of release 3 | 71.6 | 39.6 | 8.3 | 2.6 | 6.7 | 14.4 |
 | no insertion-delay balancing, gated clocks left to their gates | 37.3 | 6.2 | 8.1 | 3.4 | 6.4 | 13.2 |
 
 The second netlist reads 33.7 uW in x1. With a binary counter it read 39.2 uW, 3.2 uW more in the
 counter's flops and 0.8 uW less in the logic. Timed in OpenSTA with the flow's constraints and DF[11:0]
-added to the code outputs, the first netlist misses setup at ss_100C_1v60 by 0.95 ns on the DAC outputs,
+added to the code outputs, the first netlist misses setup at ss_100C_1v60 by 0.81 ns on the DAC outputs,
 because the delay buffers add to the gated clocks' latency. The second meets it with 0.018 ns (hold
 0.92 ns; at ff_n40C_1v95 setup 1.95 ns, hold 0.25 ns). Bit 9 of each MSB half is held inverted so that
 no DAC flop has a set, which is slower to its output: with the set flop the second flow missed by 0.10 ns.
