@@ -220,10 +220,10 @@ rect metal1 -3.085 -1.42 -2.795 7.53
 rect metal1 2.795 -1.42 3.085 7.53
 rect viali -3.025 -1.36 -2.855 7.47
 rect viali 2.855 -1.36 3.025 7.47
-rect metal1 -3.085 -1.42 -0.105 -1.13
-rect metal1 0.475 -1.42 3.085 -1.13
-rect viali -3.0 -1.36 -0.165 -1.19
-rect viali 0.535 -1.36 3.0 -1.19
+rect metal1 -3.085 -1.42 0.19 -1.13
+rect metal1 0.7 -1.42 3.085 -1.13
+rect viali -3.0 -1.36 0.105 -1.19
+rect viali 0.76 -1.36 3.0 -1.19
 rect via1 -2.9 7.255 -1.5 7.515
 rect via1 -1.1 7.255 1.1 7.515
 rect via1 1.5 7.255 2.9 7.515
@@ -271,10 +271,10 @@ track INP $yinp -3.5 4.2
 track INN $yinn -4.2 3.5
 
 # tail, sharing the pair's ring
-mos MT1 sky130_fd_pr__nfet_01v8 0.42 0.15 0 -2.17 bottom
-rect metal1 -0.335 -1.75 -0.105 -1.13
-rect viali -0.305 -1.36 -0.135 -1.19
-rect metal1 0.105 -1.75 0.335 -0.6
+mos MT1 sky130_fd_pr__nfet_01v8 0.42 0.6 0 -2.17 bottom
+rect metal1 -0.56 -1.75 -0.33 -1.13
+rect viali -0.53 -1.36 -0.36 -1.19
+rect metal1 0.33 -1.75 0.56 -0.6
 gate MT1 $yclk
 
 # Rows, mirrored about x = 0. Devices of unequal width stand 0.45 um apart: guard rings of

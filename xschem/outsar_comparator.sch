@@ -127,7 +127,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=MCKN L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 570 440 0 0 {name=MT1 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 570 440 0 0 {name=MT1 L=0.6 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -275,8 +275,8 @@ T {MP1, MP2 1/0.15: precharge FN, FP in
 the 31 ns reset (tau < 1 ns), small to
 add little capacitance to FN, FP} 440 -190 0 0 0.3 0.3 {}
 T {MT2 0.85/0.15: strong enough for a high latch PMOS
-overdrive (low offset share), weak enough that the
-crowbar through MR1, MR2 keeps 0.48 pJ at tt.
+overdrive (low offset share); its crowbar through MR1,
+MR2 until FN, FP fall is most of the energy a decision.
 MLP1, MLP2 1/0.15: offset sensitivity 0.15 mV/mV
 (second largest share); longer L was too slow at ss_cold} 960 -190 0 0 0.3 0.3 {}
 T {MSP, MRP 2/0.15 against MSN, MRN 0.5/0.15: a high trip point, so a latch
@@ -286,10 +286,11 @@ in about 0.3 ns with its two-high NMOS stack} 1680 -190 0 0 0.3 0.3 {}
 T {MIP, MIN lvt 12/0.5, nf=4: 6 um2 gives 3.15 mV pair offset;
 W/L = 24 for moderate inversion (gm/I about 9);
 lvt, so a 0.6 V common mode works at ss_cold.
-MT1 0.42/0.15 (minimum): FN, FP fall slowly against the
-second stage, which cuts the latch PMOS offset share at
-ss_cold (0.31 to 0.10); FN, FP integrate on their own
-28 fF (1.1 ns at ss_hot, 0.33 mV noise)} 400 660 0 0 0.3 0.3 {}
+MT1 0.42/0.6: FN, FP fall slowly against the second
+stage, which cuts the latch PMOS offset share at ss_cold,
+most at 1.1 V common mode where MT1 sets the current
+(0.42 to 0.18 mV/mV against L=0.15); FN, FP integrate on
+their own 28 fF (2.9 ns at ss_hot, 0.28 mV noise)} 400 660 0 0 0.3 0.3 {}
 T {MR1, MR2 lvt 1.5/0.5: hold LP, LN low in reset and pass FN, FP
 to the latch; lvt releases later (first-stage gain about 13)
 and has no voff slope. W = 2 cut the latch PMOS share (0.20

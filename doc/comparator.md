@@ -23,7 +23,7 @@ Double-tail dynamic comparator (Schinkel et al., ISSCC 2007) with an output SR l
 | device | size (um) | reason |
 |---|---|---|
 | MIP, MIN | nfet_01v8_lvt W=12 L=0.5 nf=4 | 6 um2 for offset (3.15 mV, see below); W/L = 24 puts the pair in moderate inversion (gm/I about 9 /V, low noise per fF of integration capacitance); lvt so CM 0.6 V works at ss_cold and for the lvt's better total mismatch (no voff slope) |
-| MT1 | nfet W=0.42 L=0.15 | first-stage tail switch, minimum width: FN/FP fall slowly against the second stage, so the latch PMOS share of the offset falls (sensitivity at ss_cold 0.31 with W=1, 0.13 with W=0.5); T about 1.1 ns at ss_hot |
+| MT1 | nfet W=0.42 L=0.6 | first-stage tail switch, minimum width: FN/FP fall slowly against the second stage, so the latch PMOS share of the offset falls (sensitivity at ss_cold 0.31 with W=1, 0.13 with W=0.5, L=0.15); L=0.6 since release 4, because at input common mode 1.1 V MT1 sets the tail current (see Offset over the input common mode); T about 2.9 ns at ss_hot |
 | MP1, MP2 | pfet W=1 | precharge in the 31 ns reset, small so they add little to FN/FP |
 | (CFN, CFP) | removed | the 2.2x2.2 MIM (12 fF a side) went to pay for the stronger MT2: FN/FP keep about 28 fF (pair drains, MR gates, MP drains); noise 0.33 mV at ss_hot, within 0.45 |
 | MR1, MR2 | nfet_01v8_lvt W=1.5 L=0.5 | hold LP/LN low in reset; lvt releases late (first-stage gain 13.9 at ss_hot); W=2 lowered the latch PMOS share at tt (W=4 raised it at ss_cold, 0.31 to 0.36); 1.5 on the drawn cell shortens the crowbar through MT2 and MR (0.687 against 0.733 pJ at tt) for 4.36 mV of offset at ss_cold (0.7 gave 6.7 mV) |
@@ -168,10 +168,14 @@ to zero:
 
 | corner | offset at CM 0.6 V (mV) | offset at CM 1.1 V (mV) |
 |---|---|---|
-| tt | 0.010 | 0.029 |
-| ss_hot | 0.010 | 0.049 |
-| ff_cold | -0.010 | -0.029 |
+| tt | 0.010 | -0.029 |
+| ss_hot | 0.029 | -0.010 |
+| ss_cold | 0.010 | 0.029 |
+| ff_hot | 0.010 | -0.029 |
+| ff_cold | -0.010 | -0.049 |
 
+These are the figures of the cell with MT1 at L=0.6 (`signoff sim signoff/outsar.toml cmp_offset --corner C
+--samples 0 --at vcm=0.6` and `vcm=1.1`). The longer tail device did not need the flags to be trimmed again.
 The bisection resolves 0.02 mV. With the flags the wiring is 7.52 fF on FN, 7.54 fF on FP, 7.73 fF on LP and
 7.96 fF on LN. The FN and FP risers stand 1.3 um from the axis, between the latch's inner strips and the
 axis, and the LP and LN risers 3.4 um out, so the two pairs of risers are 1.7 um apart (first drawing: 2.0
@@ -189,25 +193,66 @@ and ff_cold corners, the cmp_speed bench, one row and one planted fault.
 | drc (KLayout deck and Magic's full rules) | no violation |
 | lvs | match (38 devices in the layout: the pair's eight fingers, four dummies that LVS drops, the CLK inverter in halves that it merges) |
 | outsar_comparator.area_um2 | 731.7 |
-| outsar_comparator.wiring_fF | 93.8 (capacitance only) |
-| cmp_decision_drawn, cmp_speed.t_dec_ns <= 10 ns | met: 3.01 (tt), 3.96 (ss_hot), 2.68 (ff_cold) |
+| outsar_comparator.wiring_fF | 93.9 (capacitance only) |
+| cmp_decision_drawn, cmp_speed.t_dec_ns <= 10 ns | met: 4.84 (tt), 6.35 (ss_hot), 4.06 (ff_cold) |
 | fault comparator_latch_crossed | caught by lvs |
 
-The project's benches on the extracted cell (`signoff sim signoff/outsar.toml cmp_speed`, all five corners;
-`cmp_offset --corner ss_cold`, 30 samples; `cmp_noise --corner ss_hot`):
+The project's benches on the extracted cell with MT1 at L=0.6 (`signoff sim signoff/outsar.toml cmp_speed
+--corner C`, `cmp_noise --corner C` and `cmp_offset --corner C --samples 30`, at all five corners):
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| t_dec_ns | 3.01 | 3.96 | 5.77 | 2.17 | 2.68 |
-| t_large_ns | 1.88 | 2.67 | 3.11 | 1.44 | 1.52 |
+| t_dec_ns | 4.84 | 6.35 | 7.55 | 3.89 | 4.06 |
+| t_large_ns | 3.10 | 4.55 | 4.47 | 2.58 | 2.33 |
 | errors | 0 | 0 | 0 | 0 | 0 |
-| e_pj | 0.687 | 0.522 | 0.479 | 0.970 | 0.838 |
-| kick_mv | 2.65 | 2.65 | 2.17 | 3.15 | 2.66 |
-| offset sigma, 30 samples (mV) | | | 4.36 | | |
-| vn_mv | | 0.297 (T 1.38 ns, A1 11.0) | | | |
+| e_pj | 0.882 | 0.664 | 0.558 | 1.289 | 1.047 |
+| kick_mv | 2.65 | 2.65 | 2.17 | 3.14 | 2.66 |
+| offset sigma at CM 0.8 V, 30 samples (mV) | 3.53 | 3.90 | 3.87 | 3.41 | 3.32 |
+| vn_mv | 0.222 | 0.279 | 0.179 | 0.282 | 0.177 |
+| T_ns, a1 (cmp_noise) | 1.92, 14.2 | 2.93, 10.5 | 2.26, 14.6 | 1.65, 12.5 | 1.33, 17.7 |
+
+With MT1 at L=0.15 the same benches read t_dec_ns 3.01 / 3.96 / 5.77 / 2.17 / 2.68, e_pj 0.687 / 0.522 /
+0.479 / 0.970 / 0.838, offset sigma 4.36 mV at ss_cold and vn_mv 0.243 / 0.297 / 0.189 / 0.312 / 0.196, in
+the same order of corners. The noise_method row (`signoff sim signoff/outsar.toml scurve --corner ss_hot`,
+extracted) reads a ratio of 0.959 (T 2.26 ns, predicted 1.486 mV, measured 1.425 mV).
 
 The kickback figure comes from the deck's 8.1 pF top plates. Every internal net is labelled, so the benches'
 probes such as v(xnz.fn), v(xnz.fp) and v(xtr.lp) reach the extracted netlist.
+
+### Offset over the input common mode
+
+The conversion drives the comparator at input common modes from 0.6 to 1.1 V, and the project's row
+comparator_offset_cm holds the offset sigma (30 fixed-seed samples) at both ends at ss_cold and ff_cold. The
+cmp_offset deck takes its common mode from the corner parameter vcm, so the row needs no bench of its own
+(`signoff sim signoff/outsar.toml cmp_offset --corner ss_cold --samples 30 --at vcm=1.1`).
+
+With MT1 at L=0.15 the drawn cell read 7.96 mV at ss_cold and 1.1 V, over the 6 mV limit. At that common mode
+MT1, not the pair, sets the tail current, so FN and FP reach MR's threshold about four times sooner than at
+0.6 V (0.6 and 2.6 ns at tt). The second stage then has little time to take over, and the latch PMOS mismatch
+reaches the input with a sensitivity of 0.42 mV/mV at ss_cold, against 0.064 at 0.6 V (10 mV in series with
+the MLP1 gate, no mismatch, as in Hand estimates). A longer MT1 lowers the current at high common mode and
+leaves the pair-limited low end nearly alone. It also lengthens the crowbar through MT2, so it costs energy
+and decision time:
+
+| MT1 (W=0.42) | sensitivity ss_cold, 1.1 V | sigma ss_cold, 1.1 V (mV) | e_pj tt | t_dec_ns ss_cold |
+|---|---|---|---|---|
+| L=0.15 | 0.424 | 7.96 | 0.687 | 5.77 |
+| L=0.45 | 0.227 | not run | 0.816 | 6.78 |
+| L=0.6 (kept) | 0.180 | 4.82 | 0.882 | 7.55 |
+| L=0.7 | 0.162 | not run | 0.924 | 8.05 |
+| L=0.8 | 0.146 | 4.39 | 0.966 | 8.52 |
+| L=0.6, MT2 W=1.2 | 0.146 | not run | 0.976 | 7.28 |
+| L=0.15, MT2 W=1.5 | 0.270 | not run | 0.768 | 5.09 |
+
+The rows other than L=0.6 are scratch runs of the cmp_speed and cmp_offset decks on the extracted netlist
+with the device's length or width edited. The sigma at L=0.8 used the 30 seeds of the L=0.6 run. L=0.6 keeps
+every row of the comparator met at the lowest energy of these. At ss_cold and 1.1 V it stays 0.32 mV over the
+4.5 mV budget, which L=0.8 or a wider MT2 would meet for about 0.09 pJ more at tt.
+
+| figure (30 samples) | ss_cold, CM 0.6 V | ss_cold, CM 1.1 V | ff_cold, CM 0.6 V | ff_cold, CM 1.1 V |
+|---|---|---|---|---|
+| offset sigma, MT1 L=0.15 (mV) | 3.32 | 7.96 | 3.25 | 4.57 |
+| offset sigma, MT1 L=0.6 (mV) | 3.43 | 4.82 | 3.20 | 3.61 |
 
 ### Energy on the layout
 
@@ -229,7 +274,9 @@ Three changes were tried and measured with the commands above (runs under build/
 | first drawing | 0.748 | 4.33 (ss_hot, three corners run) | 3.78 | 0.281 | |
 | 1: LP/LN risers moved out, CLK track split, output tracks spread | 0.733 | 6.02 (ss_cold) | 3.76 | 0.283 | |
 | 2: as 1, MCKN 0.84/2 (slow CLKB fall delays the crowbar), CLK inverter and NAND columns moved out | 0.677 | errors 2 at ss_cold | 4.76 | 0.280 | no |
-| 3: as 1, FN/FP risers moved in, flags trimmed again, MR1/MR2 W=1.5 | 0.687 | 5.77 (ss_cold) | 4.36 | 0.297 | yes |
+| 3: as 1, FN/FP risers moved in, flags trimmed again, MR1/MR2 W=1.5 | 0.687 | 5.77 (ss_cold) | 4.36 | 0.297 | until 5 |
+| 4: MT2 gated by a detector on FN/FP and a common-mode replica, CLK inverter W=0.42 (scratch, new devices unwired) | 0.550 to 0.569 | 3.3 (tt), wrong decisions at ss_cold in the variants run there | not run | not run | no |
+| 5: as 3, MT1 L=0.15 to 0.6 for the offset at CM 1.1 V | 0.882 | 7.55 (ss_cold) | 3.87 (4.82 at CM 1.1 V) | 0.279 | yes |
 
 The first change left 0.05 and 0.13 mV of offset without mismatch at tt (CM 0.6 and 1.1 V), which the third
 trimmed away. The second change broke two 0.3 mV decisions at ss_cold and raised the offset, probably because
@@ -240,3 +287,34 @@ W=1.5 was taken to stay inside the 4.5 mV budget. Widths between 0.7 and 1.5 wer
 (W=0.6) gave 0.687 pJ but 5.0 mV. Smaller MP1/MP2, NAND, skewed-inverter PMOS and CLK inverter PMOS together
 save about 0.03 pJ more (scratch run, offset not measured). Meeting 0.5 pJ needs a change in the
 circuit beyond sizes, for example a delayed clock for MT2 that does not slow its final edge.
+
+The fourth attempt tried that change. MT2 must be on before the first of FN and FP reaches MR's threshold,
+and a fixed delay cannot do it: at tt that crossing comes 2.6 ns after CLK at 0.6 V but 0.6 ns at 1.1 V. So
+MT2's gate was driven from FN and FP themselves. Two PMOS (W=0.42, gates on FN and FP) charge a node that
+CLKB resets, and an inverter drives MT2. Each variant was run on the extracted netlist of the third attempt
+with the new devices added and 1.5 fF on each new node (scratch runs of the cmp_speed and cmp_offset decks):
+
+| variant | e_pj tt | result |
+|---|---|---|
+| detector alone | 0.521 | errors 2 to 7 at every corner. At tt and 1.1 V, MT2 comes on 0.61 ns after CLK, when FN is already at 0.45 V, and the latch decides on its own |
+| detector with LVT PMOS (W=1 L=0.35), which trip higher | 0.614 | errors 2 at tt, offset -1.57 mV without mismatch at 1.1 V |
+| detector and a standard-Vt replica of the pair (two W=0.42 L=0.6 devices on INP and INN with their own CLK foot), which conducts strongly only at high common mode, CLK inverter W=0.42 | 0.569 | no error at tt. MT2 comes on 0.22 ns after CLK at 1.1 V and 2.0 ns at 0.6 V |
+| as above with the NAND and skewed-inverter PMOS at W=1 | 0.550 | no error at tt, other corners not run |
+| the replica design with MT1 L=0.45 | 0.612 | errors 2 at ss_cold |
+| LVT detector with MT1 L=0.6 | 0.714 | no error at tt, ff_hot and ff_cold. Errors 2 at ss_cold, where MT2 comes on 1.23 ns after CLK at 1.1 V, as FN passes 0.6 V |
+
+The detector removes most of the crowbar at 0.6 V (MT2's share of a decision fell from 0.40 to 0.10 pJ
+there), but what remains is near 0.5 pJ by itself. In the replica design at tt, MP1 and MP2 take 0.17 pJ
+(0.6 V) to 0.27 pJ (1.1 V) to precharge FN and FP, which the noise row needs. The output latch and skewed
+inverters take about 0.13 pJ, CLKB 0.04 pJ, the detector and replica 0.05 pJ and MT2 0.10 to 0.14 pJ. The
+best variant (0.550 pJ) still misses the row before its own wiring is drawn, and it was not made to work at
+ss_cold. It was therefore not drawn.
+
+The fifth change came from the new common-mode offset row, not from energy. MT1 at L=0.6 (see Offset over the
+input common mode) slows the first stage at every common mode, and with MT2 on from the CLKB edge the
+crowbar lasts longer: 0.882 pJ at tt. The first stage's capacitance is no longer a lever either. With L=0.6
+the worst noise is 0.282 mV (ff_hot), so FN and FP could lose about a quarter of their capacitance before the
+noise passes 0.33 mV, the level that the fine output's SNDR needs. That saves at most 0.06 pJ of precharge,
+and a faster first stage raises the latch PMOS share of the offset again. The row stays unmet: 0.882 pJ at tt
+for the cell that meets every other row, and 0.687 pJ for the third attempt, which misses the offset row at
+ss_cold and 1.1 V.
