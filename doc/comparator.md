@@ -244,10 +244,11 @@ and decision time:
 | L=0.6, MT2 W=1.2 | 0.146 | not run | 0.976 | 7.28 |
 | L=0.15, MT2 W=1.5 | 0.270 | not run | 0.768 | 5.09 |
 
-The rows other than L=0.6 are scratch runs of the cmp_speed and cmp_offset decks on the extracted netlist
-with the device's length or width edited. The sigma at L=0.8 used the 30 seeds of the L=0.6 run. L=0.6 keeps
-every row of the comparator met at the lowest energy of these. At ss_cold and 1.1 V it stays 0.32 mV over the
-4.5 mV budget, which L=0.8 or a wider MT2 would meet for about 0.09 pJ more at tt.
+The sensitivities, and every figure of the rows other than L=0.15 and L=0.6, come from scratch runs of the
+cmp_speed and cmp_offset decks on the extracted netlist with the device's length or width edited. The sigma
+at L=0.8 used the 30 seeds of the L=0.6 run. L=0.6 keeps every row of the comparator met at the lowest
+energy of these. At ss_cold and 1.1 V it stays 0.32 mV over the 4.5 mV budget. L=0.8 meets the budget
+(4.39 mV) for 0.084 pJ more at tt, and MT2 at W=1.2 gives the same sensitivity for 0.094 pJ more.
 
 | figure (30 samples) | ss_cold, CM 0.6 V | ss_cold, CM 1.1 V | ff_cold, CM 0.6 V | ff_cold, CM 1.1 V |
 |---|---|---|---|---|
