@@ -317,3 +317,45 @@
 - Cause: CI builds with `make -j4 all`, and the jobserver reached ORFS's own makefile, whose floorplan targets
   race when run in parallel. The flow had only been run alone (`make flow`) before.
 - Fix: flow/Makefile.inc calls ORFS with -j1; `make -j4 flow` then built the same result.
+
+## outsar_comparator: offset sigma 7.96 mV at ss_cold with a 1.1 V input common mode
+- What: the new row on the offset at the ends of the conversion's common-mode range read 7.96 mV at ss_cold and
+  1.1 V on release 3's cell (limit 6 mV; 3.32 mV at 0.6 V). `signoff sim signoff/outsar.toml cmp_offset --corner
+  ss_cold --samples 30 --at vcm=1.1`.
+- Cause: at a high common mode the tail MT1 (L=0.15), not the pair, sets the first stage's current. FN and FP
+  then fall about four times faster than at 0.6 V, and the latch PMOS mismatch reaches the input at 0.42 mV/mV
+  (0.064 at 0.6 V).
+- Fix: MT1 L=0.6 (sensitivity 0.18): 4.82 mV, at a cost of 0.195 pJ a decision at tt and a decision time of
+  7.55 ns at ss_cold. The energy row's fifth attempt records the trade.
+
+## outsar_comparator: an MT2 clock taken from FN and FP comes too late (energy, attempt 4)
+- What: MT2 switched on by a detector on FN and FP, so that the crowbar flows only once the first stage has
+  moved, made wrong 0.3 mV decisions (scratch cmp_speed and cmp_offset runs on the extracted netlist).
+- Cause: at 1.1 V FN falls from 1.2 to 0.45 V in about 0.25 ns, so a PMOS-threshold detector turns MT2 on after
+  MR's threshold and the latch decides on its own offset (review H2). LVT sense devices are still late at ss_cold.
+- Fix: none kept. A standard-Vt replica of the pair fixed tt but not ss_cold, and the best variant (0.550 pJ)
+  missed the row before its own wiring, so it was not drawn.
+
+## outsar_sar: one DAC word written from several gated blocks
+- What: `verilator -Wall` reported MULTIDRIVEN on bp and bn in the first gated RTL.
+- Cause: one vector was assigned from always blocks on different gated clocks.
+- Fix: a register per group, concatenated into bp and bn.
+
+## outsar_sar: synthesis merged the OR gates into the enable decode
+- What: the first routed netlists of the gated logic built the falling-edge gates as o21ai and nand2 cells fed
+  by a shared inverted CLK, which the flow then cloned ten times (2.4 uW at the full clock rate).
+- Cause: the gates were plain RTL that ABC was free to restructure.
+- Fix: kit cells (or2_1, dlclkp_1) for the gates under SYNTHESIS, with RTL models of the same function for
+  Verilator and Icarus.
+
+## Flow: the clock-tree builder spent 39 uW on the gated clocks
+- What: with release 3's CTS options the gated logic read 71.6 to 73.9 uW at tt and missed setup at
+  ss_100C_1v60 by 0.81 to 0.96 ns on the DAC outputs.
+- Cause: the tree builder treats the gates as macros, balances their latency against the counter with delay
+  buffers on CLK and builds a three-buffer tree under every gated clock, even one with two flops.
+- Fix: no insertion-delay balancing and the gated nets left to their gates (flow/config.mk).
+
+## outsar_sar: the MSB DAC outputs missed setup at ss by 0.10 ns
+- What: even with the clock tree fixed, bits 9 of both sides missed setup at ss_100C_1v60 by 0.10 ns.
+- Cause: bit 9 resets to 1, so it was a flop with a set, 1.16 ns from clock to output.
+- Fix: bit 9 held inverted, so that every DAC flop resets to 0.
