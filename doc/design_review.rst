@@ -2,7 +2,8 @@ Design review
 =============
 
 Every finding of the plan's design review (R1 to R13), of the second review of the plan (cases 1 to 3), of
-the review of release 1 (F1 to F7) and of the review of the revised plan (P1 to P5), with the failing case,
+the review of release 1 (F1 to F7), of the review of the revised plan (P1 to P5), of the review of releases 2
+and 3 (G1 to G6) and of the review of the plan for releases 4 to 6 (H1 to H10), with the failing case,
 its severity, what was done and the test or run that answers it. Figures quoted in the status column come
 from the run named in the README's table of results unless the row names another.
 
@@ -205,3 +206,117 @@ from the run named in the README's table of results unless the row names another
      - A compensation-enable input in the logic, tied on in the top.
      - ``logic`` with COMP_EN on and off; ``model`` (stretch row sndr_gain, x1 through the shared RTL)
      - closed
+   * - G1
+     - SNDR and SFDR were never taken over the array's mismatch, and the plan's MIM matching was six times better
+       than the kit's (2.8%/sqrt(um^2)): 40 arrays at tt read 59.9 to 61.3 dB and SFDR 69.1 to 74.7 dB.
+     - serious
+     - Release 5: weights measured at fixed seeds with the kit's mismatch, and a foreground calibration.
+     - the model bench over fixed-seed arrays before and after calibration (release 5)
+     - open (release 5; the calibration is listed in signoff/pending)
+   * - G2
+     - The fixed digital gain rounds a second time: 1.6 dB of SNDR and an SFDR near 73 dB from the doubled codes.
+     - serious
+     - DF[11:0], the scaled value rounded to half a LSB, beside an unchanged D (H1 replaced the one extra bit).
+     - ``model_fine`` at every corner (rows sndr_fine, stretch sfdr_fine); ``logic`` checks DF
+     - SNDR_FINE_STATUS
+   * - G3
+     - The logic drew 76 of the 94 uW with every flop clocked at 16 MHz, and its activity run counted no glitches.
+     - serious
+     - Registers clocked by when each bit changes (kit clock gates), the arithmetic fed from a copy of the
+       decisions, the clock tree left to the gates; activity from a gate-level run with the routed delays.
+     - ``power`` at tt (row logic_power); ``flow`` (timing rows, every gate's checks)
+     - LOGIC_POWER_STATUS
+   * - G4
+     - The same input converts differently after a different previous input (tt: -895.7 mV reads 4 after 0 V
+       and 5 after +352 mV).
+     - minor
+     - Release 5 or later: find what carries across the track; the comparator's systematic offset over the
+       conversion's common modes.
+     - memory row (not built)
+     - open (a later release)
+   * - G5
+     - The model's switch error is a DC table: the lag on a 490 kHz sine is not in it, and the model was never
+       compared with transistors on a moving input.
+     - minor
+     - Release 5: a stretch of the sine on transistors against the model's codes.
+     - sine_agreement row (release 5)
+     - open (release 5)
+   * - G6
+     - In x1 the saturation codes 256 and 1279 left codes 257 to 261 and 1275 to 1278 never occurring, and
+       inputs from 0.595 to 0.6 V read up to 3 LSB wrong.
+     - serious
+     - The x1 ends are the arithmetic's own values at c = 0 and 1023 (261 and 1276); the x1 range is stated as
+       the search's reach at the lowest alpha (+-0.593 V).
+     - ``static_x1`` (rows x1_ends, x1_ends_corners, x1_clip); ``logic`` across both x1 ends
+     - X1_STATUS
+   * - H1
+     - One extra bit puts the fine value a quarter LSB off near mid-scale (inputs of -1, 0, +1, +2 LSB read
+       767.25, 768.25, 768.75, 769.75).
+     - serious
+     - DF, rounded to half a LSB with levels on whole and half codes.
+     - ``logic``: DF against the raw bin middles on 0.1 LSB ramps over +-40 LSB in both ranges;
+       ``model_fine`` at -40 dBFS
+     - closed: DF/2 equals D wherever the scaled middles fall on whole codes (the -40 dBFS sine reads the same
+       SNDR on both)
+   * - H2
+     - Delaying MT2 past FN and FP lets the latch decide on its own offset.
+     - serious
+     - MT2 from a detector on FN and FP was tried and failed at ss_cold (energy attempt 4); the offset at 1.1 V
+       common mode needed MT1 at L=0.6 (7.96 to 4.82 mV at ss_cold).
+     - ``cmp_offset`` at 0.6 and 1.1 V common mode at ss_cold and ff_cold (row comparator_offset_cm);
+       ``cmp_speed`` at every corner; cmp_energy at tt
+     - CMP_STATUS
+   * - H3
+     - Gating whole register groups cannot reach 15 uW: the DAC words change in 12 of 16 cycles.
+     - serious
+     - Gates by when each bit changes (a gate a DAC bit pair), the copy register, a per-group estimate first
+       (doc/sar_logic.md); row 25 uW.
+     - ``power`` at tt with OpenSTA's split
+     - as G3
+   * - H4
+     - The calibration's averages are pulled toward the nearest code by the small noise.
+     - serious
+     - Release 5: half of each measurement with the shift's half-LSB unit set.
+     - the bias figure (release 5)
+     - open (release 5)
+   * - H5
+     - A transistor calibration check has no dither, and with injected noise it does not fit in CI.
+     - serious
+     - Release 5: one noiseless repeat of every calibration state against the model; the full run a make target.
+     - calibration agreement row (release 5)
+     - open (release 5)
+   * - H6
+     - In x1 the raw middles fell on half codes, so 768 covered two LSB (+1.0 mV read 768 against 769).
+     - minor
+     - In x1 the P side's shift unit alone is pre-set in track and reset after sampling; the arithmetic adds
+       its half LSB back.
+     - ``static_x1`` inputs of +-0.3, +-0.9 and +-1.5 LSB; ``logic``: 768 one raw bin wide in x1, the x1
+       doubled codes
+     - X1_MID_STATUS
+   * - H7
+     - With calibration, fixed x1 end codes are no longer the last reachable; the shift's words must not be
+       added in x1.
+     - minor
+     - The x1 ends are the arithmetic's own values (release 4); the words' part is release 5's.
+     - ``static_x1`` (x1_clip); ``logic`` with words at their limits (release 5)
+     - x1 part closed as G6; the words' part open (release 5)
+   * - H8
+     - A fine bit held low at saturation makes the fine value drop at the top clip.
+     - minor
+     - DF clips at 0 and 3070 and stays monotonic.
+     - ``logic``: through both DF clips in x1.5 and across both x1 ends, DF never falling
+     - closed: logic_bench 0 failures
+   * - H9
+     - A latch-and-AND gate enabled in the change cycles is one cycle late for falling-edge registers.
+     - minor
+     - Falling-edge groups use an OR gate whose enable is decoded from rising-edge registers, so it changes
+       only while CLK is high.
+     - ``logic`` in both ranges (a copy with the MSB gate made an AND fails it); ``flow`` gating checks at
+       both corners
+     - closed: logic_bench 0 failures; FLOW_STATUS
+   * - H10
+     - Re-centring G after the array is drawn cannot restore the reach if Cp grows.
+     - minor
+     - Release 6: a Cp budget for the drawn wiring, checked before G is re-centred.
+     - ``cp`` reach on the extracted top (release 6)
+     - open (release 6)
