@@ -31,12 +31,24 @@ module logic_power_tb;
         if (valid === 1'b1)
             valid_pulses = valid_pulses + 1;
 
+    // CMPCLK's first rise after its CLK edge, to show that the routed delays are applied
+    realtime clk_rise = 0.0;
+    realtime cmpclk_delay = -1.0;
+    always @(posedge clk)
+        clk_rise = $realtime;
+    always @(posedge cmpclk)
+        if (cmpclk_delay < 0.0 && rst_n)
+            cmpclk_delay = $realtime - clk_rise;
+
     string vcd;
+    string sdf;
     initial begin
         if (!$value$plusargs("vcd=%s", vcd)) begin
             $display("FAIL: no +vcd=FILE given");
             $finish;
         end
+        if ($value$plusargs("sdf=%s", sdf))
+            $sdf_annotate(sdf, dut);
         $dumpfile(vcd);
         $dumpvars(2, dut);
 
@@ -50,6 +62,7 @@ module logic_power_tb;
             $display("FAIL: %0d VALID pulses in %0d conversions", valid_pulses, CONVERSIONS);
         else
             $display("conversions %0d, VALID pulses %0d", CONVERSIONS, valid_pulses);
+        $display("CMPCLK delay %.4f ns", cmpclk_delay);
         $finish;
     end
 endmodule

@@ -63,10 +63,12 @@ set dac_outputs [get_ports {DP[*] DPU DN[*] DNU}]
 set code_outputs [get_ports {D[*] VALID}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports CLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
-# every DAC input is given the largest one, the gates of an MSB driver (16 um PMOS, 4 um NMOS)
-set_load 0.060 $dac_outputs
-set_load 0.020 [get_ports {SMP CMPCLK}]
-set_load 0.010 $code_outputs
+# Each output is loaded with the input of one outsar_buf, the stand-in for its output cell in the top. That
+# buffer's own power is in the analog share, so loading the DAC drivers' gates here would count it twice.
+# 1.60 fF is the charge over 1.8 V that a 0.1 ns step draws into its first inverter (W 0.42 and 0.84 um,
+# L 0.15 um), both edges alike, in ngspice at tt and 27 C.
+set buffer_input 0.0016
+set_load $buffer_input [all_outputs]
 
 # comparator loop
 # CMPCLK rises with CLK, the comparator decides and its SR latch returns the decision on CMPP and CMPN,
