@@ -11,10 +11,11 @@ module logic_power_tb;
     wire smp, cmpclk, dpu, dnu, valid;
     wire [9:0] dp, dn;
     wire [10:0] d;
+    wire [11:0] df;
 
     outsar_sar dut (
         .CLK(clk), .RST_N(rst_n), .COMP_EN(1'b1), .CMPP(cmpp), .CMPN(~cmpp),
-        .SMP(smp), .CMPCLK(cmpclk), .DP(dp), .DPU(dpu), .DN(dn), .DNU(dnu), .D(d), .VALID(valid)
+        .SMP(smp), .CMPCLK(cmpclk), .DP(dp), .DPU(dpu), .DN(dn), .DNU(dnu), .D(d), .DF(df), .VALID(valid)
     );
 
     always #(PERIOD_NS / 2) clk = ~clk;
@@ -56,7 +57,7 @@ module logic_power_tb;
         #(CONVERSIONS * 16 * PERIOD_NS);
 
         // every conversion after the first is flagged, and the outputs are known
-        if ((^{smp, cmpclk, dp, dpu, dn, dnu, d, valid}) === 1'bx)
+        if ((^{smp, cmpclk, dp, dpu, dn, dnu, d, df, valid}) === 1'bx)
             $display("FAIL: unknown outputs at the end");
         else if (valid_pulses < CONVERSIONS - 2)
             $display("FAIL: %0d VALID pulses in %0d conversions", valid_pulses, CONVERSIONS);

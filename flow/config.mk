@@ -6,6 +6,8 @@ export PLATFORM    = sky130hd
 
 export VERILOG_FILES      = $(OUTSAR_ROOT)/rtl/outsar_sar.sv
 export SYNTH_HDL_FRONTEND = slang
+# Icarus's SDF reader splits every port path at a dot, escaped or not, so flattened names take an underscore
+export SYNTH_HIER_SEPARATOR = _
 export SDC_FILE           = $(OUTSAR_ROOT)/flow/constraint.sdc
 
 # ORFS reads the period from the SDC as if it were in ps: give ABC the real one

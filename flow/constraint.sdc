@@ -57,10 +57,14 @@ set_data_check -fall_from $gate_clock -to $gate_enable -hold $gating_margin
 set_multicycle_path 1 -setup -to $gate_enable
 set_multicycle_path -1 -hold -to $gate_enable
 
+# The register groups' clock gates (a latch and an AND or OR) get OpenSTA's inferred gating checks, with
+# the same margin as the CMPCLK gate
+set_clock_gating_check -setup $gating_margin -hold $gating_margin
+
 # drivers and loads
 set data_inputs [get_ports {RST_N COMP_EN CMPP CMPN}]
 set dac_outputs [get_ports {DP[*] DPU DN[*] DNU}]
-set code_outputs [get_ports {D[*] VALID}]
+set code_outputs [get_ports {D[*] DF[*] VALID}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports CLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 # Each output is loaded with the input of one outsar_buf, the stand-in for its output cell in the top. That
