@@ -39,6 +39,25 @@ set body {
                     [get_full_name [get_property $path_end endpoint]] [get_property $path_end slack]]
             }
         }
+
+        # clock gates: each latch must reach a gate that OpenSTA times as a clock gate
+        set latches [all_registers -level_sensitive -cells]
+        puts "latches: [llength $latches]"
+        foreach kind {setup hold} min_max {max min} {
+            set worst {}
+            foreach latch $latches {
+                set ends [find_timing_paths -from $latch -path_group {gated clock} -path_delay $min_max]
+                if {[llength $ends] == 0} {
+                    puts "ungated latch: [get_full_name $latch] ($kind)"
+                    continue
+                }
+                set slack [get_property [lindex $ends 0] slack]
+                if {$worst eq "" || $slack < $worst} {
+                    set worst $slack
+                }
+            }
+            puts "gating $kind: $worst"
+        }
 }
 foreach {corner liberty} $corners {
     set log [file join $bench::run_dir sta_$corner.log]
@@ -51,8 +70,27 @@ foreach {corner liberty} $corners {
             dict set slacks $kind $value
         } elseif {[string match "path *" $line]} {
             puts "$corner $line"
+        } elseif {[regexp {^ungated latch: (.*)$} $line -> latch]} {
+            bench::fail "at $liberty the latch $latch feeds no gate timed as a clock gate; see $log"
+        } elseif {[regexp {^latches: (\d+)$} $line -> count]} {
+            dict set slacks latches $count
+        } elseif {[regexp {^gating (setup|hold): ([-+0-9.eE]*)$} $line -> kind value]} {
+            dict set slacks gating_$kind $value
         }
     }
+    if {![dict exists $slacks latches]} {
+        bench::fail "OpenSTA at $liberty did not count the latches; see $log"
+    }
+    if {[dict get $slacks latches] > 0} {
+        foreach kind {setup hold} {
+            set value [dict get $slacks gating_$kind]
+            if {![string is double -strict $value]} {
+                bench::fail "OpenSTA at $liberty gave no $kind slack for the clock gates; see $log"
+            }
+            puts [format "gating_%s_slack_%s_ns = %.4f" $kind $corner $value]
+        }
+    }
+    puts "$corner: [dict get $slacks latches] clock gate latches, each timed by a gating check"
     foreach kind {setup hold} {
         if {![dict exists $slacks $kind] || ![string is double -strict [dict get $slacks $kind]]
                 || abs([dict get $slacks $kind]) > 1e6} {

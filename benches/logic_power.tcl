@@ -23,7 +23,7 @@ set analog_uw [bench::figure $analog analog_uw "power deck"]
 # CLK to CMPCLK rise is kept to compare with the gate-level run.
 set text [routed::sta logic_power_sdf $liberty [string map [list %SDF% $sdf] {
         unset_timing_derate
-        write_sdf -no_timestamp -no_version -divider . -include_typ %SDF%
+        write_sdf -no_timestamp -no_version -divider . -include_typ -digits 4 %SDF%
         report_checks -path_delay max -rise_from [get_ports CLK] -rise_to [get_ports CMPCLK] -unconstrained -digits 4
 }]]
 if {![regexp -line {^\s*([0-9.]+)\s+data arrival time} $text -> sta_delay]} {
@@ -75,14 +75,14 @@ if {![file exists $vcd] || [file size $vcd] == 0} {
     bench::fail "the activity run wrote no $vcd"
 }
 
-# The zero-delay models give CMPCLK the same time as CLK, so a match with OpenSTA within the SDF's 1 ps
-# steps shows that the cell and wire delays reached the run
+# Without the SDF the timing models have no delay and CMPCLK rises with CLK. A match with OpenSTA shows
+# that the delays reached the run; Icarus rounds each arc to 1 ps, hence the 10 ps tolerance.
 if {![regexp -line {^CMPCLK delay ([-0-9.]+) ns$} $text -> run_delay] || $run_delay <= 0} {
     bench::fail "the activity run measured no CMPCLK delay; see $log"
 }
 puts [format "CLK to CMPCLK rise: %.4f ns in Icarus, %.4f ns in OpenSTA; %d timing check blocks left out" \
     $run_delay $sta_delay $ignored]
-if {abs($run_delay - $sta_delay) > 0.005} {
+if {abs($run_delay - $sta_delay) > 0.010} {
     bench::fail "the SDF was not applied: CMPCLK rises [format %.4f $run_delay] ns after CLK in Icarus and $sta_delay ns in OpenSTA"
 }
 
