@@ -26,9 +26,19 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.7
 
-# clock tree: the stock clkbuf_16 tree drew about 39 uW at tt, as much as every flop's clock pin together,
-# and its dummy load cell (a bufinv_16) another 4 uW
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -buf_list sky130_fd_sc_hd__clkbuf_4
+# placement
+# Every output drives one small buffer input, so port buffers only add a stage (48 of them drew 1.8 uW).
+# Timing-driven placement sees the comparator loop before the tree is built (-6.1 ns) and buffered the
+# counter's fanout for it, another 4.4 uW that the routed timing does not need.
+export DONT_BUFFER_PORTS = 1
+export GPL_TIMING_DRIVEN = 0
+
+# clock tree
+# One tree on CLK alone, of clkbuf_2. TritonCTS gives each net it builds at least three buffers, so a tree
+# behind every clock gate, with delay buffers to balance them, drew 22 uW at tt against 9 uW for this one.
+# The gated nets have at most 23 sinks each and are driven by their gates.
+export CTS_ARGS = -clk_nets CLK -repair_clock_nets -dont_use_dummy_load -delay_buffer_derate 0 -no_insertion_delay \
+                  -buf_list sky130_fd_sc_hd__clkbuf_2
 
 # timing repair after the tree, with the SDC read again (post_cts.tcl)
 # margins over the SDC's, for the routed parasitics the estimates miss
