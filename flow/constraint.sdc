@@ -67,10 +67,11 @@ set dac_outputs [get_ports {DP[*] DPU DN[*] DNU}]
 set code_outputs [get_ports {D[*] DF[*] VALID}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports CLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
-# Each output is loaded with the input of one outsar_buf, the stand-in for its output cell in the top. That
-# buffer's own power is in the analog share, so loading the DAC drivers' gates here would count it twice.
-# 1.60 fF is the charge over 1.8 V that a 0.1 ns step draws into its first inverter (W 0.42 and 0.84 um,
-# L 0.15 um), both edges alike, in ngspice at tt and 27 C.
+# The DAC words, SMP and CMPCLK each drive one outsar_buf in the top, the stand-in for their output cell,
+# and its power is in the analog share. Loading them with the DAC drivers' gates would count that power
+# twice, so every output gets the stand-in's input alone (D, DF and VALID leave the top directly and get
+# the same). 1.60 fF is the charge over 1.8 V that a 0.1 ns step draws into its first inverter (W 0.42 and
+# 0.84 um, L 0.15 um), both edges alike, in ngspice at tt and 27 C.
 set buffer_input 0.0016
 set_load $buffer_input [all_outputs]
 
