@@ -20,15 +20,26 @@ set analog_uw [bench::figure $analog analog_uw "power deck"]
 
 # Routed delays at tt
 # The SDC's derates are timing margins, not delays, so they are taken off before the SDF is written. The
-# CLK to CMPCLK rise is kept to compare with the gate-level run.
+# shortest and longest CLK to CMPCLK rise are kept to compare with the gate-level run.
 set text [routed::sta logic_power_sdf $liberty [string map [list %SDF% $sdf] {
         unset_timing_derate
         write_sdf -no_timestamp -no_version -divider . -include_typ -digits 4 %SDF%
-        report_checks -path_delay max -rise_from [get_ports CLK] -rise_to [get_ports CMPCLK] -unconstrained -digits 4
+        foreach min_max {min max} {
+            report_checks -path_delay $min_max -rise_from [get_ports CLK] -rise_to [get_ports CMPCLK] \
+                -unconstrained -digits 4
+        }
 }]]
-if {![regexp -line {^\s*([0-9.]+)\s+data arrival time} $text -> sta_delay]} {
+set sta_delays {}
+foreach path [lrange [split [string map {Startpoint: \x01} $text] \x01] 1 end] {
+    if {[regexp -line {^\s*[0-9.]+\s+([0-9.]+)\s+clock CLK \(rise edge\)$} $path -> edge]
+            && [regexp -line {^\s*([0-9.]+)\s+data arrival time$} $path -> arrival]} {
+        lappend sta_delays [expr {$arrival - $edge}]
+    }
+}
+if {[llength $sta_delays] != 2} {
     bench::fail "OpenSTA gave no CLK to CMPCLK delay; see [file join $bench::run_dir logic_power_sdf.log]"
 }
+lassign $sta_delays sta_shortest sta_longest
 
 # OpenSTA leaves the typical value of the header's voltage and temperature empty, which Icarus reports as an
 # error, so the triplets are filled in.
@@ -75,15 +86,16 @@ if {![file exists $vcd] || [file size $vcd] == 0} {
     bench::fail "the activity run wrote no $vcd"
 }
 
-# Without the SDF the timing models have no delay and CMPCLK rises with CLK. A match with OpenSTA shows
-# that the delays reached the run; Icarus rounds each arc to 1 ps, hence the 10 ps tolerance.
+# Without the SDF the timing models have no delay and CMPCLK rises with CLK. Icarus takes the typical
+# value of each arc, which lies between OpenSTA's shortest and longest, so a delay in that range shows that
+# the SDF reached the run. Each arc is rounded to 1 ps, hence the 5 ps allowance.
 if {![regexp -line {^CMPCLK delay ([-0-9.]+) ns$} $text -> run_delay] || $run_delay <= 0} {
     bench::fail "the activity run measured no CMPCLK delay; see $log"
 }
-puts [format "CLK to CMPCLK rise: %.4f ns in Icarus, %.4f ns in OpenSTA; %d timing check blocks left out" \
-    $run_delay $sta_delay $ignored]
-if {abs($run_delay - $sta_delay) > 0.010} {
-    bench::fail "the SDF was not applied: CMPCLK rises [format %.4f $run_delay] ns after CLK in Icarus and $sta_delay ns in OpenSTA"
+puts [format "CLK to CMPCLK rise: %.4f ns in Icarus, %.4f to %.4f ns in OpenSTA; %d timing check blocks left out" \
+    $run_delay $sta_shortest $sta_longest $ignored]
+if {$run_delay < $sta_shortest - 0.005 || $run_delay > $sta_longest + 0.005} {
+    bench::fail "the SDF was not applied: CMPCLK rises [format %.4f $run_delay] ns after CLK in Icarus against $sta_shortest to $sta_longest ns in OpenSTA"
 }
 
 # Power in OpenSTA at tt, routed parasitics
