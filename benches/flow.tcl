@@ -33,7 +33,7 @@ set body {
         check_setup -verbose
         foreach {kind min_max} {setup max hold min} {
             puts "$kind: [worst_slack -$min_max]"
-            foreach path_end [find_timing_paths -path_delay $min_max -group_path_count 3 -sort_by_slack] {
+            foreach path_end [find_timing_paths -path_delay $min_max -group_path_count 6 -sort_by_slack] {
                 puts [format "path %s %s to %s, slack %.3f ns" $kind \
                     [get_full_name [get_property $path_end startpoint]] \
                     [get_full_name [get_property $path_end endpoint]] [get_property $path_end slack]]
