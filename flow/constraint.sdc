@@ -61,6 +61,19 @@ set_multicycle_path -1 -hold -to $gate_enable
 # the same margin as the CMPCLK gate
 set_clock_gating_check -setup $gating_margin -hold $gating_margin
 
+# OpenSTA pairs the hold check of an OR-type gate, whose latch is open while CLK is high, with the CLK rise
+# a cycle before the one that opens the latch, so the check never binds (62 ns of slack). A hold multicycle
+# of -1 from those latches moves it to the same rise, where the new enable must wait for the gate's clock.
+set open_high_latches {}
+foreach latch [all_registers -level_sensitive -cells] {
+    if {[llength [get_pins -quiet -of_objects $latch -filter "lib_pin_name == GATE"]] > 0} {
+        lappend open_high_latches $latch
+    }
+}
+if {[llength $open_high_latches] > 0} {
+    set_multicycle_path -1 -hold -from $open_high_latches
+}
+
 # drivers and loads
 set data_inputs [get_ports {RST_N COMP_EN CMPP CMPN}]
 set dac_outputs [get_ports {DP[*] DPU DN[*] DNU}]
