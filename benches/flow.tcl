@@ -40,7 +40,9 @@ set body {
             }
         }
 
-        # clock gates: each latch must reach a gate that OpenSTA times as a clock gate
+        # Clock gates: each latch must reach a gate that OpenSTA times as a clock gate. A gate's enable
+        # changes within a few gate delays of the edge that its hold check is taken at, so a hold slack
+        # of more than half a period means the check is paired with the wrong edge.
         set latches [all_registers -level_sensitive -cells]
         puts "latches: [llength $latches]"
         foreach kind {setup hold} min_max {max min} {
@@ -52,6 +54,9 @@ set body {
                     continue
                 }
                 set slack [get_property [lindex $ends 0] slack]
+                if {$kind eq "hold" && $slack > [get_property [get_clocks CLK] period] / 2} {
+                    puts "misaligned latch: [get_full_name $latch] ($slack)"
+                }
                 if {$worst eq "" || $slack < $worst} {
                     set worst $slack
                 }
@@ -72,6 +77,8 @@ foreach {corner liberty} $corners {
             puts "$corner $line"
         } elseif {[regexp {^ungated latch: (.*)$} $line -> latch]} {
             bench::fail "at $liberty the latch $latch feeds no gate timed as a clock gate; see $log"
+        } elseif {[regexp {^misaligned latch: (.*)$} $line -> latch]} {
+            bench::fail "at $liberty the hold check of the gate after $latch is a cycle off; see $log"
         } elseif {[regexp {^latches: (\d+)$} $line -> count]} {
             dict set slacks latches $count
         } elseif {[regexp {^gating (setup|hold): ([-+0-9.eE]*)$} $line -> kind value]} {
