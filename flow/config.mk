@@ -28,8 +28,8 @@ export PLACE_DENSITY     = 0.7
 
 # placement
 # Every output drives one small buffer input, so port buffers only add a stage (48 of them drew 1.8 uW).
-# Timing-driven placement sees the comparator loop before the tree is built (-6.1 ns) and buffered the
-# counter's fanout for it, another 4.4 uW that the routed timing does not need.
+# Timing-driven placement read a worst slack of -6.1 ns before the clock tree, which the routed logic does
+# not show, and buffered the counter's fanout for it, another 4.4 uW.
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 
