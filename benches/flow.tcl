@@ -40,25 +40,57 @@ set body {
             }
         }
 
-        # Clock gates: each latch must reach a gate that OpenSTA times as a clock gate. A gate's enable
-        # changes within a few gate delays of the edge that its hold check is taken at, so a hold slack
-        # of more than half a period means the check is paired with the wrong edge.
-        set latches [all_registers -level_sensitive -cells]
-        puts "latches: [llength $latches]"
-        foreach kind {setup hold} min_max {max min} {
-            set worst {}
-            foreach latch $latches {
-                set ends [find_timing_paths -from $latch -path_group {gated clock} -path_delay $min_max]
-                if {[llength $ends] == 0} {
-                    puts "ungated latch: [get_full_name $latch] ($kind)"
+        # Clock gates, found from the registers' clock pins back through buffers and inverters: each must
+        # have an input where a setup and a hold check end. An enable changes within a few gate delays of
+        # the edge its hold check is taken at, so a hold slack of more than half a period means the check
+        # is paired with the wrong edge.
+        set gates [dict create]
+        foreach register_clock [all_registers -edge_triggered -clock_pins] {
+            set pin $register_clock
+            for {set level 0} {$level < 8} {incr level} {
+                set driver [get_pins -quiet -of_objects [get_nets -of_objects $pin] -filter "direction == output"]
+                if {[llength $driver] != 1} {
+                    break
+                }
+                set cell [get_cells -of_objects $driver]
+                set inputs [get_pins -of_objects $cell -filter "direction == input"]
+                if {[llength $inputs] == 1} {
+                    set pin $inputs
                     continue
                 }
-                set slack [get_property [lindex $ends 0] slack]
-                if {$kind eq "hold" && $slack > [get_property [get_clocks CLK] period] / 2} {
-                    puts "misaligned latch: [get_full_name $latch] ($slack)"
+                set name [get_full_name $cell]
+                if {[dict exists $gates $name]} {
+                    break
                 }
-                if {$worst eq "" || $slack < $worst} {
-                    set worst $slack
+                set timed {}
+                foreach input $inputs {
+                    set slacks {}
+                    foreach min_max {max min} {
+                        # read each slack before the next search, which frees the path ends
+                        set ends [find_timing_paths -to $input -path_delay $min_max]
+                        if {[llength $ends] > 0} {
+                            lappend slacks [get_property [lindex $ends 0] slack]
+                        }
+                    }
+                    if {[llength $slacks] == 2} {
+                        set timed $slacks
+                    }
+                }
+                dict set gates $name $timed
+                if {$timed eq ""} {
+                    puts "ungated: $name"
+                } elseif {[lindex $timed 1] > [get_property [get_clocks CLK] period] / 2} {
+                    puts "misaligned: $name ([lindex $timed 1])"
+                }
+                break
+            }
+        }
+        puts "clock gates: [dict size $gates]"
+        foreach kind {setup hold} index {0 1} {
+            set worst {}
+            dict for {name timed} $gates {
+                if {$timed ne "" && ($worst eq "" || [lindex $timed $index] < $worst)} {
+                    set worst [lindex $timed $index]
                 }
             }
             puts "gating $kind: $worst"
@@ -75,20 +107,20 @@ foreach {corner liberty} $corners {
             dict set slacks $kind $value
         } elseif {[string match "path *" $line]} {
             puts "$corner $line"
-        } elseif {[regexp {^ungated latch: (.*)$} $line -> latch]} {
-            bench::fail "at $liberty the latch $latch feeds no gate timed as a clock gate; see $log"
-        } elseif {[regexp {^misaligned latch: (.*)$} $line -> latch]} {
-            bench::fail "at $liberty the hold check of the gate after $latch is a cycle off; see $log"
-        } elseif {[regexp {^latches: (\d+)$} $line -> count]} {
-            dict set slacks latches $count
+        } elseif {[regexp {^ungated: (.*)$} $line -> gate]} {
+            bench::fail "at $liberty the clock gate $gate has no setup and hold check; see $log"
+        } elseif {[regexp {^misaligned: (.*)$} $line -> gate]} {
+            bench::fail "at $liberty the hold check of the clock gate $gate is a cycle off; see $log"
+        } elseif {[regexp {^clock gates: (\d+)$} $line -> count]} {
+            dict set slacks gates $count
         } elseif {[regexp {^gating (setup|hold): ([-+0-9.eE]*)$} $line -> kind value]} {
             dict set slacks gating_$kind $value
         }
     }
-    if {![dict exists $slacks latches]} {
-        bench::fail "OpenSTA at $liberty did not count the latches; see $log"
+    if {![dict exists $slacks gates]} {
+        bench::fail "OpenSTA at $liberty did not count the clock gates; see $log"
     }
-    if {[dict get $slacks latches] > 0} {
+    if {[dict get $slacks gates] > 0} {
         foreach kind {setup hold} {
             set value [dict get $slacks gating_$kind]
             if {![string is double -strict $value]} {
@@ -97,7 +129,7 @@ foreach {corner liberty} $corners {
             puts [format "gating_%s_slack_%s_ns = %.4f" $kind $corner $value]
         }
     }
-    puts "$corner: [dict get $slacks latches] clock gate latches, each timed by a gating check"
+    puts "$corner: [dict get $slacks gates] clock gates, each with its setup and hold check"
     foreach kind {setup hold} {
         if {![dict exists $slacks $kind] || ![string is double -strict [dict get $slacks $kind]]
                 || abs([dict get $slacks $kind]) > 1e6} {

@@ -1,7 +1,7 @@
 # OpenROAD flow of the SAR logic, every output under build/flow
 FLOW_WORK    := $(CURDIR)/build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/outsar_sar/base
-FLOW_SOURCES := rtl/outsar_sar.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/Makefile.inc
+FLOW_SOURCES := rtl/outsar_sar.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/post_floorplan.tcl flow/Makefile.inc
 
 .PHONY: flow
 flow: build/flow/flow.done

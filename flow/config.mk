@@ -6,8 +6,6 @@ export PLATFORM    = sky130hd
 
 export VERILOG_FILES      = $(OUTSAR_ROOT)/rtl/outsar_sar.sv
 export SYNTH_HDL_FRONTEND = slang
-# Icarus's SDF reader splits every port path at a dot, escaped or not, so flattened names take an underscore
-export SYNTH_HIER_SEPARATOR = _
 export SDC_FILE           = $(OUTSAR_ROOT)/flow/constraint.sdc
 
 # ORFS reads the period from the SDC as if it were in ps: give ABC the real one
@@ -20,7 +18,8 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# floorplan
+# floorplan, with names that Icarus's SDF reader can take (post_floorplan.tcl)
+export POST_FLOORPLAN_TCL = $(OUTSAR_ROOT)/flow/post_floorplan.tcl
 export CORE_UTILIZATION  = 55
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2

@@ -61,17 +61,82 @@ set_multicycle_path -1 -hold -to $gate_enable
 # the same margin as the CMPCLK gate
 set_clock_gating_check -setup $gating_margin -hold $gating_margin
 
-# OpenSTA pairs the hold check of an OR-type gate, whose latch is open while CLK is high, with the CLK rise
-# a cycle before the one that opens the latch, so the check never binds (62 ns of slack). A hold multicycle
-# of -1 from those latches moves it to the same rise, where the new enable must wait for the gate's clock.
-set open_high_latches {}
-foreach latch [all_registers -level_sensitive -cells] {
-    if {[llength [get_pins -quiet -of_objects $latch -filter "lib_pin_name == GATE"]] > 0} {
-        lappend open_high_latches $latch
+# Register clock gates
+# Each gate is found from the registers' clock pins back through buffers and inverters, and its clock input
+# is the one that leads back to CLK. The kit's integrated gates (dlclkp) are timed by their own setup and
+# hold, and the OR gates of the falling-edge groups by OpenSTA's inferred checks. OpenSTA pairs the hold
+# check of an OR gate with the CLK rise a cycle before the one that launches its enable (62 ns of slack), so
+# a hold multicycle of -1 moves it to that rise. It infers nothing on the synchroniser's gate, whose enable
+# comes from a register clocked through the gate itself, so that gate gets data checks: the enable must be
+# steady while CLK is low, from the rise that launches it to the next fall. As for CMPCLK, the data checks
+# take the same edge unless a setup multicycle of 1 moves them on.
+proc outsar_back {pin} {
+    for {set level 0} {$level < 8} {incr level} {
+        set driver [get_pins -quiet -of_objects [get_nets -quiet -of_objects $pin] -filter "direction == output"]
+        if {[llength $driver] != 1} {
+            return {}
+        }
+        set cell [get_cells -of_objects $driver]
+        set inputs [get_pins -of_objects $cell -filter "direction == input"]
+        if {[llength $inputs] != 1} {
+            return $cell
+        }
+        set pin $inputs
     }
+    return {}
 }
-if {[llength $open_high_latches] > 0} {
-    set_multicycle_path -1 -hold -from $open_high_latches
+proc outsar_from_clock {pin} {
+    for {set level 0} {$level < 8} {incr level} {
+        if {[llength [get_ports -quiet -of_objects [get_nets -quiet -of_objects $pin]]] > 0} {
+            return 1
+        }
+        set driver [get_pins -quiet -of_objects [get_nets -quiet -of_objects $pin] -filter "direction == output"]
+        if {[llength $driver] != 1} {
+            return 0
+        }
+        set pin [get_pins -of_objects [get_cells -of_objects $driver] -filter "direction == input"]
+        if {[llength $pin] != 1} {
+            return 0
+        }
+    }
+    return 0
+}
+set gate_names {}
+foreach register_clock [all_registers -edge_triggered -clock_pins] {
+    set cell [outsar_back $register_clock]
+    if {$cell eq "" || [lsearch -exact $gate_names [get_full_name $cell]] >= 0
+            || [llength [get_pins -quiet -of_objects $cell -filter "lib_pin_name == GCLK"]] > 0} {
+        continue
+    }
+    lappend gate_names [get_full_name $cell]
+    set clock_pins {}
+    set enable_pins {}
+    foreach input [get_pins -of_objects $cell -filter "direction == input"] {
+        if {[outsar_from_clock $input]} {
+            lappend clock_pins $input
+        } else {
+            lappend enable_pins $input
+        }
+    }
+    if {[llength $clock_pins] != 1 || [llength $enable_pins] != 1} {
+        error "the clock gate [get_full_name $cell] has no single clock and enable input"
+    }
+    set source [outsar_back $enable_pins]
+    set self_gated 0
+    if {$source ne ""} {
+        foreach source_clock [get_pins -quiet -of_objects $source -filter "is_clock == 1"] {
+            set behind [outsar_back $source_clock]
+            if {$behind ne "" && [get_full_name $behind] eq [get_full_name $cell]} {
+                set self_gated 1
+            }
+        }
+    }
+    if {$self_gated} {
+        set_data_check -fall_from $clock_pins -to $enable_pins -setup $gating_margin
+        set_data_check -rise_from $clock_pins -to $enable_pins -hold $gating_margin
+        set_multicycle_path 1 -setup -to $enable_pins
+    }
+    set_multicycle_path -1 -hold -to $enable_pins
 }
 
 # drivers and loads
