@@ -33,9 +33,9 @@ export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 
 # clock tree
-# One tree on CLK alone, of clkbuf_2. TritonCTS gives each net it builds at least three buffers, so a tree
-# behind every clock gate, with delay buffers to balance them, drew 22 uW at tt against 9 uW for this one.
-# The gated nets have at most 23 sinks each and are driven by their gates.
+# One tree on CLK alone, of clkbuf_2. TritonCTS gives each net it builds at least three buffers, so on the
+# first gated logic a tree behind every clock gate, with delay buffers to balance them, drew 22 uW at tt
+# against 9 uW for this one. The gated nets have at most 23 sinks each and are driven by their gates.
 export CTS_ARGS = -clk_nets CLK -repair_clock_nets -dont_use_dummy_load -delay_buffer_derate 0 -no_insertion_delay \
                   -buf_list sky130_fd_sc_hd__clkbuf_2
 
