@@ -57,11 +57,10 @@ set_data_check -fall_from $gate_clock -to $gate_enable -hold $gating_margin
 set_multicycle_path 1 -setup -to $gate_enable
 set_multicycle_path -1 -hold -to $gate_enable
 
-# The register groups' clock gates (a latch and an AND or OR) get OpenSTA's inferred gating checks, with
-# the same margin as the CMPCLK gate
+# Register clock gates
+# OpenSTA's inferred gating checks keep the CMPCLK gate's margin.
 set_clock_gating_check -setup $gating_margin -hold $gating_margin
 
-# Register clock gates
 # Each gate is found from the registers' clock pins back through buffers and inverters, and its clock input
 # is the one that leads back to CLK. The kit's integrated gates (dlclkp) are timed by their own setup and
 # hold, and the OR gates of the falling-edge groups by OpenSTA's inferred checks. OpenSTA pairs the hold
