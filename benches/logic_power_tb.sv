@@ -11,10 +11,11 @@ module logic_power_tb;
     wire smp, cmpclk, dpu, dnu, valid;
     wire [9:0] dp, dn;
     wire [10:0] d;
+    wire [11:0] df;
 
     outsar_sar dut (
         .CLK(clk), .RST_N(rst_n), .COMP_EN(1'b1), .CMPP(cmpp), .CMPN(~cmpp),
-        .SMP(smp), .CMPCLK(cmpclk), .DP(dp), .DPU(dpu), .DN(dn), .DNU(dnu), .D(d), .VALID(valid)
+        .SMP(smp), .CMPCLK(cmpclk), .DP(dp), .DPU(dpu), .DN(dn), .DNU(dnu), .D(d), .DF(df), .VALID(valid)
     );
 
     always #(PERIOD_NS / 2) clk = ~clk;
@@ -31,12 +32,24 @@ module logic_power_tb;
         if (valid === 1'b1)
             valid_pulses = valid_pulses + 1;
 
+    // CMPCLK's first rise after its CLK edge, to show that the routed delays are applied
+    realtime clk_rise = 0.0;
+    realtime cmpclk_delay = -1.0;
+    always @(posedge clk)
+        clk_rise = $realtime;
+    always @(posedge cmpclk)
+        if (cmpclk_delay < 0.0 && rst_n)
+            cmpclk_delay = $realtime - clk_rise;
+
     string vcd;
+    string sdf;
     initial begin
         if (!$value$plusargs("vcd=%s", vcd)) begin
             $display("FAIL: no +vcd=FILE given");
             $finish;
         end
+        if ($value$plusargs("sdf=%s", sdf))
+            $sdf_annotate(sdf, dut);
         $dumpfile(vcd);
         $dumpvars(2, dut);
 
@@ -44,12 +57,13 @@ module logic_power_tb;
         #(CONVERSIONS * 16 * PERIOD_NS);
 
         // every conversion after the first is flagged, and the outputs are known
-        if ((^{smp, cmpclk, dp, dpu, dn, dnu, d, valid}) === 1'bx)
+        if ((^{smp, cmpclk, dp, dpu, dn, dnu, d, df, valid}) === 1'bx)
             $display("FAIL: unknown outputs at the end");
         else if (valid_pulses < CONVERSIONS - 2)
             $display("FAIL: %0d VALID pulses in %0d conversions", valid_pulses, CONVERSIONS);
         else
             $display("conversions %0d, VALID pulses %0d", CONVERSIONS, valid_pulses);
+        $display("CMPCLK delay %.4f ns", cmpclk_delay);
         $finish;
     end
 endmodule

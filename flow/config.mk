@@ -18,15 +18,26 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# floorplan
+# floorplan, with names that Icarus's SDF reader can take (post_floorplan.tcl)
+export POST_FLOORPLAN_TCL = $(OUTSAR_ROOT)/flow/post_floorplan.tcl
 export CORE_UTILIZATION  = 55
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.7
 
-# clock tree: the stock clkbuf_16 tree drew about 39 uW at tt, as much as every flop's clock pin together,
-# and its dummy load cell (a bufinv_16) another 4 uW
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -buf_list sky130_fd_sc_hd__clkbuf_4
+# placement
+# Every output drives one small buffer input, so port buffers only add a stage (48 of them drew 1.8 uW).
+# Timing-driven placement read a worst slack of -6.1 ns before the clock tree, which the routed logic does
+# not show, and buffered the counter's fanout for it, another 4.4 uW.
+export DONT_BUFFER_PORTS = 1
+export GPL_TIMING_DRIVEN = 0
+
+# clock tree
+# One tree on CLK alone, of clkbuf_2. TritonCTS gives each net it builds at least three buffers, so on the
+# first gated logic a tree behind every clock gate, with delay buffers to balance them, drew 22 uW at tt
+# against 9 uW for this one. The gated nets have at most 23 sinks each and are driven by their gates.
+export CTS_ARGS = -clk_nets CLK -repair_clock_nets -dont_use_dummy_load -delay_buffer_derate 0 -no_insertion_delay \
+                  -buf_list sky130_fd_sc_hd__clkbuf_2
 
 # timing repair after the tree, with the SDC read again (post_cts.tcl)
 # margins over the SDC's, for the routed parasitics the estimates miss

@@ -57,16 +57,100 @@ set_data_check -fall_from $gate_clock -to $gate_enable -hold $gating_margin
 set_multicycle_path 1 -setup -to $gate_enable
 set_multicycle_path -1 -hold -to $gate_enable
 
+# Register clock gates
+# OpenSTA's inferred gating checks keep the CMPCLK gate's margin.
+set_clock_gating_check -setup $gating_margin -hold $gating_margin
+
+# Each gate is found from the registers' clock pins back through buffers and inverters, and its clock input
+# is the one that leads back to CLK. The kit's integrated gates (dlclkp) are timed by their own setup and
+# hold, and the OR gates of the falling-edge groups by OpenSTA's inferred checks. OpenSTA pairs the hold
+# check of an OR gate with the CLK rise a cycle before the one that launches its enable (62 ns of slack), so
+# a hold multicycle of -1 moves it to that rise. It infers nothing on the synchroniser's gate, whose enable
+# comes from a register clocked through the gate itself, so that gate gets data checks: the enable must be
+# steady while CLK is low, from the rise that launches it to the next fall. As for CMPCLK, the data checks
+# take the same edge unless a setup multicycle of 1 moves them on.
+proc outsar_back {pin} {
+    for {set level 0} {$level < 8} {incr level} {
+        set driver [get_pins -quiet -of_objects [get_nets -quiet -of_objects $pin] -filter "direction == output"]
+        if {[llength $driver] != 1} {
+            return {}
+        }
+        set cell [get_cells -of_objects $driver]
+        set inputs [get_pins -of_objects $cell -filter "direction == input"]
+        if {[llength $inputs] != 1} {
+            return $cell
+        }
+        set pin $inputs
+    }
+    return {}
+}
+proc outsar_from_clock {pin} {
+    for {set level 0} {$level < 8} {incr level} {
+        if {[llength [get_ports -quiet -of_objects [get_nets -quiet -of_objects $pin]]] > 0} {
+            return 1
+        }
+        set driver [get_pins -quiet -of_objects [get_nets -quiet -of_objects $pin] -filter "direction == output"]
+        if {[llength $driver] != 1} {
+            return 0
+        }
+        set pin [get_pins -of_objects [get_cells -of_objects $driver] -filter "direction == input"]
+        if {[llength $pin] != 1} {
+            return 0
+        }
+    }
+    return 0
+}
+set gate_names {}
+foreach register_clock [all_registers -edge_triggered -clock_pins] {
+    set cell [outsar_back $register_clock]
+    if {$cell eq "" || [lsearch -exact $gate_names [get_full_name $cell]] >= 0
+            || [llength [get_pins -quiet -of_objects $cell -filter "lib_pin_name == GCLK"]] > 0} {
+        continue
+    }
+    lappend gate_names [get_full_name $cell]
+    set clock_pins {}
+    set enable_pins {}
+    foreach input [get_pins -of_objects $cell -filter "direction == input"] {
+        if {[outsar_from_clock $input]} {
+            lappend clock_pins $input
+        } else {
+            lappend enable_pins $input
+        }
+    }
+    if {[llength $clock_pins] != 1 || [llength $enable_pins] != 1} {
+        error "the clock gate [get_full_name $cell] has no single clock and enable input"
+    }
+    set source [outsar_back $enable_pins]
+    set self_gated 0
+    if {$source ne ""} {
+        foreach source_clock [get_pins -quiet -of_objects $source -filter "is_clock == 1"] {
+            set behind [outsar_back $source_clock]
+            if {$behind ne "" && [get_full_name $behind] eq [get_full_name $cell]} {
+                set self_gated 1
+            }
+        }
+    }
+    if {$self_gated} {
+        set_data_check -fall_from $clock_pins -to $enable_pins -setup $gating_margin
+        set_data_check -rise_from $clock_pins -to $enable_pins -hold $gating_margin
+        set_multicycle_path 1 -setup -to $enable_pins
+    }
+    set_multicycle_path -1 -hold -to $enable_pins
+}
+
 # drivers and loads
 set data_inputs [get_ports {RST_N COMP_EN CMPP CMPN}]
 set dac_outputs [get_ports {DP[*] DPU DN[*] DNU}]
-set code_outputs [get_ports {D[*] VALID}]
+set code_outputs [get_ports {D[*] DF[*] VALID}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports CLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
-# every DAC input is given the largest one, the gates of an MSB driver (16 um PMOS, 4 um NMOS)
-set_load 0.060 $dac_outputs
-set_load 0.020 [get_ports {SMP CMPCLK}]
-set_load 0.010 $code_outputs
+# The DAC words, SMP and CMPCLK each drive one outsar_buf in the top, the stand-in for their output cell,
+# and its power is in the analog share. Loading them with the DAC drivers' gates would count that power
+# twice, so every output gets the stand-in's input alone (D, DF and VALID leave the top directly and get
+# the same). 1.60 fF is the charge over 1.8 V that a 0.1 ns step draws into its first inverter (W 0.42 and
+# 0.84 um, L 0.15 um), both edges alike, in ngspice at tt and 27 C.
+set buffer_input 0.0016
+set_load $buffer_input [all_outputs]
 
 # comparator loop
 # CMPCLK rises with CLK, the comparator decides and its SR latch returns the decision on CMPP and CMPN,
