@@ -156,10 +156,10 @@ set_load $buffer_input [all_outputs]
 # CMPCLK rises with CLK, the comparator decides and its SR latch returns the decision on CMPP and CMPN,
 # which falling-edge flops capture at the end of CMPCLK's high half. The output delay makes CMPCLK rise early
 # enough for the slowest decision to end before that falling edge, and the input delays count the decision
-# from CMPCLK at the port. Least: t_large_ns 1.57 ns at ff_hot; most: t_dec_ns 6.10 ns at ss_cold (cmp_speed
-# bench, extracted comparator, signoff run of signoff/outsar.toml).
-set cmp_least 1.57
-set cmp_most 6.10
+# from CMPCLK at the port. Least: t_large_ns 2.33 ns at ff_cold; most: t_dec_ns 7.55 ns at ss_cold (cmp_speed
+# bench on the extracted comparator of release 4, signoff sim at each corner).
+set cmp_least 2.33
+set cmp_most 7.55
 set_output_delay -clock CLK -clock_fall -max $cmp_most [get_ports CMPCLK]
 set_output_delay -clock CLK -clock_fall -min $cmp_least [get_ports CMPCLK]
 set_input_delay -clock CLK -reference_pin [get_ports CMPCLK] -max $cmp_most [get_ports {CMPP CMPN}]
