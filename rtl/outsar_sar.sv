@@ -218,12 +218,51 @@ module outsar_sar (
         end
 
     // Output code: D = 768 + G m2 / 2 and DF = 1536 + G m2, rounded half up. m2 is the middle of the held
-    // input's bin in half LSBs. G m2 is formed as 2^15 m2 - GAIN_C m2 so that only a small product is built.
-    wire signed [12:0] shift  = !copy_comp ? 13'(SHIFT2_X1) : (copy_p ? 13'(SHIFT2) : -13'(SHIFT2));
-    wire signed [12:0] m2     = 13'($signed({3'b000, copy_c, 1'b0})) - 13'sd1023 + shift;
-    wire signed [27:0] gm2    = (28'(m2) <<< GAIN_FRAC) - 28'(m2) * 28'(GAIN_C);
-    wire signed [13:0] y      = 14'sd768 + 14'((gm2 + 28'sd32768) >>> (GAIN_FRAC + 1));
-    wire signed [13:0] y_fine = 14'sd1536 + 14'((gm2 + 28'sd16384) >>> GAIN_FRAC);
+    // input's bin in half LSBs, 2 (c - middle). With G = 1 - GAIN_C / 2^15 each code is c plus a constant
+    // plus a rounding term under 16, and both rounding terms are shifts of the top six bits of one unsigned
+    // difference, scaled = bias - GAIN_C c. We keep the sums this narrow and unsigned because the glitches
+    // of the full signed product were the largest share of the logic's power.
+    localparam int MIDDLE_P   = (1023 - SHIFT2) / 2;
+    localparam int MIDDLE_N   = (1023 + SHIFT2) / 2;
+    localparam int MIDDLE_X1  = (1023 - SHIFT2_X1) / 2;
+    localparam int ROUND_BIAS = 29;
+
+    // ROUND_BIAS is 1 modulo 4, and large enough that q stays above 0 and below 2^6 over the x1.5 range
+    if (2**13 * ROUND_BIAS < GAIN_C * (1023 - MIDDLE_P) ||
+        2**13 * (ROUND_BIAS + 1) + GAIN_C * MIDDLE_N >= 2**19) begin : gain_range
+        $error("GAIN_C %0d is out of the range of the output arithmetic", GAIN_C);
+    end
+
+    function automatic logic [18:0] bias(input int middle);
+        return 19'(2**13 * (ROUND_BIAS + 1) + GAIN_C * middle);
+    endfunction
+
+    function automatic logic [13:0] offset(input int code, input int shift);
+        return 14'(code - (ROUND_BIAS - 1) / shift);
+    endfunction
+
+    logic [18:0] scaled_bias;
+    logic [13:0] d_offset, df_offset;
+
+    always_comb
+        if (!copy_comp) begin
+            scaled_bias = bias(MIDDLE_X1);
+            d_offset    = offset(768 - MIDDLE_X1, 4);
+            df_offset   = offset(1536 - 2 * MIDDLE_X1, 2);
+        end else if (copy_p) begin
+            scaled_bias = bias(MIDDLE_P);
+            d_offset    = offset(768 - MIDDLE_P, 4);
+            df_offset   = offset(1536 - 2 * MIDDLE_P, 2);
+        end else begin
+            scaled_bias = bias(MIDDLE_N);
+            d_offset    = offset(768 - MIDDLE_N, 4);
+            df_offset   = offset(1536 - 2 * MIDDLE_N, 2);
+        end
+
+    wire        [5:0]  q      = 6'((scaled_bias - 19'(GAIN_C) * 19'(copy_c)) >> 13);
+    wire        [4:0]  q_fine = 5'((q - 6'd1) >> 1);
+    wire signed [13:0] y      = d_offset + 14'(copy_c) + 14'(q[5:2]);
+    wire signed [13:0] y_fine = df_offset + 14'({copy_c, 1'b0}) + 14'(q_fine);
 
     // x1.5 saturation before scaling; in x1 the ends are the arithmetic's own values
     wire sat_lo = copy_comp && !copy_p && (copy_c == 10'd0);

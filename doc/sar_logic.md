@@ -159,6 +159,19 @@ buffers, and the tree on CLK is three buffers. The second row was run with `-no_
 OpenSTA counts the synchroniser's two flops (1.3 uW) as if they were clocked in every cycle, although the
 run stops their clock.
 
+The power bench reads its own activity, a gate-level run of the routed netlist with its SDF at tt, and
+splits the total as OpenSTA does.
+
+| logic | logic_uw | sequential | combinational | clock |
+|---|---|---|---|---|
+| Gray counter, a gate a DAC bit pair, signed 28-bit product | 39.8 | 10.3 | 20.9 | 8.6 |
+| the same with the narrow unsigned arithmetic (Output code and G) | 32.8 | 10.5 | 13.7 | 8.6 |
+
+Without delays the first read 30.3 uW, and its arithmetic's cone 6.8 uW against 16.1 uW with them, so most
+of its glitch power was in the product's carry chains. The narrow form takes 7.0 uW off, all of it
+combinational. The flow meets timing with it (setup slack 0.41 ns at ss_100C_1v60, hold 0.19 ns at
+ff_n40C_1v95).
+
 ## Range shift (x1.5)
 
 The pre-set moves the MSB half (256u), bits 4 and 3 (32u and 16u) and the 1u unit on one side, and the reset
@@ -218,9 +231,19 @@ G sits in the middle of that spread, so every corner and crossing stays within 1
 row gain_spread, 1.2 LSB). Release 2 centred G on C_T/(C_T + Cp) and left out the unit, which put every
 corner 0.1% (0.73 LSB at full scale) off; the model bench's per-bit weights showed it.
 
-The RTL works in half LSBs, m2 = 2 m = 2 c - 1023 + shift, with shift = +-561 in x1.5 and +1 in x1. It
-forms G m2 as 2^15 m2 - GAIN_C m2 with GAIN_C = 2^15 - GAIN_Q = 279, so that only a small multiplier is
-needed, and rounds the one product twice: D = 768 + floor(G m2 / 2 + 1/2) and DF = 1536 + floor(G m2 + 1/2).
+The RTL works from m2 = 2 m = 2 c - 1023 + shift in half LSBs, with shift = +-561 in x1.5 and +1 in x1, and
+rounds one scaled value twice: D = 768 + floor(G m2 / 2 + 1/2) and DF = 1536 + floor(G m2 + 1/2). With
+GAIN_C = 2^15 - GAIN_Q = 279 and m = c - middle (middle = 231, 792 or 511), these are
+
+    D  = 768 + m + floor((2^14 - GAIN_C m) / 2^15)
+    DF = 1536 + 2 m + floor((2^13 - GAIN_C m) / 2^14)
+
+Both rounding terms follow from q = floor((2^13 - GAIN_C m) / 2^13), as floor((q + 1)/4) and floor(q/2).
+The logic forms q + 29 as the top six bits of the unsigned 19-bit difference 30 2^13 + GAIN_C middle -
+GAIN_C c, so the only product is GAIN_C c on the 10-bit code, and then adds c (or 2 c), a constant and a
+rounding term under 16. The bias 29 keeps the difference positive over the whole x1.5 range and is 1 modulo
+4, so that both terms are plain shifts less a constant. An earlier form built the signed product GAIN_C m2
+28 bits wide, and its glitches cost about 7 uW more (below).
 
 ## Expected DNL pattern
 
