@@ -62,8 +62,8 @@ set_multicycle_path -1 -hold -to $gate_enable
 set_clock_gating_check -setup $gating_margin -hold $gating_margin
 
 # Each gate is found from the registers' clock pins back through buffers and inverters, and its clock input
-# is the one that leads back to CLK. The kit's integrated gates (dlclkp) are timed by their own setup and
-# hold, and the OR gates of the falling-edge groups by OpenSTA's inferred checks. OpenSTA pairs the hold
+# is the one that leads back to CLK. The OR gates are timed by OpenSTA's inferred checks, and a kit
+# integrated gate (dlclkp) would be timed by its own setup and hold. OpenSTA pairs the hold
 # check of an OR gate with the CLK rise a cycle before the one that launches its enable (62 ns of slack), so
 # a hold multicycle of -1 moves it to that rise. It infers nothing on the synchroniser's gate, whose enable
 # comes from a register clocked through the gate itself, so that gate gets data checks: the enable must be

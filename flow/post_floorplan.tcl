@@ -1,5 +1,5 @@
 # Names without dots, after synthesis
-# Generate blocks and flattened modules leave dots in names (bit_pair[0].gate_or_gate.gate), and Icarus's
+# Generate blocks and flattened modules leave dots in names (bit_pair[0].gate.gate), and Icarus's
 # SDF reader splits every port path at a dot, escaped or not, so the dots become underscores.
 set block [ord::get_db_block]
 foreach kind {Inst Net} {

@@ -46,7 +46,7 @@ module outsar_sar (
     logic [1:0] rst_sync;
     logic       clk_sync;
 
-    outsar_clock_gate #(.FALLING(1'b1)) gate_sync (.CLK(CLK), .EN(!rst_sync[1]), .GCLK(clk_sync));
+    outsar_clock_gate gate_sync (.CLK(CLK), .EN(!rst_sync[1]), .GCLK(clk_sync));
 
     always_ff @(posedge clk_sync or negedge RST_N)
         if (!RST_N) rst_sync <= 2'b00;
@@ -98,8 +98,8 @@ module outsar_sar (
     logic cmp_en;
     logic clk_cmp_en;
 
-    outsar_clock_gate #(.FALLING(1'b1)) gate_cmp_en (.CLK(CLK), .EN(at[2] || at[3] || at[4] || at[14]),
-                                                     .GCLK(clk_cmp_en));
+    outsar_clock_gate gate_cmp_en (.CLK(CLK), .EN(at[2] || at[3] || at[4] || at[14]),
+                                   .GCLK(clk_cmp_en));
 
     always_ff @(negedge clk_cmp_en or negedge rst_n)
         if (!rst_n) cmp_en <= 1'b0;
@@ -126,9 +126,9 @@ module outsar_sar (
     assign bp_msb = bp_msb_q ^ MSB_FLIP;
     assign bn_msb = bn_msb_q ^ MSB_FLIP;
 
-    outsar_clock_gate #(.FALLING(1'b1)) gate_msb (.CLK(CLK),
-                                                  .EN(comp && (at[3] || at[4]) || at[5] || at[15]),
-                                                  .GCLK(clk_msb));
+    outsar_clock_gate gate_msb (.CLK(CLK),
+                                .EN(comp && (at[3] || at[4]) || at[5] || at[15]),
+                                .GCLK(clk_msb));
 
     always_ff @(negedge clk_msb or negedge rst_n)
         if (!rst_n) begin
@@ -154,9 +154,9 @@ module outsar_sar (
         logic gclk;
         logic bp_q, bn_q;
 
-        outsar_clock_gate #(.FALLING(1'b1)) gate (.CLK(CLK),
-                                                  .EN(at[DECISION] || at[15] || PRESET && comp && (at[3] || at[4])),
-                                                  .GCLK(gclk));
+        outsar_clock_gate gate (.CLK(CLK),
+                                .EN(at[DECISION] || at[15] || PRESET && comp && (at[3] || at[4])),
+                                .GCLK(gclk));
 
         always_ff @(negedge gclk or negedge rst_n)
             if (!rst_n) begin
@@ -181,7 +181,7 @@ module outsar_sar (
     // x1.5 the unit of the side the polarity picks.
     logic clk_unit;
 
-    outsar_clock_gate #(.FALLING(1'b1)) gate_unit (.CLK(CLK), .EN(at[3] || at[4]), .GCLK(clk_unit));
+    outsar_clock_gate gate_unit (.CLK(CLK), .EN(at[3] || at[4]), .GCLK(clk_unit));
 
     always_ff @(negedge clk_unit or negedge rst_n)
         if (!rst_n) begin
@@ -204,7 +204,7 @@ module outsar_sar (
     logic       copy_p, copy_comp;
     logic       clk_copy;
 
-    outsar_clock_gate #(.FALLING(1'b1)) gate_copy (.CLK(CLK), .EN(at[14]), .GCLK(clk_copy));
+    outsar_clock_gate gate_copy (.CLK(CLK), .EN(at[14]), .GCLK(clk_copy));
 
     always_ff @(negedge clk_copy or negedge rst_n)
         if (!rst_n) begin
@@ -314,36 +314,24 @@ module outsar_sar (
 
 endmodule
 
-// Clock gate. For rising-edge registers it is the kit's integrated gate, a latch open while CLK is low and
-// an AND. For falling-edge registers it is an OR with the inverted enable, which idles high. The OR needs
-// no latch because its enable must come from rising-edge registers: the enable settles while CLK is high,
-// where it cannot reach the output, and is steady while CLK is low.
-// Synthesis gets the kit's cells, so that each gate stays one cell with CLK on one input, where the flow's
+// Clock gate: an OR of CLK and the inverted enable, which idles high. It needs no latch because every enable
+// comes from rising-edge registers, so it settles while CLK is high, where it cannot reach the output, and is
+// steady while CLK is low. Enabled in cycle k, it passes the fall of cycle k and the rise that starts k+1,
+// which serves both the falling-edge and the rising-edge registers.
+// Synthesis gets the kit's cell, so that each gate stays one cell with CLK on one input, where the flow's
 // gating checks find it; the simulators get the same function in plain RTL. The module is kept in this file
 // so that every file list of the logic stays one file.
 /* verilator lint_off DECLFILENAME */
-module outsar_clock_gate #(
-    parameter bit FALLING = 1'b0
-) (
+module outsar_clock_gate (
     input  logic CLK,
     input  logic EN,
     output logic GCLK
 );
-    if (FALLING) begin : or_gate
-        wire stop = !EN;
+    wire stop = !EN;
 `ifdef SYNTHESIS
-        sky130_fd_sc_hd__or2_1 gate (.A(CLK), .B(stop), .X(GCLK));
+    sky130_fd_sc_hd__or2_1 gate (.A(CLK), .B(stop), .X(GCLK));
 `else
-        assign GCLK = CLK | stop;
+    assign GCLK = CLK | stop;
 `endif
-    end else begin : and_gate
-`ifdef SYNTHESIS
-        sky130_fd_sc_hd__dlclkp_1 gate (.CLK(CLK), .GATE(EN), .GCLK(GCLK));
-`else
-        logic enable;
-        always_latch if (!CLK) enable = EN;
-        assign GCLK = CLK & enable;
-`endif
-    end
 endmodule
 /* verilator lint_on DECLFILENAME */

@@ -71,41 +71,37 @@ Release 3 clocked every flop in every cycle and its logic drew 76 uW at tt (flop
 clock tree 17). Most of its bits change once or twice a conversion, so we now clock each group only at the
 edges where it can change. The gate is the module `outsar_clock_gate` at the end of `rtl/outsar_sar.sv`.
 
-- For rising-edge registers (`FALLING = 0`) it is the kit's integrated clock gate,
-  sky130_fd_sc_hd__dlclkp_1: a latch that is open while CLK is low, and an AND. Its enable is decoded from
-  the counter in the cycle before the gated edge.
-- For falling-edge registers (`FALLING = 1`) it is sky130_fd_sc_hd__or2_1 with CLK on A and the inverted
-  enable (`stop`) on B. It idles high and passes the falling edge of every cycle whose enable is high
-  (H9). The enable is decoded from rising-edge registers (the counter and the latched range), so it
-  settles while CLK is high, where the OR's output is held high, and is steady while CLK is low. The OR
-  therefore needs no latch. An AND gate with the same enable would be one cycle late for these registers,
-  and the pre-set would be lost.
+Every gate is sky130_fd_sc_hd__or2_1 with CLK on A and the inverted enable (`stop`) on B. It idles high,
+and in a cycle whose enable is high it passes the falling edge of that cycle and the rising edge that starts
+the next one, which serves the falling-edge and the rising-edge registers alike (H9). The enable is decoded
+from rising-edge registers (the counter, the latched range and `first`), so it settles while CLK is high,
+where the OR's output is held high, and is steady while CLK is low. The OR therefore needs no latch. An AND
+gate with the same enable would be one cycle late for the falling-edge registers, and the pre-set would be
+lost.
 
-Synthesis (where `SYNTHESIS` is defined) instantiates the two kit cells, so that each gate stays one cell
-and is not merged into the decode. Verilator and Icarus read the same function in plain RTL, a latch and
-an AND or an OR.
+Synthesis (where `SYNTHESIS` is defined) instantiates the kit cell, so that each gate stays one cell and
+is not merged into the decode. Verilator and Icarus read the same function in plain RTL.
 
 | gate cell | kit cell | registers | edge | enabled in cycles |
 |---|---|---|---|---|
-| gate_sync.or_gate.gate | or2_1 | rst_sync[1:0] | rise | while rst_sync[1] is 0 (from RST_N low until two edges after release) |
-| gate_sequence.and_gate.gate | dlclkp_1 | smp_q, valid_q, first, comp | rise | 3, 14, 15 |
-| gate_code.and_gate.gate | dlclkp_1 | d_q[10:0], df_q[11:0] | rise | 14 (not in the first conversion) |
-| gate_cmp_en.or_gate.gate | or2_1 | cmp_en | fall | 2, 3, 4, 14 |
-| gate_msb.or_gate.gate | or2_1 | BP[9:8], BN[9:8] | fall | 3 and 4 in x1.5, 5, 15 |
-| bit_pair[i].gate.or_gate.gate (i = 7..0) | or2_1 | BP[i], BN[i] | fall | 13 - i, 15, and for i = 4, 3 also 3 and 4 in x1.5 |
-| gate_unit.or_gate.gate | or2_1 | BPU, BNU, p | fall | 3, 4 |
-| gate_copy.or_gate.gate | or2_1 | copy_c[9:0], copy_p, copy_comp | fall | 14 |
+| gate_sync.gate | or2_1 | rst_sync[1:0] | rise | while rst_sync[1] is 0 (from RST_N low until two edges after release) |
+| gate_sequence.gate | or2_1 | smp_q, valid_q, first, comp | rise | 3, 14, 15 |
+| gate_code.gate | or2_1 | d_q[10:0], df_q[11:0] | rise | 14 (not in the first conversion) |
+| gate_cmp_en.gate | or2_1 | cmp_en | fall | 2, 3, 4, 14 |
+| gate_msb.gate | or2_1 | BP[9:8], BN[9:8] | fall | 3 and 4 in x1.5, 5, 15 |
+| bit_pair[i].gate.gate (i = 7..0) | or2_1 | BP[i], BN[i] | fall | 13 - i, 15, and for i = 4, 3 also 3 and 4 in x1.5 |
+| gate_unit.gate | or2_1 | BPU, BNU, p | fall | 3, 4 |
+| gate_copy.gate | or2_1 | copy_c[9:0], copy_p, copy_comp | fall | 14 |
 
-"Enabled in cycle k" means the enable is high in cycle k: for a dlclkp that passes the rising edge that
-starts cycle k+1, for an OR the falling edge of cycle k. The counter k[3:0] is the only register on CLK
-itself. It counts in Gray code, so that one bit changes a cycle and the decodes `at[n]` that every enable
-is built from switch about half as often as from a binary count. The reset synchroniser stops its own clock once it has run, and RST_N starts it again by clearing
-rst_sync asynchronously. rst_sync[1] rises only just after a rising edge, while CLK is high, so the OR cuts
+"Enabled in cycle k" means the enable is high in cycle k, so that the gate passes the falling edge of cycle
+k and the rising edge that starts cycle k+1. The counter k[3:0] is the only register on CLK itself. It
+counts in Gray code, so that one bit changes a cycle and the decodes `at[n]` that every enable is built
+from switch about half as often as from a binary count. The reset synchroniser stops its own clock once it
+has run, and RST_N starts it again by clearing rst_sync asynchronously. rst_sync[1] rises only just after a rising edge, while CLK is high, so the OR cuts
 no edge short.
 
-The dlclkp carries its own setup and hold checks in the kit's Liberty. Each OR gate needs the usual
-inferred gating checks: `stop` must settle before CLK falls and stay unchanged until CLK has risen. The
-gated clocks reach registers, so OpenSTA can infer these checks.
+Each OR gate needs the usual inferred gating checks: `stop` must settle before CLK falls and stay
+unchanged until CLK has risen. The gated clocks reach registers, so OpenSTA can infer these checks.
 
 ### Power estimate by group
 
@@ -166,11 +162,13 @@ splits the total as OpenSTA does.
 |---|---|---|---|---|
 | Gray counter, a gate a DAC bit pair, signed 28-bit product | 39.8 | 10.3 | 20.9 | 8.6 |
 | the same with the narrow unsigned arithmetic (Output code and G) | 32.8 | 10.5 | 13.7 | 8.6 |
+| the same with OR gates for the rising-edge groups too | 32.1 | 10.5 | 14.3 | 7.3 |
 
 Without delays the first read 30.3 uW, and its arithmetic's cone 6.8 uW against 16.1 uW with them, so most
 of its glitch power was in the product's carry chains. The narrow form takes 7.0 uW off, all of it
-combinational. The flow meets timing with it (setup slack 0.41 ns at ss_100C_1v60, hold 0.19 ns at
-ff_n40C_1v95).
+combinational. Two dlclkp gates on CLK cost about 0.65 uW each, so the rising-edge groups now have OR gates
+as well, which takes another 0.7 uW off. With both the flow meets timing (setup slack 0.44 ns at
+ss_100C_1v60, hold 0.24 ns at ff_n40C_1v95, gating hold 0.25 ns).
 
 ## Range shift (x1.5)
 
