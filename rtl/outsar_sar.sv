@@ -46,7 +46,7 @@ module outsar_sar (
     logic [1:0] rst_sync;
     logic       clk_sync;
 
-    outsar_clock_gate #(.FALLING(1'b1)) gate_sync (.CLK(CLK), .EN(!rst_sync[1]), .GCLK(clk_sync));
+    outsar_clock_gate gate_sync (.CLK(CLK), .EN(!rst_sync[1]), .GCLK(clk_sync));
 
     always_ff @(posedge clk_sync or negedge RST_N)
         if (!RST_N) rst_sync <= 2'b00;
@@ -98,8 +98,8 @@ module outsar_sar (
     logic cmp_en;
     logic clk_cmp_en;
 
-    outsar_clock_gate #(.FALLING(1'b1)) gate_cmp_en (.CLK(CLK), .EN(at[2] || at[3] || at[4] || at[14]),
-                                                     .GCLK(clk_cmp_en));
+    outsar_clock_gate gate_cmp_en (.CLK(CLK), .EN(at[2] || at[3] || at[4] || at[14]),
+                                   .GCLK(clk_cmp_en));
 
     always_ff @(negedge clk_cmp_en or negedge rst_n)
         if (!rst_n) cmp_en <= 1'b0;
@@ -126,9 +126,9 @@ module outsar_sar (
     assign bp_msb = bp_msb_q ^ MSB_FLIP;
     assign bn_msb = bn_msb_q ^ MSB_FLIP;
 
-    outsar_clock_gate #(.FALLING(1'b1)) gate_msb (.CLK(CLK),
-                                                  .EN(comp && (at[3] || at[4]) || at[5] || at[15]),
-                                                  .GCLK(clk_msb));
+    outsar_clock_gate gate_msb (.CLK(CLK),
+                                .EN(comp && (at[3] || at[4]) || at[5] || at[15]),
+                                .GCLK(clk_msb));
 
     always_ff @(negedge clk_msb or negedge rst_n)
         if (!rst_n) begin
@@ -154,9 +154,9 @@ module outsar_sar (
         logic gclk;
         logic bp_q, bn_q;
 
-        outsar_clock_gate #(.FALLING(1'b1)) gate (.CLK(CLK),
-                                                  .EN(at[DECISION] || at[15] || PRESET && comp && (at[3] || at[4])),
-                                                  .GCLK(gclk));
+        outsar_clock_gate gate (.CLK(CLK),
+                                .EN(at[DECISION] || at[15] || PRESET && comp && (at[3] || at[4])),
+                                .GCLK(gclk));
 
         always_ff @(negedge gclk or negedge rst_n)
             if (!rst_n) begin
@@ -181,7 +181,7 @@ module outsar_sar (
     // x1.5 the unit of the side the polarity picks.
     logic clk_unit;
 
-    outsar_clock_gate #(.FALLING(1'b1)) gate_unit (.CLK(CLK), .EN(at[3] || at[4]), .GCLK(clk_unit));
+    outsar_clock_gate gate_unit (.CLK(CLK), .EN(at[3] || at[4]), .GCLK(clk_unit));
 
     always_ff @(negedge clk_unit or negedge rst_n)
         if (!rst_n) begin
@@ -204,7 +204,7 @@ module outsar_sar (
     logic       copy_p, copy_comp;
     logic       clk_copy;
 
-    outsar_clock_gate #(.FALLING(1'b1)) gate_copy (.CLK(CLK), .EN(at[14]), .GCLK(clk_copy));
+    outsar_clock_gate gate_copy (.CLK(CLK), .EN(at[14]), .GCLK(clk_copy));
 
     always_ff @(negedge clk_copy or negedge rst_n)
         if (!rst_n) begin
@@ -218,12 +218,51 @@ module outsar_sar (
         end
 
     // Output code: D = 768 + G m2 / 2 and DF = 1536 + G m2, rounded half up. m2 is the middle of the held
-    // input's bin in half LSBs. G m2 is formed as 2^15 m2 - GAIN_C m2 so that only a small product is built.
-    wire signed [12:0] shift  = !copy_comp ? 13'(SHIFT2_X1) : (copy_p ? 13'(SHIFT2) : -13'(SHIFT2));
-    wire signed [12:0] m2     = 13'($signed({3'b000, copy_c, 1'b0})) - 13'sd1023 + shift;
-    wire signed [27:0] gm2    = (28'(m2) <<< GAIN_FRAC) - 28'(m2) * 28'(GAIN_C);
-    wire signed [13:0] y      = 14'sd768 + 14'((gm2 + 28'sd32768) >>> (GAIN_FRAC + 1));
-    wire signed [13:0] y_fine = 14'sd1536 + 14'((gm2 + 28'sd16384) >>> GAIN_FRAC);
+    // input's bin in half LSBs, 2 (c - middle). With G = 1 - GAIN_C / 2^15 each code is c plus a constant
+    // plus a rounding term under 16, and both rounding terms are shifts of the top six bits of one unsigned
+    // difference, scaled = bias - GAIN_C c. We keep the sums this narrow and unsigned because the glitches
+    // of the full signed product were the largest share of the logic's power.
+    localparam int MIDDLE_P   = (1023 - SHIFT2) / 2;
+    localparam int MIDDLE_N   = (1023 + SHIFT2) / 2;
+    localparam int MIDDLE_X1  = (1023 - SHIFT2_X1) / 2;
+    localparam int ROUND_BIAS = 29;
+
+    // ROUND_BIAS is 1 modulo 4, and large enough that q stays above 0 and below 2^6 over the x1.5 range
+    if (2**13 * ROUND_BIAS < GAIN_C * (1023 - MIDDLE_P) ||
+        2**13 * (ROUND_BIAS + 1) + GAIN_C * MIDDLE_N >= 2**19) begin : gain_range
+        $error("GAIN_C %0d is out of the range of the output arithmetic", GAIN_C);
+    end
+
+    function automatic logic [18:0] bias(input int middle);
+        return 19'(2**13 * (ROUND_BIAS + 1) + GAIN_C * middle);
+    endfunction
+
+    function automatic logic [13:0] offset(input int code, input int shift);
+        return 14'(code - (ROUND_BIAS - 1) / shift);
+    endfunction
+
+    logic [18:0] scaled_bias;
+    logic [13:0] d_offset, df_offset;
+
+    always_comb
+        if (!copy_comp) begin
+            scaled_bias = bias(MIDDLE_X1);
+            d_offset    = offset(768 - MIDDLE_X1, 4);
+            df_offset   = offset(1536 - 2 * MIDDLE_X1, 2);
+        end else if (copy_p) begin
+            scaled_bias = bias(MIDDLE_P);
+            d_offset    = offset(768 - MIDDLE_P, 4);
+            df_offset   = offset(1536 - 2 * MIDDLE_P, 2);
+        end else begin
+            scaled_bias = bias(MIDDLE_N);
+            d_offset    = offset(768 - MIDDLE_N, 4);
+            df_offset   = offset(1536 - 2 * MIDDLE_N, 2);
+        end
+
+    wire        [5:0]  q      = 6'((scaled_bias - 19'(GAIN_C) * 19'(copy_c)) >> 13);
+    wire        [4:0]  q_fine = 5'((q - 6'd1) >> 1);
+    wire signed [13:0] y      = d_offset + 14'(copy_c) + 14'(q[5:2]);
+    wire signed [13:0] y_fine = df_offset + 14'({copy_c, 1'b0}) + 14'(q_fine);
 
     // x1.5 saturation before scaling; in x1 the ends are the arithmetic's own values
     wire sat_lo = copy_comp && !copy_p && (copy_c == 10'd0);
@@ -275,36 +314,24 @@ module outsar_sar (
 
 endmodule
 
-// Clock gate. For rising-edge registers it is the kit's integrated gate, a latch open while CLK is low and
-// an AND. For falling-edge registers it is an OR with the inverted enable, which idles high. The OR needs
-// no latch because its enable must come from rising-edge registers: the enable settles while CLK is high,
-// where it cannot reach the output, and is steady while CLK is low.
-// Synthesis gets the kit's cells, so that each gate stays one cell with CLK on one input, where the flow's
+// Clock gate: an OR of CLK and the inverted enable, which idles high. It needs no latch because every enable
+// comes from rising-edge registers, so it settles while CLK is high, where it cannot reach the output, and is
+// steady while CLK is low. Enabled in cycle k, it passes the fall of cycle k and the rise that starts k+1,
+// which serves both the falling-edge and the rising-edge registers.
+// Synthesis gets the kit's cell, so that each gate stays one cell with CLK on one input, where the flow's
 // gating checks find it; the simulators get the same function in plain RTL. The module is kept in this file
 // so that every file list of the logic stays one file.
 /* verilator lint_off DECLFILENAME */
-module outsar_clock_gate #(
-    parameter bit FALLING = 1'b0
-) (
+module outsar_clock_gate (
     input  logic CLK,
     input  logic EN,
     output logic GCLK
 );
-    if (FALLING) begin : or_gate
-        wire stop = !EN;
+    wire stop = !EN;
 `ifdef SYNTHESIS
-        sky130_fd_sc_hd__or2_1 gate (.A(CLK), .B(stop), .X(GCLK));
+    sky130_fd_sc_hd__or2_1 gate (.A(CLK), .B(stop), .X(GCLK));
 `else
-        assign GCLK = CLK | stop;
+    assign GCLK = CLK | stop;
 `endif
-    end else begin : and_gate
-`ifdef SYNTHESIS
-        sky130_fd_sc_hd__dlclkp_1 gate (.CLK(CLK), .GATE(EN), .GCLK(GCLK));
-`else
-        logic enable;
-        always_latch if (!CLK) enable = EN;
-        assign GCLK = CLK & enable;
-`endif
-    end
 endmodule
 /* verilator lint_on DECLFILENAME */
