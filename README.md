@@ -9,13 +9,15 @@ VREFP - VREFN = 0.6 V the input range is +-0.9 V differential, the LSB 1.17 mV, 
 D[10:0] = 768 + Vin/LSB, 0 to 1535, at 1 MS/s from a 16 MHz clock, on a 1.55 to 1.98 V supply from -40 to
 105 C.
 
-This is release 3. The corners and their crossings are closed, and the comparator and the sampling switches
-are drawn in Magic Tcl, so every whole-ADC bench simulates them extracted. The real-number model measures
-SNDR at every corner from parameters that CI's block simulations make there, and agrees with the transistors
-within 1 LSB. The SAR logic has its self-checking bench, its Icarus reset test, and a routed netlist from the
-kit's stock OpenROAD flow, whose power joins the analog power. The DAC array and its drivers are still
-schematic. Two rows stay unmet after three recorded attempts each (comparator energy and switch stress);
-signoff/pending lists them.
+This is release 4. A RANGE pin selects x1.5 (+-0.9 V) or x1 (+-0.593 V) once a conversion, and a fine
+output word DF[11:0] carries the same value as D rounded to half a LSB, which gives back the SNDR that the
+fixed digital gain's second rounding costs. The SAR logic is clock-gated by when each bit changes, and its
+power is read with the routed delays, so glitches count. The comparator and the sampling switches are drawn
+in Magic Tcl and every whole-ADC bench simulates them extracted; the DAC array and its drivers are still
+schematic. The real-number model runs the same logic and agrees with the transistors within 1 LSB. Three rows
+stay unmet and are listed in signoff/pending with their best figures: the comparator's energy and the
+switch's stress, both out of reach after recorded attempts, and the logic's power. The foreground calibration
+is the next release's.
 
 ## Block diagram
 
@@ -26,8 +28,8 @@ VINN -[outsar_bootstrap]- TOPN -+  (P and N arrays)  +        (SR-latched)      
             ^ SMP                 ^ BP[9:0],BPU  ^ BN[9:0],BNU             ^ CMPCLK    |
             |                 [outsar_dac_driver] x2 (VREFP, VREFN rails)   |          |
             |                         ^ DP[9:0],DPU  ^ DN[9:0],DNU          |          v
-            +------------------------ [outsar_sar, SystemVerilog] <---------+---- CLK, RST_N
-                                                   |-> D[10:0], VALID       (COMP_EN tied on)
+            +------------------------ [outsar_sar, SystemVerilog] <---------+---- CLK, RST_N, RANGE
+                                                   |-> D[10:0], DF[11:0], VALID
 ```
 
 | block | what it is | source | view in the benches |
@@ -36,7 +38,7 @@ VINN -[outsar_bootstrap]- TOPN -+  (P and N arrays)  +        (SR-latched)      
 | outsar_comparator | double-tail dynamic comparator with an output SR latch | xschem/outsar_comparator.sch, layout/outsar_comparator.tcl, notes doc/comparator.md | extracted (C) |
 | outsar_dac_driver | eleven inverters on VREFP/VREFN, one bank a side | xschem/outsar_dac_driver.sch | schematic |
 | outsar_cdac | both capacitor arrays, 1024 units of 7.84 fF a side (C_T 8.0 pF) and a 1u shift unit | xschem/outsar_cdac.sch | schematic, 20 fF top-plate wire estimate in the top |
-| outsar_sar | SAR logic, synthesisable SystemVerilog, in d_cosim via Verilator | rtl/outsar_sar.sv, notes doc/sar_logic.md; flow/ for OpenROAD | RTL; routed for timing and power |
+| outsar_sar | SAR logic, synthesisable SystemVerilog with kit clock gates, in d_cosim via Verilator | rtl/outsar_sar.sv, notes doc/sar_logic.md; flow/ for OpenROAD | RTL; routed for timing and power |
 | outsar_adc_model | real-number model around the same logic | model/outsar_adc_model.sv | model |
 | outsar_adc | the top, hand-written SPICE above the leaves | spice/outsar_adc.spice | |
 
@@ -158,8 +160,8 @@ here).
 Using the top in your own deck: include the four leaf netlists (build/netlist/ or, for the drawn cells,
 `signoff extract signoff/outsar_comparator.toml outsar_comparator` and the same for the switch) and
 spice/outsar_adc.spice, set `.param vdd=<supply>` (the logic bridges take their levels from it), and replace
-`$ROOT` in the d_cosim line with the repository's path (signoff does this for its runs). The benches in
-benches/ show the hook-up.
+`$ROOT` in the d_cosim line with the repository's path (signoff does this for its runs). Tie RANGE to VDD
+for x1.5 or to VSS for x1 (benches/range_change.sp switches it). The benches in benches/ show the hook-up.
 
 ## Repository
 
@@ -170,9 +172,9 @@ benches/ show the hook-up.
 | spice/ | outsar_adc.spice, the hand-written top |
 | rtl/ | the SAR logic, its d_cosim wrapper and the build rule of the d_cosim library |
 | model/ | the real-number model of the ADC around the SAR logic, and its driver for the model bench |
-| flow/ | ORFS configuration, SDC and post-CTS script of the logic on sky130hd (`make flow`) |
-| benches/ | ngspice decks, the Tcl command benches (ramp, scurve, model, logic, flow) with their shared procedures, the SNDR measurement and the logic power script |
+| flow/ | ORFS configuration, SDC and the floorplan and post-CTS hooks of the logic on sky130hd (`make flow`) |
+| benches/ | ngspice decks, the Tcl command benches (ramp, scurve, model, model_fine, logic, flow) with their shared procedures, the SNDR measurement and the logic power script |
 | signoff/ | the locked limits (outsar.limits.toml, a copy of the lock), the configurations, pending |
 | crossings/ | the crossing corners' configuration and its table script |
-| tests/ | known-answer tests of the S-curve fit and of the SNDR measurement, the logic bench and reset test (tests/logic/), test inputs in tests/cases/ (static inputs, ramp crossings, sine settings), planted faults in tests/faults/ |
-| doc/ | datasheet, design notes of the blocks, design failures, review table (design_review.rst), crossings, schematics |
+| tests/ | known-answer tests of the S-curve fit and of the SNDR measurement, the logic bench and reset test (tests/logic/), test inputs in tests/cases/ (static inputs of both ranges, ramp crossings, sine settings, code files), planted faults in tests/faults/ |
+| doc/ | datasheet, design notes of the blocks, design failures, review table (design_review.rst), the records of the attempts on unmet rows (doc/attempts/), crossings, schematics |
