@@ -359,3 +359,31 @@
 - What: even with the clock tree fixed, bits 9 of both sides missed setup at ss_100C_1v60 by 0.10 ns.
 - Cause: bit 9 resets to 1, so it was a flop with a set, 1.16 ns from clock to output.
 - Fix: bit 9 held inverted, so that every DAC flop resets to 0.
+
+## Logic power bench: the SDF did not apply in Icarus
+- What: the first gate-level runs with the routed delays stopped with "Submodule ... in port path not found",
+  first for the flattened modules' instances, then for the generate blocks' (the clock gate of each DAC bit pair).
+- Cause: Icarus's SDF reader splits a port path at every dot, even inside an escaped name.
+- Fix: a floorplan hook (flow/post_floorplan.tcl) renames dotted instances and nets with underscores. The kit's
+  lpflow_bleeder_1 timing model, which names a VPWR pin the cell lacks, is kept out by its include guard, and
+  the bench fills the SDF header's empty typical values. The bench now fails unless the CLK to CMPCLK delay
+  it sees in the gate-level run lies within OpenSTA's shortest and longest for that path.
+
+## Flow: the OR gates' hold check paired with the wrong CLK rise
+- What: OpenSTA reported 62 ns of hold slack on the OR gates' enables, which hid a real -0.15 ns at the fast
+  corner.
+- Cause: for an OR gate OpenSTA inferred the hold check against the next rising edge instead of the launching one.
+- Fix: a hold multicycle of -1 on the enables (flow/constraint.sdc); the flow then repaired the path. The flow
+  bench fails when a gate's hold slack is more than half a period, which would mean the same pairing again.
+
+## Flow: the reset synchroniser's gate had no check
+- What: the synchroniser stops its own clock, and OpenSTA inferred no gating check on its gate.
+- Cause: the gate's enable comes from a register clocked through that gate.
+- Fix: data checks written by hand in the SDC.
+
+## outsar_sar: glitches in the output arithmetic
+- What: the logic read 39.8 uW at tt with the routed delays against 30.3 uW without them; the arithmetic's cone
+  took 16.1 uW with delays and 6.8 without.
+- Cause: a 28-bit signed product and its rounding adders, whose carry chains glitch once a conversion.
+- Fix: D and DF formed as c plus a constant plus a small rounding term taken from one unsigned 19-bit
+  difference (doc/sar_logic.md), 32.8 uW; with OR gates for every group, 32.1 uW (doc/attempts/logic_power_4.md).
