@@ -218,14 +218,14 @@ from the run named in the README's table of results unless the row names another
      - serious
      - DF[11:0], the scaled value rounded to half a LSB, beside an unchanged D (H1 replaced the one extra bit).
      - ``model_fine`` at every corner (rows sndr_fine, stretch sfdr_fine); ``logic`` checks DF
-     - SNDR_FINE_STATUS
+     - closed: DF/2 62.07 dB worst (ff_hot) against D's 60.87; SFDR of DF/2 80.63 dB worst
    * - G3
      - The logic drew 76 of the 94 uW with every flop clocked at 16 MHz, and its activity run counted no glitches.
      - serious
      - Registers clocked by when each bit changes (kit clock gates), the arithmetic fed from a copy of the
        decisions, the clock tree left to the gates; activity from a gate-level run with the routed delays.
      - ``power`` at tt (row logic_power); ``flow`` (timing rows, every gate's checks)
-     - LOGIC_POWER_STATUS
+     - open: 32.1 uW at tt with glitches counted (76.1 in release 3 without), row limit 25 uW; on signoff/pending with four recorded attempts
    * - G4
      - The same input converts differently after a different previous input (tt: -895.7 mV reads 4 after 0 V
        and 5 after +352 mV).
@@ -248,7 +248,7 @@ from the run named in the README's table of results unless the row names another
      - The x1 ends are the arithmetic's own values at c = 0 and 1023 (261 and 1276); the x1 range is stated as
        the search's reach at the lowest alpha (+-0.593 V).
      - ``static_x1`` (rows x1_ends, x1_ends_corners, x1_clip); ``logic`` across both x1 ends
-     - X1_STATUS
+     - closed: ends 0 LSB at tt and 1 LSB worst, +-0.7 V reads 261 and 1276 exactly at every corner
    * - H1
      - One extra bit puts the fine value a quarter LSB off near mid-scale (inputs of -1, 0, +1, +2 LSB read
        767.25, 768.25, 768.75, 769.75).
@@ -265,7 +265,7 @@ from the run named in the README's table of results unless the row names another
        common mode needed MT1 at L=0.6 (7.96 to 4.82 mV at ss_cold).
      - ``cmp_offset`` at 0.6 and 1.1 V common mode at ss_cold and ff_cold (row comparator_offset_cm);
        ``cmp_speed`` at every corner; cmp_energy at tt
-     - CMP_STATUS
+     - offset closed: 4.82 mV worst (ss_cold, 1.1 V); energy open: 0.882 pJ at tt, out of reach with five records
    * - H3
      - Gating whole register groups cannot reach 15 uW: the DAC words change in 12 of 16 cycles.
      - serious
@@ -292,7 +292,7 @@ from the run named in the README's table of results unless the row names another
        its half LSB back.
      - ``static_x1`` inputs of +-0.3, +-0.9 and +-1.5 LSB; ``logic``: 768 one raw bin wide in x1, the x1
        doubled codes
-     - X1_MID_STATUS
+     - closed: the six inputs within 1 LSB at every corner; logic_bench 0 failures
    * - H7
      - With calibration, fixed x1 end codes are no longer the last reachable; the shift's words must not be
        added in x1.
@@ -313,7 +313,7 @@ from the run named in the README's table of results unless the row names another
        only while CLK is high.
      - ``logic`` in both ranges (a copy with the MSB gate made an AND fails it); ``flow`` gating checks at
        both corners
-     - closed: logic_bench 0 failures; FLOW_STATUS
+     - closed: logic_bench 0 failures; every gate checked, gating hold slack 1.381 ns (slow) and 0.250 ns (fast)
    * - H10
      - Re-centring G after the array is drawn cannot restore the reach if Cp grows.
      - minor

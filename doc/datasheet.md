@@ -1,4 +1,4 @@
-# Outsar datasheet (release 3)
+# Outsar datasheet (release 4)
 
 10.5-bit, 1 MS/s differential SAR ADC with a 1.5x input range, SKY130 (sky130A). Every figure below says how
 it was obtained: **extracted** (the comparator and both sampling switches extracted from their layouts,
@@ -95,9 +95,12 @@ end of sampling. Noise is seeded (seed 1). The sine is coherent: 4096 samples, 2
 
 | figure | value | view | bench, corner |
 |---|---|---|---|
-| SNDR at -0.5 dBFS of +-0.9 V | 60.67 dB worst (ff_hot); 60.67 to 61.68 dB over the corners | model | model, five corners |
-| SFDR, same sine (stretch row, 70 dB) | 72.82 dB worst (ff_hot) | model | model, five corners |
-| SNDR gain over x1 (-0.5 dBFS of +-0.6 V, compensation off, same noise; stretch row, 3 dB) | 3.95 dB worst (ff_hot) | model | model, five corners |
+| SNDR of D at -0.5 dBFS of +-0.9 V | 60.87 dB worst (ff_hot); 60.87 to 61.73 dB over the corners | model | model, five corners |
+| SFDR of D, same sine (stretch row, 70 dB) | 72.72 dB worst (tt) | model | model, five corners |
+| SNDR of DF/2, same sine | 62.07 dB worst (ff_hot); 62.07 to 63.24 dB over the corners | model | model_fine, five corners |
+| SFDR of DF/2, same sine (stretch row, 78 dB) | 80.63 dB worst (tt) | model | model_fine, five corners |
+| SNDR of D and of DF/2 at -40 dBFS | 22.9 to 24.3 dB, the same for both (DF is 2 D near mid-scale) | model | model_fine, five corners |
+| SNDR gain over x1 (-0.5 dBFS of +-0.6 V, RANGE low, same noise; stretch row, 3 dB) | 3.26 dB worst (tt) | model | model, five corners |
 | model codes against the whole ADC on transistors, eight static inputs | 1 LSB at most | model and extracted | model, five corners |
 
 ## Static and block figures
@@ -105,26 +108,31 @@ end of sampling. Noise is seeded (seed 1). The sine is coherent: 4096 samples, 2
 | figure | value | view | bench, corner |
 |---|---|---|---|
 | resolution, range | 10.5 bits: 1536 codes over +-0.9 V differential, LSB 1.172 mV | design | |
-| static code error, eight inputs over +-0.88 V | 1 LSB at tt; 2 LSB worst (ff_hot, ff_cold) | extracted | static, five corners |
-| range ends, -763 and +763 LSB | 1 LSB at tt; 2 LSB worst (ss_hot, ss_cold) | extracted | static, five corners |
+| static code error, eight inputs over +-0.88 V | 1 LSB at every corner | extracted | static, five corners |
+| range ends, -763 and +763 LSB | 2 LSB worst (tt, ss_hot, ss_cold) | extracted | static, five corners |
+| x1 static code error, eight inputs over +-0.58 V and six within 1.5 LSB of zero | 1 LSB at every corner | extracted | static_x1, five corners |
+| x1 range ends, -505 and +505 LSB | 0 LSB at tt; 1 LSB worst | extracted | static_x1, five corners |
+| x1 clip, inputs of +-0.7 V | codes 261 and 1276 exactly | extracted | static_x1, five corners |
+| RANGE changed between conversions and in the middle of two, inputs of +-0.75 V | every VALID code within 1 LSB of its own range's reading (0 at tt), none in the other range's | extracted | range_change, five corners |
 | over-range inputs +-1.0 V | codes 0 and 1535 exactly | extracted | static, five corners |
 | search reach alpha (768 + 24.5) | 784.8 LSB at least (limit 776, 1% beyond +-0.9 V) | extracted | cp, five corners |
 | gain left after G at +-0.88 V | 1.00 LSB at most (1.13 LSB at the crossings) | extracted | cp, five corners and doc/crossings.md |
 | top-plate parasitic Cp, search gain alpha | 58.5 to 60.4 fF; alpha 0.99030 (ff, low MIM) to 0.99280 (ss, high MIM) against G = 0.991486 | extracted | cp, five corners |
 | start-up from VDD = 0, RST_N released at 60% of the ramp | no VALID in the first conversion; every VALID-flagged code within 1 LSB; boost capacitors at 1.0 VDD at the first VALID-flagged track | extracted | startup, tt, ss_hot, ss_cold |
-| held residue on the 2.77 V/us ramp, crossings swept over the decision time | 504.5 mV at most (inside +-600 mV) | extracted | ramp, five corners |
+| held residue on the 2.77 V/us ramp, crossings swept over the decision time | 503.3 mV at most (inside +-600 mV) | extracted | ramp, five corners |
 | polarity decision to end of sampling (upper bound, from the start of the comparison) | 6.25% of Ts | extracted | ramp, five corners |
-| comparator input-referred noise (an estimate from .noise over the integration window) | 0.297 mV rms | extracted | cmp_noise, ss_hot |
-| the noise bench's weighting against decision statistics (injected white noise) | ratio 1.004 (row: 0.8 to 1.25) | extracted | scurve, ss_hot |
-| comparator offset, untrimmed, sigma of 30 seeded samples | 3.44 to 4.36 mV (worst ss_cold) | extracted | cmp_offset, five corners |
-| comparator decision, 0.3 mV input | 5.77 ns at most (ss_cold) | extracted | cmp_speed, five corners |
-| comparator energy | 0.687 pJ a decision at tt: over the 0.5 pJ budget, see below | extracted | cmp_speed, tt |
+| comparator input-referred noise (an estimate from .noise over the integration window) | 0.279 mV rms at ss_hot; 0.177 to 0.282 mV over the corners (the model bench's runs) | extracted | cmp_noise, ss_hot; model, five corners |
+| the noise bench's weighting against decision statistics (injected white noise) | ratio 0.959 (row: 0.8 to 1.25) | extracted | scurve, ss_hot |
+| comparator offset, untrimmed, sigma of 30 seeded samples | 3.32 to 3.90 mV (worst ss_hot) | extracted | cmp_offset, five corners |
+| the same at input common modes of 0.6 and 1.1 V | 3.20 to 4.82 mV (worst ss_cold at 1.1 V) | extracted | cmp_offset, ss_cold and ff_cold |
+| comparator decision, 0.3 mV input | 7.55 ns at most (ss_cold) | extracted | cmp_speed, five corners |
+| comparator energy | 0.882 pJ a decision at tt: over the 0.5 pJ budget, see below | extracted | cmp_speed, tt |
 | sampling switch Ron over 0.35 to 1.25 V | 97.4 ohm at most | extracted | switch, five corners |
 | switch Vgs at the end of tracking | 1.456 V (0.94 VDD); 1.415 V (0.91 VDD) with ff transistors at 1.55 V and 105 C | extracted | switch, ss_hot; ff_hot at 1.55 V |
 | switch off after SMP falls | 4.99 ns at most (ss_cold; limit 5 ns) | extracted | switch, five corners |
 | held-node leakage over 750 ns | 1.2 uV | extracted | switch, ff_hot |
 | pre-set kick left after 27 ns, 100 ohm source | 4.2 uV at most | extracted | switch, five corners |
-| largest device voltage of the switch | 2.000 V: over the 1.98 V limit, unmet after three attempts | extracted | stress, ff_hot, ff_cold |
+| largest device voltage of the switch | 2.000 V: over the 1.98 V limit, out of reach after three attempts | extracted | stress, ff_hot, ff_cold |
 | MSB-half driver tau into its 2.0 pF line | 2.53 ns at most (ss_hot) | schematic | driver, five corners |
 
 The comparator's offset is untrimmed and drawn from the kit's vth0 mismatch only (the combined models draw no
@@ -132,32 +140,43 @@ voff term; doc/comparator.md gives the hand estimate with it).
 
 ## Power
 
-| part | at tt, 1.8 V, 1 MS/s | view | how |
+| part | at tt, 1.8 V, 1 MS/s, RANGE high | view | how |
 |---|---|---|---|
-| analog blocks | 17.9 uW: VDD 10.6 uW, VREFP 7.3 uW at 6.6 uA; VREFN absorbs 6.6 uA and is counted as zero | extracted | power deck, the whole ADC over varied codes |
-| SAR logic | 76.1 uW: flops 33.0, combinational 26.0, clock tree 17.1 | routed | OpenSTA on the routed netlist with its SPEF |
-| total | 94.0 uW (limit 100) | | power bench, total_uw |
+| analog blocks | 19.1 uW: VDD 11.9 uW, VREFP 7.3 uW at 6.6 uA; VREFN absorbs 6.6 uA and is counted as zero | extracted | power deck, the whole ADC over varied codes |
+| SAR logic | 32.1 uW: sequential 10.5, combinational 14.3, clock 7.3 | routed | OpenSTA on the routed netlist with its SPEF, SDF activity |
+| total | 51.2 uW (limit 100) | | power bench, total_uw |
 
-The logic's activity comes from an Icarus simulation of the routed netlist (benches/logic_power_tb.sv) at
-1 MS/s: 40 conversions with the compensation on and a seeded random decision for every comparison. The
-simulation has zero delay, so glitches are not counted. The logic stands at twice the architecture's 35 uW
-budget (doc/failures.md); the analog blocks' 17.9 uW against their 33 uW leave the total within its limit.
-The stand-in output buffers in the top (outsar_buf) are counted in the analog share, and the logic's own
-output cells in OpenSTA's, so those drivers are counted twice.
+The logic's activity comes from an Icarus run of the routed netlist (benches/logic_power_tb.sv) with the
+kit's timing cell models and the routed delays written by OpenSTA as SDF, at 1 MS/s: 40 conversions in x1.5
+with a seeded random decision for every comparison. Glitches are therefore counted. The bench checks that
+the delays were applied: the CLK to CMPCLK delay in the Icarus run (0.507 ns) must lie within OpenSTA's
+shortest and longest for that path (0.503 to 0.512 ns). Icarus takes each cell's typical delay and drops
+pulses shorter than a cell's delay, and it does not apply timing checks, which the flow bench covers. The
+logic's outputs are loaded with the 1.6 fF input of the outsar_buf stand-ins, whose own power is in the
+analog share, so no driver is counted twice.
+
+The logic is clock-gated by when each bit changes (doc/sar_logic.md): only the Gray-coded cycle counter and
+the three-buffer clock tree run at 16 MHz, the DAC bits are clocked only at the pre-set, their own decision
+and the resets, and D and DF once a conversion from a copy of the decisions. That took the logic from 76.1 uW
+(release 3, zero-delay activity) to 32.1 uW with glitches counted. It is still over the 25 uW row, which
+stands in signoff/pending with four recorded attempts (doc/attempts/). What remains is the counter and its
+hold buffers, the clock tree and gates, and the DAC output drivers. The comparator's energy of 0.882 pJ a
+decision is inside the analog share.
 
 ## Logic
 
 | figure | value | view | bench |
 |---|---|---|---|
-| self-checking bench around the model with ideal weights | 0 failures | RTL | logic |
+| self-checking bench around the model with ideal weights, both ranges, DF | 0 failures | RTL | logic |
 | outputs unknown after reset (Icarus, RST_N low from time 0 and in mid-conversion) | 0 | RTL | logic |
-| routed on sky130hd | 914 cells (46 flops), 6608 um2 of cells, no route violation | routed | flow |
-| setup and hold slack, ss_100C_1v60 with a 5% derate | 0.163 ns and 0.761 ns, after a setup uncertainty of 6.35 ns | routed | flow |
-| setup and hold slack, ff_n40C_1v95 with a 5% derate | 1.969 ns and 0.197 ns | routed | flow |
+| routed on sky130hd | 733 cells (65 flops, 15 clock gates), no route violation | routed | flow |
+| setup and hold slack, ss_100C_1v60 with a 5% derate | 0.437 ns and 0.958 ns, after a setup uncertainty of 6.35 ns | routed | flow |
+| setup and hold slack, ff_n40C_1v95 with a 5% derate | 2.114 ns and 0.237 ns | routed | flow |
+| clock gates' setup and hold slack | 19.75 and 1.381 ns at ss_100C_1v60, 23.09 and 0.250 ns at ff_n40C_1v95 | routed | flow |
 
 The slow Liberty is at 1.60 V while the supply goes down to 1.55 V, so the SDC adds 10% of the period to the
 setup uncertainty: a setup slack of 0 ns at ss_100C_1v60 is 6.35 ns of margin there. The comparator loop is
-constrained with the least and most decision times that cmp_speed measures (1.57 and 6.10 ns).
+constrained with the least and most decision times that cmp_speed measures (2.33 and 7.55 ns).
 
 ## Error budget (architecture, Budgets), against what was measured
 
@@ -165,31 +184,34 @@ constrained with the least and most decision times that cmp_speed measures (1.57
 |---|---|---|
 | quantisation | 0.5 | inherent; the logic scales the middle of each bin (doc/sar_logic.md) |
 | gain after G | 0.3 (1.2) | gain_spread row: 0.20 LSB at tt, 1.00 LSB at worst over the corners, 1.13 LSB over the crossings, extracted |
-| systematic offset | 0.3 (0.5) | the comparator's offset without mismatch: -0.03 to 0.05 mV (model bench, five corners) |
+| systematic offset | 0.3 (0.5) | the comparator's offset without mismatch: -0.03 to 0.01 mV (model bench, five corners) |
 | pre-set residue and settling | 0.3 (0.5) | the model bench's residue share, at most 6.2e-5 of the kick, and the driver row (2.53 ns, settled to 0.25 mV in 12.6 ns of the 29 ns), extracted switch, schematic driver |
 | hold leakage | 0.1 (0.5) | switch_leakage row: 1.2 uV, extracted |
 | switch sampling error | 0.2 (0.3) | the model bench's held value: -2.1 to -3.9 mV on each side, common to both; 0.02 to 0.19 mV of it differential at full scale (0.16 LSB at most, ss_hot) |
-| total | 1.7 (3.5) | static bench: 1 LSB at tt, 2 LSB at worst (codes_typical and codes_corners rows), extracted core |
+| total | 1.7 (3.5) | static bench: 1 LSB at every corner (codes_typical and codes_corners rows), extracted core |
 
 | contribution to SNDR at -0.5 dBFS (0.601 V rms), rms at the input | budget | measured, and how |
 |---|---|---|
-| quantisation | 0.338 mV | 0.46 mV: the digital gain rounds a second time, so the ideal converter with alpha = G reads 62.3 dB (the model with ideal weights, a run by hand) |
-| comparator noise | 0.45 mV | 0.19 to 0.31 mV, the cmp_noise estimate at each corner (0.31 mV at ff_hot, 0.30 mV at ss_hot) |
+| quantisation | 0.338 mV | D: 0.46 mV, because the digital gain rounds a second time (the ideal converter with alpha = G reads 62.3 dB, the model with ideal weights, a run by hand of release 3); DF/2 rounds to half a LSB, which the model_fine bench shows as 1.2 to 1.5 dB more SNDR than D at every corner |
+| comparator noise | 0.45 mV | 0.177 to 0.282 mV, the cmp_noise estimate at each corner (0.282 mV at ff_hot, 0.279 mV at ss_hot); the fine word's SNDR row needs it at or below about 0.33 mV |
 | kT/C | below 0.06 mV | 0.04 mV at most, from the measured top-plate capacitance (6.7 to 9.6 pF a side) |
-| switch distortion | below 0.24 mV | the held value's error moves by at most 0.19 mV over a side's 0.9 V swing, nearly a gain term; the ideal converter's SFDR is already 72.9 dB from the doubled codes, and the model reads 72.8 to 73.8 dB |
+| switch distortion | below 0.24 mV | the held value's error moves by at most 0.19 mV over a side's 0.9 V swing, nearly a gain term; the ideal converter's SFDR is already 72.9 dB from the doubled codes, and the model reads 72.7 to 74.2 dB for D and 80.6 to 82.6 dB for DF/2 |
 | pre-set residue and settling | below 0.1 mV | at most 6.2e-5 of a 180 mV kick: below 11 uV |
-| total | 0.62 mV, 59.7 dB | SNDR 60.67 to 61.68 dB (model, five corners) |
+| total | 0.62 mV, 59.7 dB | SNDR of D 60.87 to 61.73 dB, of DF/2 62.07 to 63.24 dB (model, five corners) |
 
 The second rounding is the price of a fixed digital gain on an 11-bit output: each raw bin is alpha LSB wide
 and its middle is rounded to a code, which adds a second uniform error of about the same size. It costs
-2.7 dB against an ideal 1536-code quantiser and still leaves 4.7 dB over the 56 dB row at the worst corner.
+2.7 dB against an ideal 1536-code quantiser and still leaves 4.9 dB over the 56 dB row at the worst corner.
+DF keeps the value to half a LSB and gives most of it back.
 
 The comparator's energy a decision (architecture budget 0.5 pJ at tt, 6 uW at 11 decisions a conversion)
-reads 0.687 pJ on the drawn cell, against 0.479 pJ on the schematic: the wiring on FN and FP lengthens the
-crowbar through MT2 and MR1/MR2 while the latch waits to be released. The row cmp_energy stands unmet in
-signoff/pending with its three recorded attempts (doc/failures.md, doc/comparator.md), as does
-switch_stress (2.000 V against 1.98 V at the fast corners). The analog power of 17.9 uW includes the
-comparator.
+reads 0.882 pJ on the drawn cell. Release 3's cell read 0.687 pJ, but its offset sigma was 7.96 mV at ss_cold
+with a 1.1 V input common mode, and the tail MT1 went from L=0.15 to 0.6 to bring it to 4.82 mV. The slower
+first stage lengthens the crowbar through MT2 and MR1/MR2. Timing MT2 from FN and FP removed most of the
+crowbar in scratch runs, but about 0.45 pJ remained, most of it the precharge that the noise (and so the fine
+word's SNDR) needs, and those variants made wrong decisions at ss_cold. The row cmp_energy stands unmet with
+out_of_reach and its five records (doc/attempts/, doc/comparator.md), as does switch_stress (2.000 V against
+1.98 V at the fast corners, three records). The analog power of 19.1 uW includes the comparator.
 
 ## Plots
 
@@ -197,7 +219,7 @@ comparator.
 
 ![model spectrum at the worst corner](plots/spectrum.png)
 
-![SNDR against amplitude, x1.5 and x1](plots/sndr_amplitude.png)
+![SNDR against amplitude, x1.5 and x1, D and DF/2](plots/sndr_amplitude.png)
 
 ![comparator offset](plots/offset.png)
 
