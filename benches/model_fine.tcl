@@ -4,11 +4,6 @@ source [file join [file dirname [info script]] spectrum.tcl]
 bench::init model_fine
 source [file join [file dirname [info script]] model_parameters.tcl]
 
-# DF counts half LSBs: read it on its own scale and halve it
-proc fine_codes {path count} {
-    lmap code [spectrum::read_codes $path $count $spectrum::top_code_fine] {expr {$code / 2.0}}
-}
-
 set params +outsar_params=[file join $run_dir params.txt]
 set results [dict create]
 foreach {name level_dbfs} [list full [dict get $sine level_dbfs] small -40] {
@@ -16,7 +11,7 @@ foreach {name level_dbfs} [list full [dict get $sine level_dbfs] small -40] {
     set codes [run_model sine_$name +mode=sine +samples=$samples +cycles=$cycles +amplitude=$amplitude_now \
         +range=1 $params +fine=[file join $run_dir sine_$name.fine]]
     dict set results $name coarse [spectrum::measure [spectrum::read_codes $codes $samples] $cycles]
-    dict set results $name fine [spectrum::measure [fine_codes [file join $run_dir sine_$name.fine] $samples] $cycles]
+    dict set results $name fine [spectrum::measure [spectrum::read_fine_codes [file join $run_dir sine_$name.fine] $samples] $cycles]
 }
 
 # Figures

@@ -41,6 +41,12 @@ proc spectrum::read_codes {path count {top_code {}}} {
     return $codes
 }
 
+# DF counts half LSBs: read it on its own scale and return it in LSBs
+proc spectrum::read_fine_codes {path count} {
+    variable top_code_fine
+    lmap code [spectrum::read_codes $path $count $top_code_fine] {expr {$code / 2.0}}
+}
+
 # Iterative radix-2 FFT, in place on two lists
 proc spectrum::fft {real imaginary} {
     set n [llength $real]

@@ -132,6 +132,7 @@ check "short code file rejected" {[fails_with {spectrum::read_codes [file join $
 check "code out of range rejected" {[fails_with {spectrum::read_codes [file join $cases spectrum_range.txt] 4} "*outside 0 to 1535"]}
 check "fine code file read" {[spectrum::read_codes [file join $cases spectrum_fine_codes.txt] 5 3070] eq {0 1 1536 3069 3070}}
 check "fine code file rejected on the coarse scale" {[fails_with {spectrum::read_codes [file join $cases spectrum_fine_codes.txt] 5} "*1536 outside 0 to 1535"]}
+check "fine codes read in LSBs" {[spectrum::read_fine_codes [file join $cases spectrum_fine_codes.txt] 5] eq {0.0 0.5 768.0 1534.5 1535.0}}
 check "fine code out of range rejected" {[fails_with {spectrum::read_codes [file join $cases spectrum_fine_range.txt] 3 3070} "*3071 outside 0 to 3070"]}
 
 puts "spectrum: $passed passed, $failed failed"

@@ -41,8 +41,7 @@ foreach {mode full_scale range} {x1.5 0.9 1 x1 0.6 0} {
             fail "model run failed: $message"
         }
         set coarse [spectrum::measure [spectrum::read_codes $codes $samples] $cycles]
-        set halves [lmap code [spectrum::read_codes $fine $samples $spectrum::top_code_fine] {expr {$code / 2.0}}]
-        set fine_result [spectrum::measure $halves $cycles]
+        set fine_result [spectrum::measure [spectrum::read_fine_codes $fine $samples] $cycles]
         puts $csv [format "%s D,%.1f,%.6f,%.3f" $mode $level $amplitude [dict get $coarse sndr_db]]
         puts $csv [format "%s DF/2,%.1f,%.6f,%.3f" $mode $level $amplitude [dict get $fine_result sndr_db]]
     }
