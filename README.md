@@ -48,8 +48,8 @@ doc/plots/outsar_bootstrap_layout.png.
 
 ## Results
 
-Release 4. Every figure comes from one run, `.ci/run` on a clean clone of commit 9a90ea1 with an empty HOME
-(2026-12-24, 8 cores, 1658 s): `signoff run signoff/outsar.toml` ended SIGNOFF OPEN (spec 45 of 48 items
+Release 4. Every figure comes from one run, `.ci/run` on a clean clone of commit 974334a with an empty HOME
+(2026-12-24, 8 cores, 1731 s): `signoff run signoff/outsar.toml` ended SIGNOFF OPEN (spec 45 of 48 items
 passed, the three failing rows on signoff/pending; all five planted faults caught), and the two drawn cells'
 configurations ended SIGNOFF PASS. The figures are in that run's build/signoff/outsar/spec/values.csv; the
 bench is the part of the figure's name before the dot. Inputs are driven through 100 ohm a side, the largest
@@ -146,11 +146,11 @@ The drawn cells have their own sign-off configurations, each with the lock's tt,
 The comparator is 732 um2, the switch 4418 um2. The routed logic has 733 cells (65 flops, 15 clock gates),
 not counting fill, tap and decap cells, in 5722 um2 of synthesised cells.
 
-CI's total time is 1658 s, within the 30-minute aim (.ci/run on a clean clone of 9a90ea1 with an empty HOME,
+CI's total time is 1731 s, within the 30-minute aim (.ci/run on a clean clone of 974334a with an empty HOME,
 8 cores: build with the OpenROAD flow, the project's tests, `signoff run` on the three configurations with
 their planted faults, pending list). The model bench was split for this release: the fine word's SNDR and
 the array fault run on model_fine (parameters and model runs, under a minute a corner at tt), while the model
-bench keeps the locked rows, whose model_agreement needs the transistor comparison. Commits after 9a90ea1 change
+bench keeps the locked rows, whose model_agreement needs the transistor comparison. Commits after 974334a change
 only text and plots.
 
 ## Use
