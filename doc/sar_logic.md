@@ -284,6 +284,118 @@ converts -763 and +763 LSB (codes 5 and 1531), where a search that falls short o
 wrong. DF clips at 3070 rather than 3071 so that DF/2 never passes 1535 and stays monotonic into the top
 clip (H8). In x1 neither D nor DF reaches a clip.
 
+## Foreground calibration
+
+The array's MIM mismatch puts the large steps a few tenths of a LSB off their nominal values, which costs
+SFDR (review of releases 2 and 3, G1). A foreground calibration measures six of them with the DAC's own low
+bits and the output arithmetic adds the errors back once a conversion. The method is the classic capacitor
+self-calibration (Lee, Hodges and Gray, "A self-calibrating 15 bit CMOS A/D converter", IEEE JSSC 19(6),
+1984): a capacitor is switched one way and the smaller capacitors that nominally equal it the other way, and
+the small residue is resolved by the bits below them.
+
+### What is calibrated
+
+A step is the change of TOPP - TOPN that a decision makes, in LSB (a LSB is the step of a 2u bit, so every
+figure below already carries alpha). Bits 5 to 0 and the units are taken as exact and are the reference of
+the whole scale. Their mismatch is small but not nil: bit 5 (32 cells) is off by about 0.06 LSB at one sigma,
+and the sum of bits 5 to 0 by about 0.08 LSB.
+
+| word | step it corrects | measured against |
+|---|---|---|
+| e_P6, e_N6 | bit 6 (128u) of one side, 64 LSB | bits 5 to 0 of the same side (126u), nominal difference 1 LSB |
+| e_P7, e_N7 | bit 7 (256u) of one side, 128 LSB | bit 6 and bits 5 to 0 of the same side (254u), nominal difference 1 LSB |
+| E1p | decision 1 positive: P's MSBH down and N's MSBL up, 256 LSB | P's bit 7 down and N's bit 7 up, nominal difference 0 |
+| E1n | decision 1 negative: P's MSBL up and N's MSBH down, 256 LSB | P's bit 7 down and N's bit 7 up, nominal difference 0 |
+
+The range shift of x1.5 uses the same MSB halves as decision 1. With p = 1 the shift moves P's MSBL and N's
+MSBH (the capacitors of decision 1 negative) plus bits 4, 3 and the unit, and with p = 0 it moves P's MSBH
+and N's MSBL. So the shift's error is E1n for p = 1 and E1p for p = 0, and the six words cover the eight
+steps that the study of release 4 named (decision 1 and the shift, each of both polarities, and bits 7 and 6
+of each side).
+
+### Measurement
+
+Every calibration conversion is a normal 16-cycle conversion of VINP = VINN (the system holds both near VCM
+while BUSY is high) with three changes:
+
+1. At the fall of cycle 3, where a normal conversion pre-sets the shift, the DAC goes to a configuration A.
+   There is no polarity comparison.
+2. At the fall of cycle 4, where a normal conversion resets the shift, the DAC goes to a configuration B.
+   Bits 5 to 0 and the units are 0 on both sides in every B.
+3. Decisions 1 to 3 are skipped (no CMPCLK in cycles 5 to 7, bits 9 to 6 keep their B values). Decisions 4
+   to 10 run as usual on bits 5 to 0, so the held residue r is resolved to c7 = {BN[5:0], decision 10},
+   0 to 127, and r is about c7 - 63.5 LSB.
+
+The held residue is r = v + (B - A), where v is the sampled input plus the comparator's offset and B - A is
+the top-plate step of the change from A to B. A measurement conversion X of a step has B - A equal to the
+step less its equivalents, and the reference conversion R has A = B = the reset state, so c7(X) - c7(R) is
+the step's difference with v taken out. Both keep each side's top plate within a LSB of where it was sampled,
+so X and R see the same comparator common mode and so the same offset. Levels are bottom-plate levels;
+everything not listed is at the reset state (MSBH 1, MSBL 0, other bits 0, units 0).
+
+| step | A (track, from the fall of cycle 3) | B (from the fall of cycle 4) | sign s |
+|---|---|---|---|
+| P6 | BP[5:0] = 1 | BP[6] = 1 | +1 |
+| N6 | BN[5:0] = 1 | BN[6] = 1 | -1 |
+| P7 | BP[6:0] = 1 | BP[7] = 1 | +1 |
+| N7 | BN[6:0] = 1 | BN[7] = 1 | -1 |
+| D1P | BP[9] = 0, BN[8] = 1, BP[7] = 1 | BN[7] = 1 | +1 |
+| D1N | BP[7] = 1 | BP[8] = 1, BN[9] = 0, BN[7] = 1 | +1 |
+| R | reset state | reset state | |
+
+For an N-side bit the step raises TOPN and so lowers TOPP - TOPN, hence s = -1. For D1P, B - A is
+(w_P9 + w_N8) - (w_P7 + w_N7): the P side moves MSBH up and bit 7 down, the N side MSBL down and bit 7 up.
+D1N is the same with P's MSBL and N's MSBH.
+
+With 0.15 to 0.24 LSB of comparator noise, an average of c7 is pulled towards the nearest code by up to
+0.14 LSB, depending on where v falls within a LSB, whatever the count (H4). So in every second pair, X and R
+both have P's unit set in A and cleared in B, which moves r down by half a LSB. That cancels the first
+harmonic of the pull. The unit's nominal half LSB is subtracted by the difference itself, because X and R
+of one pair carry it alike.
+
+### Sequence and count
+
+A step takes REPEAT pairs, each an X conversion followed by an R conversion, P's unit set in the pairs with
+odd index. The steps run in the order P6, N6, P7, N7, D1P, D1N, because each word uses the ones before it.
+REPEAT is the RTL parameter `CAL_REPEAT` (a power of two, 128 by default), so a calibration takes 12 REPEAT
+conversions, 1536 conversions or 1.536 ms at 1 MS/s.
+
+The accumulator sums c7(X) - c7(R) over a step's pairs, so the step's measured difference is
+d = s acc / REPEAT LSB. At the end of the step its word is written, in 1/64 LSB:
+
+    e_P6 = d(P6) - 1              e_N6 = d(N6) - 1
+    e_P7 = d(P7) - 1 + e_P6       e_N7 = d(N7) - 1 + e_N6
+    E1p  = d(D1P) + e_P7 + e_N7   E1n  = d(D1N) + e_P7 + e_N7
+
+Words are signed, 10 bits in 1/64 LSB (-8 to +7.98 LSB), rounded half up from the accumulator and
+saturated. Typical values are a few tenths of a LSB.
+
+### Arithmetic
+
+The correction of a conversion, in LSB, follows its decisions d1 to d3 (1 = positive) and its polarity p:
+
+    corr = (d1 ? E1p : -E1n) + (d2 ? e_N7 : -e_P7) + (d3 ? e_N6 : -e_P6) + (x1.5 ? (p ? E1n : -E1p) : 0)
+
+and the scaled value becomes G (m + corr), rounded as before to D and to DF. A positive decision 1 takes the
+step of D1P off the residue, so its error is added back; a positive decision 2 or 3 raises the N side's bit.
+With p = 1 and d1 = 0 the shift's term and decision 1's cancel exactly, as the capacitors do. The saturation
+of x1.5 is still detected on c and p before scaling. In x1 the ends remain the arithmetic's own values at
+c = 0 and 1023, now with the words included (H7).
+
+### Control
+
+| event | what happens |
+|---|---|
+| CAL high at a conversion boundary (the rising edge that starts cycle 0), low at the boundary before, not in the first conversion after reset | calibration starts with that conversion; BUSY rises at that edge |
+| CAL rising in mid-conversion | the conversion finishes with its VALID and codes; calibration starts at the next boundary |
+| CAL held high | one calibration; another needs CAL low at a boundary first |
+| calibration running | VALID low; D and DF hold their last values; RANGE is latched at every boundary as usual but not used |
+| last calibration conversion ends | BUSY falls at the boundary that starts the next normal conversion, which is flagged VALID and uses the RANGE latched at its start |
+| RST_N low | calibration stops at once, BUSY 0, every word 0 (nominal weights); CAL held high through the reset starts a new calibration after the first conversion |
+
+CAL must stay high for at least 16 CLK cycles to be seen. The words, the accumulator and the counters are
+clocked only during calibration, through clock gates like the rest of the logic.
+
 ## Reset behaviour
 
 RST_N asserts asynchronously and releases synchronously: a two-flop synchroniser on the rising edge of CLK
