@@ -3,8 +3,9 @@ Design review
 
 Every finding of the plan's design review (R1 to R13), of the second review of the plan (cases 1 to 3), of
 the review of release 1 (F1 to F7), of the review of the revised plan (P1 to P5), of the review of releases 2
-and 3 (G1 to G6) and of the review of the plan for releases 4 to 6 (H1 to H10), with the failing case,
-its severity, what was done and the test or run that answers it. Figures quoted in the status column come
+and 3 (G1 to G6), of the review of the plan for releases 4 to 6 (H1 to H10) and of the review of the
+calibration's design (C1 to C9), with the failing case, its severity, what was done and the test or run that
+answers it. Figures quoted in the status column come
 from the run named in the README's table of results unless the row names another.
 
 .. list-table::
@@ -320,3 +321,96 @@ from the run named in the README's table of results unless the row names another
      - Release 6: a Cp budget for the drawn wiring, checked before G is re-centred.
      - ``cp`` reach on the extracted top (release 6)
      - open (release 6)
+
+Review of the calibration's design
+----------------------------------
+
+One reader, who had no part in it, read the calibration's sequence, count and arithmetic in
+doc/sar_logic.md, the logic, the model and the array before the calibration was built. Nothing of the
+analog design was simulated; the cases come from arithmetic and short scripts over 40 arrays drawn from the
+kit's MIM matching, with the comparator offset stepped over +-4 LSB and the exact mean code of each
+threshold. Every finding changed the design before the logic was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 22 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - status
+   * - C1
+     - Bits 5 to 0 are not an even ruler where the residue lands: with N's bit 5 at 32.1 LSB and bit 4 at
+       15.9 LSB (all else exact) codes 63 and 64 are 1.1 LSB wide, and the words read up to -0.43 LSB
+       (E1p) where they should read 0; over 40 arrays the worst E1p error reaches 0.69 LSB.
+     - serious
+     - Each pair's X and R both set k LSB on bits 4 to 0 of the side not measured in A and clear them in B,
+       k stepping 0 to 31 over the pairs, so each difference averages over 32 codes.
+     - ``model_cal``: calibration on the fixed-seed arrays; the bias figure
+     - open
+   * - C2
+     - The half-LSB dither cancels only the first harmonic of the pull. At 0.18 mV of noise, an offset of
+       -0.125 LSB and a true step of 1.25 LSB the average reads 1.296; E1p is off by up to 0.10 LSB even
+       with an exact ruler.
+     - serious
+     - A switched 0.5u quarter cell is taken out of the P side's 2u termination (C_T unchanged, the N side's
+       stays on VREFN): the pairs step through dither offsets of 0, 1/2, 1/4 and 3/4 LSB.
+     - the bias figure at the quietest corner, offset stepped in quarter LSB
+     - open
+   * - C3
+     - At 128 repeats the noise alone leaves E1p and E1n at 0.08 to 0.10 LSB rms (five differences in the
+       chain) against the 0.05 LSB that the study needed.
+     - serious
+     - CAL_REPEAT = 1024 pairs: 12 288 conversions, 12.3 ms.
+     - ``model_cal`` over 20 arrays a corner
+     - open
+   * - C4
+     - Words in 1/64 LSB rounded half up bias every word up by up to 1/128 LSB, and E1p, a sum of five, by up
+       to +0.039 LSB; the accumulator's width was not stated.
+     - minor
+     - Words in 1/256 LSB, 12 bits; the accumulator is 19 bits at 1024 repeats (stated in doc/sar_logic.md).
+     - ``logic`` with words at their limits
+     - open
+   * - C5
+     - A set at the fall of cycle 3 leaves up to 6e-5 of its kick unsettled on X but not on R: +0.016 and
+       +0.032 LSB on E1p and E1n through the chain, and the MSB halves' unequal drivers would not cancel on
+       transistors.
+     - minor
+     - A is set at the fall of cycle 0, three cycles before sampling ends; the model leaves a kick unsettled
+       only when the DAC moved within a cycle of the end of sampling.
+     - ``model_cal``; ``cal_agreement`` on transistors
+     - open
+   * - C6
+     - BUSY rises at the start of the first X's track: a system that shorts its inputs on BUSY samples its
+       signal in the first conversions, and with +0.1 V there e_P6, e_P7 and E1p come out 0.48 LSB high with
+       nothing flagged.
+     - minor
+     - The datasheet requires the inputs held together from CAL's rise until BUSY falls. No flag: the IP has
+       no status output for it, and a saturated code cannot be told from a large offset in one pair.
+     - none; a datasheet condition
+     - open
+   * - C7
+     - The control rules contradicted each other for CAL held high through reset, and CAL raised again
+       during a calibration was not defined.
+     - minor
+     - CAL's history flop resets to 0 and loads only from the second conversion after reset on; CAL raised
+       again during a calibration is ignored.
+     - ``logic``: CAL through reset, CAL during a calibration
+     - open
+   * - C8
+     - With one repeat only pair 0 runs, so the dithered states never run on transistors; and a noiseless R
+       sits 0.008 LSB from a threshold, so a code-by-code match turns on microvolts.
+     - minor
+     - The transistor run uses two repeats (24 conversions) and a 0.35 mV differential input.
+     - ``cal_agreement`` at tt
+     - open
+   * - C9
+     - "Rounded as before" was undefined: the narrow form of release 4 has no input for a fractional
+       correction.
+     - minor
+     - The arithmetic is written out: 256 x = 128 m2 + corr, scaled by GAIN_Q, rounded half up once for D
+       and once for DF.
+     - ``logic``: D and DF against G (m + corr) with words at their limits, both ranges
+     - open

@@ -291,7 +291,8 @@ SFDR (review of releases 2 and 3, G1). A foreground calibration measures six of 
 bits and the output arithmetic adds the errors back once a conversion. The method is the classic capacitor
 self-calibration (Lee, Hodges and Gray, "A self-calibrating 15 bit CMOS A/D converter", IEEE JSSC 19(6),
 1984): a capacitor is switched one way and the smaller capacitors that nominally equal it the other way, and
-the small residue is resolved by the bits below them.
+the small residue is resolved by the bits below them. The design below is the one revised after its review
+(doc/design_review.rst, C1 to C9).
 
 ### What is calibrated
 
@@ -316,59 +317,75 @@ of each side).
 ### Measurement
 
 Every calibration conversion is a normal 16-cycle conversion of VINP = VINN (the system holds both near VCM
-while BUSY is high) with three changes:
+from CAL's rise until BUSY falls) with three changes:
 
-1. At the fall of cycle 3, where a normal conversion pre-sets the shift, the DAC goes to a configuration A.
-   There is no polarity comparison.
+1. At the fall of cycle 0 the DAC goes to a configuration A, three cycles before sampling ends, so that its
+   kick has long settled (C5). There is no polarity comparison and no pre-set.
 2. At the fall of cycle 4, where a normal conversion resets the shift, the DAC goes to a configuration B.
-   Bits 5 to 0 and the units are 0 on both sides in every B.
+   Bits 5 to 0, the units and the quarter cell are 0 on both sides in every B.
 3. Decisions 1 to 3 are skipped (no CMPCLK in cycles 5 to 7, bits 9 to 6 keep their B values). Decisions 4
    to 10 run as usual on bits 5 to 0, so the held residue r is resolved to c7 = {BN[5:0], decision 10},
    0 to 127, and r is about c7 - 63.5 LSB.
 
 The held residue is r = v + (B - A), where v is the sampled input plus the comparator's offset and B - A is
 the top-plate step of the change from A to B. A measurement conversion X of a step has B - A equal to the
-step less its equivalents, and the reference conversion R has A = B = the reset state, so c7(X) - c7(R) is
-the step's difference with v taken out. Both keep each side's top plate within a LSB of where it was sampled,
+step less its equivalents, and the reference conversion R keeps the reset state, so c7(X) - c7(R) is the
+step's difference with v taken out. Both keep each side's top plate within a LSB of where it was sampled,
 so X and R see the same comparator common mode and so the same offset. Levels are bottom-plate levels;
 everything not listed is at the reset state (MSBH 1, MSBL 0, other bits 0, units 0).
 
-| step | A (track, from the fall of cycle 3) | B (from the fall of cycle 4) | sign s |
-|---|---|---|---|
-| P6 | BP[5:0] = 1 | BP[6] = 1 | +1 |
-| N6 | BN[5:0] = 1 | BN[6] = 1 | -1 |
-| P7 | BP[6:0] = 1 | BP[7] = 1 | +1 |
-| N7 | BN[6:0] = 1 | BN[7] = 1 | -1 |
-| D1P | BP[9] = 0, BN[8] = 1, BP[7] = 1 | BN[7] = 1 | +1 |
-| D1N | BP[7] = 1 | BP[8] = 1, BN[9] = 0, BN[7] = 1 | +1 |
-| R | reset state | reset state | |
+| step | A (from the fall of cycle 0) | B (from the fall of cycle 4) | sign s | ruler side |
+|---|---|---|---|---|
+| P6 | BP[5:0] = 1 | BP[6] = 1 | +1 | N |
+| N6 | BN[5:0] = 1 | BN[6] = 1 | -1 | P |
+| P7 | BP[6:0] = 1 | BP[7] = 1 | +1 | N |
+| N7 | BN[6:0] = 1 | BN[7] = 1 | -1 | P |
+| D1P | BP[9] = 0, BN[8] = 1, BP[7] = 1 | BN[7] = 1 | +1 | N |
+| D1N | BP[7] = 1 | BP[8] = 1, BN[9] = 0, BN[7] = 1 | +1 | N |
+| R | reset state | reset state | | as its step |
 
 For an N-side bit the step raises TOPN and so lowers TOPP - TOPN, hence s = -1. For D1P, B - A is
 (w_P9 + w_N8) - (w_P7 + w_N7): the P side moves MSBH up and bit 7 down, the N side MSBL down and bit 7 up.
 D1N is the same with P's MSBL and N's MSBH.
 
-With 0.15 to 0.24 LSB of comparator noise, an average of c7 is pulled towards the nearest code by up to
-0.14 LSB, depending on where v falls within a LSB, whatever the count (H4). So in every second pair, X and R
-both have P's unit set in A and cleared in B, which moves r down by half a LSB. That cancels the first
-harmonic of the pull. The unit's nominal half LSB is subtracted by the difference itself, because X and R
-of one pair carry it alike.
+Two things bias an average of c7 where the noise is small, and both are taken out by what X and R of a pair
+share in A (set at the fall of cycle 0, cleared in B), so that they cancel in c7(X) - c7(R):
+
+- The pull towards the nearest code. With 0.15 to 0.24 LSB of comparator noise an average of c7 is pulled
+  towards the nearest code by up to 0.14 LSB, depending on where r falls within a LSB, whatever the count
+  (H4). Half of the pairs set the P side's unit (r moves down by half a LSB), which cancels the first
+  harmonic of the pull, and half set the P side's quarter cell (0.5u, a quarter of a LSB, taken out of the
+  2u termination), which cancels the second (C2). The four dither phases are 0, 1/4, 1/2 and 3/4 LSB; the
+  unit's and the quarter cell's actual values cancel within each pair, which is how their nominal values
+  are subtracted.
+- The ruler's uneven code widths. Bits 5 to 0 are not exact, so the codes where r lands can be 1.1 LSB
+  wide or more (C1). Each pair also sets k LSB on bits 4 to 0 of the ruler side, the side not being
+  measured, with k stepping from 0 to 31 over the pairs, so each step's difference averages over 32 codes.
+  The ruler side is N for the P-side bits and for decision 1 (clearing N's bits in B raises r by k) and P
+  for the N-side bits (r falls by k).
+
+The residue stays inside the search's +-63.5 LSB: the offset (about 4 LSB at one sigma), the step (within
+2 LSB), k (0 to 31) and the dither (under 1 LSB) add up to at most about 50 LSB either way.
 
 ### Sequence and count
 
-A step takes REPEAT pairs, each an X conversion followed by an R conversion, P's unit set in the pairs with
-odd index. The steps run in the order P6, N6, P7, N7, D1P, D1N, because each word uses the ones before it.
-REPEAT is the RTL parameter `CAL_REPEAT` (a power of two, 128 by default), so a calibration takes 12 REPEAT
-conversions, 1536 conversions or 1.536 ms at 1 MS/s.
+A step takes REPEAT pairs, each an X conversion followed by an R conversion. The pair's index i sets the
+dither: the unit in pairs with i[0] = 1, the quarter cell with i[1] = 1, and k = i[6:2]. The steps run in the
+order P6, N6, P7, N7, D1P, D1N, because each word uses the ones before it. REPEAT is the RTL parameter
+`CAL_REPEAT_LOG2` (REPEAT = 2^CAL_REPEAT_LOG2, 1024 by default; at least 128 for the whole dither
+pattern), so a calibration takes 12 REPEAT conversions, 12 288 conversions or 12.3 ms at 1 MS/s. At 1024
+the noise leaves each measured difference at about 0.015 LSB rms and E1p and E1n at about 0.035 LSB rms.
 
-The accumulator sums c7(X) - c7(R) over a step's pairs, so the step's measured difference is
-d = s acc / REPEAT LSB. At the end of the step its word is written, in 1/64 LSB:
+The accumulator (CAL_REPEAT_LOG2 + 9 bits, 19 at 1024) sums c7(X) - c7(R) over a step's pairs, so the
+step's measured difference is d = s acc / REPEAT LSB. At the end of the step its word is written, in 1/256
+LSB, rounded half up from the accumulator once:
 
     e_P6 = d(P6) - 1              e_N6 = d(N6) - 1
     e_P7 = d(P7) - 1 + e_P6       e_N7 = d(N7) - 1 + e_N6
     E1p  = d(D1P) + e_P7 + e_N7   E1n  = d(D1N) + e_P7 + e_N7
 
-Words are signed, 10 bits in 1/64 LSB (-8 to +7.98 LSB), rounded half up from the accumulator and
-saturated. Typical values are a few tenths of a LSB.
+Words are signed, 12 bits in 1/256 LSB (-8 to +7.996 LSB), and saturate. Typical values are a few tenths of
+a LSB.
 
 ### Arithmetic
 
@@ -376,25 +393,36 @@ The correction of a conversion, in LSB, follows its decisions d1 to d3 (1 = posi
 
     corr = (d1 ? E1p : -E1n) + (d2 ? e_N7 : -e_P7) + (d3 ? e_N6 : -e_P6) + (x1.5 ? (p ? E1n : -E1p) : 0)
 
-and the scaled value becomes G (m + corr), rounded as before to D and to DF. A positive decision 1 takes the
-step of D1P off the residue, so its error is added back; a positive decision 2 or 3 raises the N side's bit.
-With p = 1 and d1 = 0 the shift's term and decision 1's cancel exactly, as the capacitors do. The saturation
-of x1.5 is still detected on c and p before scaling. In x1 the ends remain the arithmetic's own values at
-c = 0 and 1023, now with the words included (H7).
+A positive decision 1 takes the step of D1P off the residue, so its error is added back; a positive decision
+2 or 3 raises the N side's bit. With p = 1 and d1 = 0 the shift's term and decision 1's cancel exactly, as
+the capacitors do. The output is then
+
+    x256 = 128 m2 + corr (in 1/256 LSB),  scaled = GAIN_Q x256
+    D  = 768 + floor((scaled + 2^22) / 2^23)
+    DF = 1536 + floor((scaled + 2^21) / 2^22)
+
+which is D = 768 + floor(G x + 1/2) and DF = 1536 + floor(2 G x + 1/2) with x = m + corr, rounded once
+each. With the words at zero it gives exactly release 4's codes. The saturation of x1.5 is still detected on
+c and p before scaling, and D and DF are clipped as before. In x1 the ends remain the arithmetic's own
+values at c = 0 and 1023, now with the words included, and the shift's term is left out (H7).
 
 ### Control
 
 | event | what happens |
 |---|---|
-| CAL high at a conversion boundary (the rising edge that starts cycle 0), low at the boundary before, not in the first conversion after reset | calibration starts with that conversion; BUSY rises at that edge |
+| CAL high at a conversion boundary (the rising edge that starts cycle 0) and low at the boundary before, from the second conversion after reset on | calibration starts with that conversion; BUSY rises at that edge |
 | CAL rising in mid-conversion | the conversion finishes with its VALID and codes; calibration starts at the next boundary |
 | CAL held high | one calibration; another needs CAL low at a boundary first |
+| CAL held high through RST_N | its history flop is 0 after reset and loads from the second conversion on, so one calibration starts there |
+| CAL low and high again during a calibration | ignored |
 | calibration running | VALID low; D and DF hold their last values; RANGE is latched at every boundary as usual but not used |
 | last calibration conversion ends | BUSY falls at the boundary that starts the next normal conversion, which is flagged VALID and uses the RANGE latched at its start |
-| RST_N low | calibration stops at once, BUSY 0, every word 0 (nominal weights); CAL held high through the reset starts a new calibration after the first conversion |
+| RST_N low | calibration stops at once, BUSY 0, every word 0 (nominal weights) |
 
-CAL must stay high for at least 16 CLK cycles to be seen. The words, the accumulator and the counters are
-clocked only during calibration, through clock gates like the rest of the logic.
+CAL must stay high for at least 16 CLK cycles to be seen, and the inputs must be held together from CAL's
+rise: the first X is sampled in the first conversion of BUSY (C6). The words, the accumulator and the
+counters are clocked only during calibration, through clock gates like the rest of the logic; each word's
+gate opens once, at the end of its own step.
 
 ## Reset behaviour
 
