@@ -8,14 +8,15 @@ module logic_power_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic cmpp = 1'b0;
-    wire smp, cmpclk, dpu, dnu, valid;
+    wire smp, cmpclk, dpu, dpq, dnu, valid, busy;
     wire [9:0] dp, dn;
     wire [10:0] d;
     wire [11:0] df;
 
     outsar_sar dut (
-        .CLK(clk), .RST_N(rst_n), .COMP_EN(1'b1), .CMPP(cmpp), .CMPN(~cmpp),
-        .SMP(smp), .CMPCLK(cmpclk), .DP(dp), .DPU(dpu), .DN(dn), .DNU(dnu), .D(d), .DF(df), .VALID(valid)
+        .CLK(clk), .RST_N(rst_n), .COMP_EN(1'b1), .CAL(1'b0), .CMPP(cmpp), .CMPN(~cmpp),
+        .SMP(smp), .CMPCLK(cmpclk), .DP(dp), .DPU(dpu), .DPQ(dpq), .DN(dn), .DNU(dnu), .D(d), .DF(df), .VALID(valid),
+        .BUSY(busy)
     );
 
     always #(PERIOD_NS / 2) clk = ~clk;

@@ -23,13 +23,14 @@ foreach side {P N} {
         lappend lines $side$bit
     }
 }
-set array_old "XDAC TOPP TOPN BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VREFN BPU BNU"
+lappend lines PQ
+set array_old "XDAC TOPP TOPN BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VREFN BPU BNU\n+ BPQ BNQ"
 set array_new ""
 foreach line $lines {
     append array_new "VW$line W$line B$line DC 0 AC 0\n"
 }
 append array_new "XDAC TOPP TOPN [join [lmap line [lrange $lines 0 9] {string cat W $line}]]"
-append array_new " [join [lmap line [lrange $lines 11 20] {string cat W $line}]] VREFN WPU WNU"
+append array_new " [join [lmap line [lrange $lines 11 20] {string cat W $line}]] VREFN WPU WNU\n+ WPQ BNQ"
 set runs {}
 foreach line [string tolower $lines] {
     lappend runs "alter @v.xadc.vw$line\[acmag\] = 1" "ac lin 1 1meg 1meg" "let wp = real(v(xadc.topp))" \

@@ -10,8 +10,10 @@ VCLK clk 0 0
 VRST rst_n 0 0
 VINP vinp 0 {vcm}
 VINN vinn 0 {vcm}
-XADC vinp vinn vrefp vrefn clk rst_n vdd d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ df11 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0 valid vdd 0 outsar_adc
+XADC vinp vinn vrefp vrefn clk rst_n vdd cal d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ df11 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0 valid busy vdd 0 outsar_adc
+* no calibration
+VCAL cal 0 0
 IACP 0 xadc.topp DC 0 AC 0
 .control
 set num_threads=1

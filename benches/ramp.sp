@@ -17,8 +17,10 @@ BINN srcn 0 V = {vcm} - 0.5*v(vd)
 * source resistance
 RSP srcp vinp 100
 RSN srcn vinn 100
-XADC vinp vinn vrefp vrefn clk rst_n vdd d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+ df11 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0 valid vdd 0 outsar_adc
+XADC vinp vinn vrefp vrefn clk rst_n vdd cal d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ df11 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0 valid busy vdd 0 outsar_adc
+* no calibration
+VCAL cal 0 0
 VVDD nvdd 0 {vdd}
 
 .tran 0.2n {t0+RAMP_SLOTS*tc+450n}

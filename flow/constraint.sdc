@@ -139,14 +139,14 @@ foreach register_clock [all_registers -edge_triggered -clock_pins] {
 }
 
 # drivers and loads
-set data_inputs [get_ports {RST_N COMP_EN CMPP CMPN}]
-set dac_outputs [get_ports {DP[*] DPU DN[*] DNU}]
-set code_outputs [get_ports {D[*] DF[*] VALID}]
+set data_inputs [get_ports {RST_N COMP_EN CAL CMPP CMPN}]
+set dac_outputs [get_ports {DP[*] DPU DPQ DN[*] DNU}]
+set code_outputs [get_ports {D[*] DF[*] VALID BUSY}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports CLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 # The DAC words, SMP and CMPCLK each drive one outsar_buf in the top, the stand-in for their output cell,
 # and its power is in the analog share. Loading them with the DAC drivers' gates would count that power
-# twice, so every output gets the stand-in's input alone (D, DF and VALID leave the top directly and get
+# twice, so every output gets the stand-in's input alone (D, DF, VALID and BUSY leave the top directly and get
 # the same). 1.60 fF is the charge over 1.8 V that a 0.1 ns step draws into its first inverter (W 0.42 and
 # 0.84 um, L 0.15 um), both edges alike, in ngspice at tt and 27 C.
 set buffer_input 0.0016
@@ -166,8 +166,8 @@ set_input_delay -clock CLK -reference_pin [get_ports CMPCLK] -max $cmp_most [get
 set_input_delay -clock CLK -reference_pin [get_ports CMPCLK] -min $cmp_least [get_ports {CMPP CMPN}]
 
 # other inputs
-set_input_delay -clock CLK -max [expr {0.2 * $clk_period}] [get_ports {RST_N COMP_EN}]
-set_input_delay -clock CLK -min 0 [get_ports {RST_N COMP_EN}]
+set_input_delay -clock CLK -max [expr {0.2 * $clk_period}] [get_ports {RST_N COMP_EN CAL}]
+set_input_delay -clock CLK -min 0 [get_ports {RST_N COMP_EN CAL}]
 
 # RST_N asserts asynchronously and its release reaches the flops only through the two-flop synchroniser
 # (rst_n = sync & RST_N stays low until the synchroniser rises), so its own hold and removal checks are false.

@@ -3,7 +3,9 @@
 // when it falls. Every later bottom-plate step moves a top plate by its bit's weight times Vref, and the
 // comparator decides on the difference plus its offset and Gaussian noise, with parameters from the model bench.
 `timescale 1ns/1ps
-module outsar_adc_model (
+module outsar_adc_model #(
+    parameter int CAL_REPEAT_LOG2 = 7
+) (
     input  real         VINP,
     input  real         VINN,
     input  real         VREFP,
@@ -11,11 +13,13 @@ module outsar_adc_model (
     input  logic        CLK,
     input  logic        RST_N,
     input  logic        RANGE,
+    input  logic        CAL,
     output logic        SMP,
     output logic        CMPCLK,
     output logic [10:0] D,
     output logic [11:0] DF,
-    output logic        VALID
+    output logic        VALID,
+    output logic        BUSY
 );
 
     localparam int  SWITCH_POINTS = 16;
@@ -25,11 +29,12 @@ module outsar_adc_model (
     // the shared logic
     logic       cmpp;
     logic [9:0] dp, dn;
-    logic       dpu, dnu;
+    logic       dpu, dnu, dpq;
 
-    outsar_sar sar (
-        .CLK(CLK), .RST_N(RST_N), .COMP_EN(RANGE), .CMPP(cmpp), .CMPN(!cmpp),
-        .SMP(SMP), .CMPCLK(CMPCLK), .DP(dp), .DPU(dpu), .DN(dn), .DNU(dnu), .D(D), .DF(DF), .VALID(VALID)
+    outsar_sar #(.CAL_REPEAT_LOG2(CAL_REPEAT_LOG2)) sar (
+        .CLK(CLK), .RST_N(RST_N), .COMP_EN(RANGE), .CAL(CAL), .CMPP(cmpp), .CMPN(!cmpp),
+        .SMP(SMP), .CMPCLK(CMPCLK), .DP(dp), .DPU(dpu), .DPQ(dpq), .DN(dn), .DNU(dnu), .D(D), .DF(DF), .VALID(VALID),
+        .BUSY(BUSY)
     );
 
     // bottom-plate levels: the drivers invert
@@ -37,11 +42,13 @@ module outsar_adc_model (
     wire [9:0] bn  = ~dn;
     wire       bpu = ~dpu;
     wire       bnu = ~dnu;
+    wire       bpq = ~dpq;
 
     // parameters: bit weights (top-plate step over bottom-plate step), comparator, switch
     real weight_p [10];
     real weight_n [10];
     real weight_pu, weight_nu;
+    real weight_pq;             // the P side's quarter cell, half a unit
     real c_top;                 // top-plate capacitance a side, for kT/C
     real temp_c;
     real noise_rms;             // comparator input noise
@@ -61,6 +68,7 @@ module outsar_adc_model (
         end
         weight_pu     = alpha / 1024.0;
         weight_nu     = alpha / 1024.0;
+        weight_pq     = alpha / 2048.0;
         c_top         = 0.0;
         temp_c        = 27.0;
         noise_rms     = 0.0;
@@ -71,7 +79,7 @@ module outsar_adc_model (
     endtask
 
     // Parameter file (+outsar_params=FILE), one "name value" a line. Weights are weight_p0 to weight_p9 and
-    // weight_pu (the same for n), and switch points come as switch_vin and switch_err pairs, vin rising.
+    // weight_pu (the same for n) and weight_pq, and switch points come as switch_vin and switch_err pairs, vin rising.
     task automatic load(input string path);
         int    fd, count, bit_index;
         string name;
@@ -90,6 +98,7 @@ module outsar_adc_model (
             else if (name == "seed")          seed = (value >= 1.0) ? int'(value) : 1;
             else if (name == "weight_pu")     weight_pu = value;
             else if (name == "weight_nu")     weight_nu = value;
+            else if (name == "weight_pq")     weight_pq = value;
             else if (name == "switch_vin")    vin = value;
             else if (name == "switch_err") begin
                 if (switch_count == SWITCH_POINTS) $fatal(1, "outsar_adc_model: too many switch points");
@@ -139,41 +148,52 @@ module outsar_adc_model (
         return switch_err[switch_count - 1];
     endfunction
 
-    // DAC of one side (0 = P, 1 = N): the top-plate step of a bottom-plate word, in units of Vref
-    function automatic real dac(input bit side, input logic [9:0] bits, input logic unit);
-        real sum = (side ? weight_nu : weight_pu) * unit;
+    // DAC of one side (0 = P, 1 = N): the top-plate step of a bottom-plate word, in units of Vref. Only the
+    // P side's quarter cell switches.
+    function automatic real dac(input bit side, input logic [9:0] bits, input logic unit, input logic quarter);
+        real sum = (side ? weight_nu : weight_pu) * unit + (side ? 0.0 : weight_pq * quarter);
         for (int i = 0; i < 10; i++)
             sum += (side ? weight_n[i] : weight_p[i]) * bits[i];
         return sum;
     endfunction
 
-    // sampling: the held top plates and the bottom plates they were sampled against
+    // Sampling: the held top plates and the bottom plates they were sampled against. The pre-set's kick is
+    // left partly unsettled only when the DAC moved within the last cycle before sampling; the calibration's
+    // configurations are set three cycles earlier and have settled.
+    localparam real T_SETTLED = 62.5;
+
+    realtime dac_moved = 0.0;
+
+    always @(bp or bn or bpu or bnu or bpq) dac_moved = $realtime;
+
     real        held_p, held_n;
     logic [9:0] bp_s, bn_s;
-    logic       bpu_s, bnu_s;
+    logic       bpu_s, bnu_s, bpq_s;
 
     always @(negedge SMP) begin
-        real kick, ktc;
+        real kick, ktc, unsettled;
         bp_s  = bp;
         bn_s  = bn;
         bpu_s = bpu;
         bnu_s = bnu;
-        kick  = (VREFP - VREFN) * (dac(1'b0, bp, bpu) - dac(1'b0, 10'b10_0000_0000, 1'b0));
+        bpq_s = bpq;
+        unsettled = ($realtime - dac_moved < T_SETTLED) ? residue_ratio : 0.0;
+        kick  = (VREFP - VREFN) * (dac(1'b0, bp, bpu, bpq) - dac(1'b0, 10'b10_0000_0000, 1'b0, 1'b0));
         ktc   = (c_top > 0.0) ? $sqrt(K_BOLTZMANN * (temp_c + 273.15) / c_top) : 0.0;
-        held_p = VINP + switch_error(VINP) + residue_ratio * kick + ktc * gauss();
-        kick  = (VREFP - VREFN) * (dac(1'b1, bn, bnu) - dac(1'b1, 10'b10_0000_0000, 1'b0));
-        held_n = VINN + switch_error(VINN) + residue_ratio * kick + ktc * gauss();
+        held_p = VINP + switch_error(VINP) + unsettled * kick + ktc * gauss();
+        kick  = (VREFP - VREFN) * (dac(1'b1, bn, bnu, 1'b0) - dac(1'b1, 10'b10_0000_0000, 1'b0, 1'b0));
+        held_n = VINN + switch_error(VINN) + unsettled * kick + ktc * gauss();
     end
 
     // top plates: the inputs while tracking, the held values moved by the DAC while holding
     function automatic real top_p();
         if (SMP) return VINP;
-        return held_p + (VREFP - VREFN) * (dac(1'b0, bp, bpu) - dac(1'b0, bp_s, bpu_s));
+        return held_p + (VREFP - VREFN) * (dac(1'b0, bp, bpu, bpq) - dac(1'b0, bp_s, bpu_s, bpq_s));
     endfunction
 
     function automatic real top_n();
         if (SMP) return VINN;
-        return held_n + (VREFP - VREFN) * (dac(1'b1, bn, bnu) - dac(1'b1, bn_s, bnu_s));
+        return held_n + (VREFP - VREFN) * (dac(1'b1, bn, bnu, 1'b0) - dac(1'b1, bn_s, bnu_s, 1'b0));
     endfunction
 
     // comparator with its output latch: decides after CMPCLK rises and holds until the next

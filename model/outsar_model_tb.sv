@@ -1,7 +1,9 @@
 // Model bench driver: converts a list of static inputs or a coherent sine and writes one code a line (D, and DF
-// with +fine).
+// with +fine), optionally after a foreground calibration (+calibrate=1).
 `timescale 1ns/1ps
-module outsar_model_tb;
+module outsar_model_tb #(
+    parameter int CAL_REPEAT_LOG2 = 7
+);
 
     localparam real T_CLK = 62.5;
     localparam real PI    = 3.141592653589793;
@@ -10,21 +12,22 @@ module outsar_model_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic range_x15 = 1'b1;
-    logic smp, cmpclk, valid;
+    logic cal = 1'b0;
+    logic smp, cmpclk, valid, busy;
     logic [10:0] d;
     logic [11:0] df;
 
-    outsar_adc_model adc (
+    outsar_adc_model #(.CAL_REPEAT_LOG2(CAL_REPEAT_LOG2)) adc (
         .VINP(vinp), .VINN(vinn), .VREFP(vrefp), .VREFN(vrefn),
-        .CLK(clk), .RST_N(rst_n), .RANGE(range_x15),
-        .SMP(smp), .CMPCLK(cmpclk), .D(d), .DF(df), .VALID(valid)
+        .CLK(clk), .RST_N(rst_n), .RANGE(range_x15), .CAL(cal),
+        .SMP(smp), .CMPCLK(cmpclk), .D(d), .DF(df), .VALID(valid), .BUSY(busy)
     );
 
     always #(T_CLK / 2) clk = !clk;
 
     // settings
-    string mode, inputs_path, codes_path, fine_path;
-    int    samples, cycles, range_pin, out, fine, count;
+    string mode, inputs_path, codes_path, fine_path, words_path, cal_codes_path;
+    int    samples, cycles, range_pin, out, fine, count, calibrate, cal_codes;
     real   amplitude, frequency, vd;
     real   inputs [$];
 
@@ -37,6 +40,14 @@ module outsar_model_tb;
         if (!$value$plusargs("range=%d", range_pin)) range_pin = 1;
         range_x15 = (range_pin != 0);
         vd = 0.0;
+        if (!$value$plusargs("calibrate=%d", calibrate)) calibrate = 0;
+        cal = (calibrate != 0);
+        cal_codes = 0;
+        if (cal && $value$plusargs("cal_codes=%s", cal_codes_path)) begin
+            cal_codes = $fopen(cal_codes_path, "w");
+            if (cal_codes == 0) $fatal(1, "tb: cannot write %s", cal_codes_path);
+        end
+        if (cal && !$value$plusargs("words=%s", words_path)) $fatal(1, "tb: +calibrate needs +words");
 
         if (mode == "static") begin
             int fd;
@@ -78,11 +89,31 @@ module outsar_model_tb;
         vinn = vcm - vd / 2.0;
     end
 
-    // sine: the input follows the sine at every clock edge
+    // sine: the input follows the sine at every clock edge, and rests at zero during a calibration
     always @(clk) if (mode == "sine") begin
-        vd = amplitude * $sin(2.0 * PI * frequency * $realtime);
+        vd = cal ? 0.0 : amplitude * $sin(2.0 * PI * frequency * $realtime);
         vinp = vcm + vd / 2.0;
         vinn = vcm - vd / 2.0;
+    end
+
+    // Calibration: CAL is high from reset, so one calibration starts after the first conversion. Each
+    // calibration conversion's code c7 and, once BUSY falls, the six words (in LSB) are written out.
+    always @(posedge adc.sar.clk_cal)
+        if (cal_codes != 0) $fdisplay(cal_codes, "%0d", adc.sar.copy_c[6:0]);
+
+    always @(negedge busy) if (cal) begin
+        int fd;
+        cal = 1'b0;
+        if (cal_codes != 0) $fclose(cal_codes);
+        fd = $fopen(words_path, "w");
+        if (fd == 0) $fatal(1, "tb: cannot write %s", words_path);
+        $fdisplay(fd, "e_p6 %.6f", adc.sar.e_p6 / 256.0);
+        $fdisplay(fd, "e_n6 %.6f", adc.sar.e_n6 / 256.0);
+        $fdisplay(fd, "e_p7 %.6f", adc.sar.e_p7 / 256.0);
+        $fdisplay(fd, "e_n7 %.6f", adc.sar.e_n7 / 256.0);
+        $fdisplay(fd, "e1p %.6f", adc.sar.e1p / 256.0);
+        $fdisplay(fd, "e1n %.6f", adc.sar.e1n / 256.0);
+        $fclose(fd);
     end
 
     // codes

@@ -3,12 +3,17 @@
 // the shift is the MSB half and more, on the side a polarity comparison picks; in x1 it is the P side's unit.
 // D and DF are the raw code scaled by the fixed digital gain G, rounded to a LSB and to half a LSB. Apart from
 // the cycle counter, every register group is clocked through a gate only in the cycles where one of its
-// bits can change.
+// bits can change. CAL starts a foreground calibration: for each of six large steps, conversions of a held
+// zero input measure the step against the smaller capacitors that nominally equal it, and the errors are
+// added in the output arithmetic.
 `timescale 1ns/1ps
-module outsar_sar (
+module outsar_sar #(
+    parameter int CAL_REPEAT_LOG2 = 10
+) (
     input  logic        CLK,
     input  logic        RST_N,
     input  logic        COMP_EN,
+    input  logic        CAL,
     input  logic        CMPP,
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic        CMPN,
@@ -17,11 +22,13 @@ module outsar_sar (
     output logic        CMPCLK,
     output logic [9:0]  DP,
     output logic        DPU,
+    output logic        DPQ,
     output logic [9:0]  DN,
     output logic        DNU,
     output logic [10:0] D,
     output logic [11:0] DF,
-    output logic        VALID
+    output logic        VALID,
+    output logic        BUSY
 );
 
     // Digital gain G = C_B / (C_T + Cp) in Q1.15, where C_B = 1024 units is the array less the shift unit.
@@ -29,7 +36,6 @@ module outsar_sar (
     // values over the corners and crossings (0.99001 to 0.99297).
     localparam int GAIN_FRAC = 15;
     localparam int GAIN_Q    = 32489;
-    localparam int GAIN_C    = (1 << GAIN_FRAC) - GAIN_Q;
 
     // Range shift in half LSBs: MSB half (512), bits 4 and 3 (48) and the unit (1). It is odd on purpose,
     // so that no threshold sits at zero and the doubled codes of G < 1 stay away from mid-scale. In x1 the
@@ -73,40 +79,98 @@ module outsar_sar (
         for (int n = 0; n < 16; n++)
             at[n] = (k == gray(4'(n)));
 
-    // SMP, VALID, range (rising edge, cycles 3, 14 and 15)
+    // SMP, VALID, range and calibration request (rising edge, cycles 3, 14 and 15). busy is high for the
+    // whole of every calibration conversion. cal_count is the calibration's conversion count, which wraps
+    // to 0 in the last one, so busy falls at the boundary that follows it.
+    localparam int CAL_COUNT_BITS = CAL_REPEAT_LOG2 + 4;
+
     logic first;
     logic comp;
     logic smp_q, valid_q;
+    logic cal_seen, busy;
     logic clk_sequence;
+    logic [CAL_COUNT_BITS-1:0] cal_count;
+
+    wire cal_start = CAL && !cal_seen && !first;
 
     outsar_clock_gate gate_sequence (.CLK(CLK), .EN(at[3] || at[14] || at[15]), .GCLK(clk_sequence));
 
     always_ff @(posedge clk_sequence or negedge rst_n)
         if (!rst_n) begin
-            smp_q   <= 1'b0;
-            valid_q <= 1'b0;
-            first   <= 1'b1;
-            comp    <= 1'b1;
+            smp_q    <= 1'b0;
+            valid_q  <= 1'b0;
+            first    <= 1'b1;
+            comp     <= 1'b1;
+            cal_seen <= 1'b0;
+            busy     <= 1'b0;
         end else begin
             smp_q   <= at[15];
-            valid_q <= at[14] && !first;
+            valid_q <= at[14] && !first && !busy;
             if (at[14]) first <= 1'b0;
-            if (at[15]) comp <= COMP_EN;
+            if (at[15]) begin
+                comp     <= COMP_EN;
+                cal_seen <= CAL && !first;
+                busy     <= busy ? (cal_count != '0) : cal_start;
+            end
         end
 
-    // comparator enable (falling edge, cycles 2, 3, 4 and 14)
+    // comparator enable (falling edge, cycles 2, 3, 4, 14 and in calibration 7). A calibration conversion
+    // makes no polarity comparison and skips decisions 1 to 3.
     logic cmp_en;
     logic clk_cmp_en;
 
-    outsar_clock_gate gate_cmp_en (.CLK(CLK), .EN(at[2] || at[3] || at[4] || at[14]),
+    outsar_clock_gate gate_cmp_en (.CLK(CLK), .EN(at[2] || at[3] || at[4] || at[14] || busy && at[7]),
                                    .GCLK(clk_cmp_en));
 
     always_ff @(negedge clk_cmp_en or negedge rst_n)
         if (!rst_n) cmp_en <= 1'b0;
-        else        cmp_en <= at[4] || at[2] && comp;
+        else        cmp_en <= !busy && (at[4] || at[2] && comp) || at[7];
+
+    // Calibration conversion in progress: its step (P6, N6, P7, N7, D1P, D1N), whether it is the step's
+    // measurement X or the reference R, and its pair within the step. The pair's index sets the dither: the
+    // P side's unit (half a LSB) and quarter cell, and k LSB on bits 4 to 0 of the side not measured, so
+    // that the low bits' code widths average out over 32 codes.
+    localparam int CAL_STEPS = 6;
+
+    wire [2:0] cal_step     = cal_count[CAL_COUNT_BITS-1 -: 3];
+    wire       cal_ref      = cal_count[0];
+    wire [6:0] cal_pair     = 7'(cal_count[CAL_REPEAT_LOG2:1]);
+    wire       cal_step_end = cal_ref && (cal_count[CAL_REPEAT_LOG2:1] == '1);
+    wire       cal_unit     = cal_pair[0];
+    wire       cal_quarter  = cal_pair[1];
+    wire [4:0] cal_ruler    = cal_pair[6:2];
+
+    // Configurations A (track, from the fall of cycle 0) and B (after sampling, from the fall of cycle 4),
+    // bottom-plate levels. R keeps the reset state apart from the dither, so X - R is B - A of X alone.
+    function automatic logic [9:0] cal_config(input logic [2:0] step, input logic reference, input logic side_n,
+                                              input logic after, input logic [4:0] ruler);
+        logic [9:0] word = DAC_RST;
+        logic       ruler_side_n = !(step == 3'd1 || step == 3'd3);
+        if (!reference)
+            case (step)
+                3'd0: if (!side_n) word = after ? DAC_RST | 10'h040 : DAC_RST | 10'h03f;
+                3'd1: if (side_n)  word = after ? DAC_RST | 10'h040 : DAC_RST | 10'h03f;
+                3'd2: if (!side_n) word = after ? DAC_RST | 10'h080 : DAC_RST | 10'h07f;
+                3'd3: if (side_n)  word = after ? DAC_RST | 10'h080 : DAC_RST | 10'h07f;
+                3'd4: if (!side_n) word = after ? DAC_RST : 10'b00_1000_0000;
+                      else         word = after ? 10'b10_1000_0000 : 10'b11_0000_0000;
+                3'd5: if (!side_n) word = after ? 10'b11_0000_0000 : 10'b10_1000_0000;
+                      else         word = after ? 10'b00_1000_0000 : DAC_RST;
+                default: ;
+            endcase
+        if (!after && side_n == ruler_side_n)
+            word[4:0] = ruler;
+        return word;
+    endfunction
+
+    wire       cal_set   = busy && (at[0] || at[4]);
+    wire       preset_on = comp && !busy;
+    wire [9:0] cal_bp   = cal_config(cal_step, cal_ref, 1'b0, at[4], cal_ruler);
+    wire [9:0] cal_bn   = cal_config(cal_step, cal_ref, 1'b1, at[4], cal_ruler);
 
     // DAC words (falling edge). Each group is clocked at its pre-set, its reset after sampling, its decision
-    // and the reset in cycle 15, so that its next value needs no hold term.
+    // and the reset in cycle 15, so that its next value needs no hold term. A calibration conversion loads A
+    // in cycle 0 and B in cycle 4 instead of the pre-set and its reset, and skips decisions 1 to 3.
     logic [9:8] bp_msb, bn_msb;
     logic [7:0] bp_low, bn_low;
     logic       bpu, bnu;
@@ -127,13 +191,16 @@ module outsar_sar (
     assign bn_msb = bn_msb_q ^ MSB_FLIP;
 
     outsar_clock_gate gate_msb (.CLK(CLK),
-                                .EN(comp && (at[3] || at[4]) || at[5] || at[15]),
+                                .EN(preset_on && (at[3] || at[4]) || cal_set || at[5] && !busy || at[15]),
                                 .GCLK(clk_msb));
 
     always_ff @(negedge clk_msb or negedge rst_n)
         if (!rst_n) begin
             bp_msb_q <= DAC_RST[9:8] ^ MSB_FLIP;
             bn_msb_q <= DAC_RST[9:8] ^ MSB_FLIP;
+        end else if (cal_set) begin
+            bp_msb_q <= cal_bp[9:8] ^ MSB_FLIP;
+            bn_msb_q <= cal_bn[9:8] ^ MSB_FLIP;
         end else if (at[3]) begin
             bp_msb_q <= {2{CMPP}} ^ MSB_FLIP;
             bn_msb_q <= {2{!CMPP}} ^ MSB_FLIP;
@@ -150,18 +217,23 @@ module outsar_sar (
     for (genvar i = 0; i < 8; i++) begin : bit_pair
         localparam int DECISION = 13 - i;
         localparam bit PRESET   = (i == 4) || (i == 3);
+        localparam bit SKIPPED  = (i >= 6);
 
         logic gclk;
         logic bp_q, bn_q;
 
         outsar_clock_gate gate (.CLK(CLK),
-                                .EN(at[DECISION] || at[15] || PRESET && comp && (at[3] || at[4])),
+                                .EN(at[DECISION] && !(SKIPPED && busy) || at[15]
+                                    || PRESET && preset_on && (at[3] || at[4]) || cal_set),
                                 .GCLK(gclk));
 
         always_ff @(negedge gclk or negedge rst_n)
             if (!rst_n) begin
                 bp_q <= 1'b0;
                 bn_q <= 1'b0;
+            end else if (cal_set) begin
+                bp_q <= cal_bp[i];
+                bn_q <= cal_bn[i];
             end else if (PRESET && at[3]) begin
                 bp_q <= CMPP;
                 bn_q <= !CMPP;
@@ -177,16 +249,24 @@ module outsar_sar (
         assign bn_low[i] = bn_q;
     end
 
-    // Units and polarity: pre-set and reset after sampling. In x1 the P side's unit alone is pre-set, in
-    // x1.5 the unit of the side the polarity picks.
+    // Units, quarter cell and polarity: pre-set and reset after sampling. In x1 the P side's unit alone is
+    // pre-set, in x1.5 the unit of the side the polarity picks. In calibration the P side's unit and
+    // quarter cell are the dither, set from cycle 0 in some pairs.
     logic clk_unit;
+    logic bpq;
 
-    outsar_clock_gate gate_unit (.CLK(CLK), .EN(at[3] || at[4]), .GCLK(clk_unit));
+    outsar_clock_gate gate_unit (.CLK(CLK), .EN(!busy && at[3] || at[4] || busy && at[0]), .GCLK(clk_unit));
 
     always_ff @(negedge clk_unit or negedge rst_n)
         if (!rst_n) begin
             bpu <= 1'b0;
             bnu <= 1'b0;
+            bpq <= 1'b0;
+            p   <= 1'b0;
+        end else if (busy) begin
+            bpu <= at[0] && cal_unit;
+            bnu <= 1'b0;
+            bpq <= at[0] && cal_quarter;
             p   <= 1'b0;
         end else if (at[3]) begin
             bpu <= !comp || CMPP;
@@ -217,52 +297,117 @@ module outsar_sar (
             copy_comp <= comp;
         end
 
-    // Output code: D = 768 + G m2 / 2 and DF = 1536 + G m2, rounded half up. m2 is the middle of the held
-    // input's bin in half LSBs, 2 (c - middle). With G = 1 - GAIN_C / 2^15 each code is c plus a constant
-    // plus a rounding term under 16, and both rounding terms are shifts of the top six bits of one unsigned
-    // difference, scaled = bias - GAIN_C c. We keep the sums this narrow and unsigned because the glitches
-    // of the full signed product were the largest share of the logic's power.
-    localparam int MIDDLE_P   = (1023 - SHIFT2) / 2;
-    localparam int MIDDLE_N   = (1023 + SHIFT2) / 2;
-    localparam int MIDDLE_X1  = (1023 - SHIFT2_X1) / 2;
-    localparam int ROUND_BIAS = 29;
+    // Calibration: accumulator, counters and words (rising edge that starts cycle 15 of every calibration
+    // conversion). The accumulator sums c7(X) - c7(R) over a step's pairs; c7 = {BN[5:0], decision 10} is
+    // in the copy register. At the step's last R conversion its word is written, in 1/256 LSB, signed.
+    localparam int WORD_FRAC = 8;
+    localparam int WORD_BITS = 12;
+    localparam int ACC_BITS  = CAL_REPEAT_LOG2 + 9;
 
-    // ROUND_BIAS is 1 modulo 4, and large enough that q stays above 0 and below 2^6 over the x1.5 range
-    if (2**13 * ROUND_BIAS < GAIN_C * (1023 - MIDDLE_P) ||
-        2**13 * (ROUND_BIAS + 1) + GAIN_C * MIDDLE_N >= 2**19) begin : gain_range
-        $error("GAIN_C %0d is out of the range of the output arithmetic", GAIN_C);
-    end
+    typedef logic signed [WORD_BITS-1:0] word_t;
 
-    function automatic logic [18:0] bias(input int middle);
-        return 19'(2**13 * (ROUND_BIAS + 1) + GAIN_C * middle);
-    endfunction
+    logic signed [ACC_BITS-1:0] acc;
+    logic                       clk_cal;
+    word_t                      e_p6, e_n6, e_p7, e_n7, e1p, e1n;
 
-    function automatic logic [13:0] offset(input int code, input int shift);
-        return 14'(code - (ROUND_BIAS - 1) / shift);
-    endfunction
+    wire signed [ACC_BITS-1:0] c7      = ACC_BITS'(copy_c[6:0]);
+    wire signed [ACC_BITS-1:0] acc_new = cal_ref ? acc - c7 : acc + c7;
 
-    logic [18:0] scaled_bias;
-    logic [13:0] d_offset, df_offset;
+    outsar_clock_gate gate_cal (.CLK(CLK), .EN(busy && at[14]), .GCLK(clk_cal));
 
-    always_comb
-        if (!copy_comp) begin
-            scaled_bias = bias(MIDDLE_X1);
-            d_offset    = offset(768 - MIDDLE_X1, 4);
-            df_offset   = offset(1536 - 2 * MIDDLE_X1, 2);
-        end else if (copy_p) begin
-            scaled_bias = bias(MIDDLE_P);
-            d_offset    = offset(768 - MIDDLE_P, 4);
-            df_offset   = offset(1536 - 2 * MIDDLE_P, 2);
+    always_ff @(posedge clk_cal or negedge rst_n)
+        if (!rst_n) begin
+            acc       <= '0;
+            cal_count <= '0;
         end else begin
-            scaled_bias = bias(MIDDLE_N);
-            d_offset    = offset(768 - MIDDLE_N, 4);
-            df_offset   = offset(1536 - 2 * MIDDLE_N, 2);
+            acc       <= cal_step_end ? '0 : acc_new;
+            cal_count <= (cal_step_end && cal_step == 3'(CAL_STEPS - 1)) ? '0 : cal_count + 1'b1;
         end
 
-    wire        [5:0]  q      = 6'((scaled_bias - 19'(GAIN_C) * 19'(copy_c)) >> 13);
-    wire        [4:0]  q_fine = 5'((q - 6'd1) >> 1);
-    wire signed [13:0] y      = d_offset + 14'(copy_c) + 14'(q[5:2]);
-    wire signed [13:0] y_fine = df_offset + 14'({copy_c, 1'b0}) + 14'(q_fine);
+    // the step's difference in 1/256 LSB, s acc 256 / REPEAT rounded half up, with s = -1 for an N-side bit
+    localparam int SUM_BITS = ACC_BITS + WORD_FRAC + 2;
+
+    typedef logic signed [SUM_BITS-1:0] sum_t;
+
+    localparam sum_t ONE_LSB = sum_t'(1) <<< WORD_FRAC;
+
+    wire  negative = (cal_step == 3'd1) || (cal_step == 3'd3);
+    sum_t signed_acc, difference, word_sum;
+
+    always_comb begin
+        signed_acc = negative ? -sum_t'(acc_new) : sum_t'(acc_new);
+        if (CAL_REPEAT_LOG2 <= WORD_FRAC)
+            difference = signed_acc <<< (WORD_FRAC - CAL_REPEAT_LOG2);
+        else
+            difference = (signed_acc + (sum_t'(1) <<< (CAL_REPEAT_LOG2 - WORD_FRAC - 1)))
+                         >>> (CAL_REPEAT_LOG2 - WORD_FRAC);
+
+        case (cal_step)
+            3'd0:    word_sum = difference - ONE_LSB;
+            3'd1:    word_sum = difference - ONE_LSB;
+            3'd2:    word_sum = difference - ONE_LSB + sum_t'(e_p6);
+            3'd3:    word_sum = difference - ONE_LSB + sum_t'(e_n6);
+            default: word_sum = difference + sum_t'(e_p7) + sum_t'(e_n7);
+        endcase
+    end
+
+    localparam sum_t WORD_MAX = sum_t'((1 <<< (WORD_BITS - 1)) - 1);
+    localparam sum_t WORD_MIN = -WORD_MAX - sum_t'(1);
+
+    wire word_t word_new = (word_sum > WORD_MAX) ? word_t'(WORD_MAX) :
+                           (word_sum < WORD_MIN) ? word_t'(WORD_MIN) : word_t'(word_sum);
+
+    // one gate a word, open only at the end of its own step
+    word_t words [CAL_STEPS];
+
+    for (genvar step = 0; step < CAL_STEPS; step++) begin : cal_word
+        logic  gclk;
+        word_t word_q;
+
+        outsar_clock_gate gate (.CLK(CLK), .EN(busy && at[14] && cal_step_end && cal_step == 3'(step)),
+                                .GCLK(gclk));
+
+        always_ff @(posedge gclk or negedge rst_n)
+            if (!rst_n) word_q <= '0;
+            else        word_q <= word_new;
+
+        assign words[step] = word_q;
+    end
+
+    assign e_p6 = words[0];
+    assign e_n6 = words[1];
+    assign e_p7 = words[2];
+    assign e_n7 = words[3];
+    assign e1p  = words[4];
+    assign e1n  = words[5];
+
+    // Output code: D = 768 + G x and DF = 1536 + 2 G x, rounded half up, where x is the middle of the held
+    // input's raw bin plus the calibration's correction. x256 = 256 x: m2 = 2 (c - middle) in half LSBs,
+    // and the correction of decisions 1 to 3 and of the x1.5 shift in 1/256 LSB.
+    localparam int SHIFT_BITS = 12;
+    localparam int CORR_BITS  = WORD_BITS + 3;
+
+    logic signed [SHIFT_BITS-1:0] m2;
+    logic signed [CORR_BITS-1:0]  correction;
+
+    always_comb begin
+        if (!copy_comp)  m2 = SHIFT_BITS'(2 * int'(copy_c) - 1023 + SHIFT2_X1);
+        else if (copy_p) m2 = SHIFT_BITS'(2 * int'(copy_c) - 1023 + SHIFT2);
+        else             m2 = SHIFT_BITS'(2 * int'(copy_c) - 1023 - SHIFT2);
+
+        correction = (copy_c[9] ? CORR_BITS'(e1p)  : -CORR_BITS'(e1n))
+                   + (copy_c[8] ? CORR_BITS'(e_n7) : -CORR_BITS'(e_p7))
+                   + (copy_c[7] ? CORR_BITS'(e_n6) : -CORR_BITS'(e_p6));
+        if (copy_comp)
+            correction += copy_p ? CORR_BITS'(e1n) : -CORR_BITS'(e1p);
+    end
+
+    localparam int SCALE = GAIN_FRAC + WORD_FRAC;
+
+    wire signed [20:0] x256   = (21'(m2) <<< (WORD_FRAC - 1)) + 21'(correction);
+    wire signed [37:0] scaled = 38'(x256) * 38'(GAIN_Q);
+    wire signed [13:0] y      = 14'sd768 + 14'((scaled + (38'sd1 <<< (SCALE - 1))) >>> SCALE);
+    wire signed [13:0] y_fine = 14'sd1536 + 14'((scaled + (38'sd1 <<< (SCALE - 2))) >>> (SCALE - 1));
 
     // x1.5 saturation before scaling; in x1 the ends are the arithmetic's own values
     wire sat_lo = copy_comp && !copy_p && (copy_c == 10'd0);
@@ -285,12 +430,12 @@ module outsar_sar (
         else                            df_new = y_fine[11:0];
     end
 
-    // D and DF (rising edge that starts cycle 15, from the second conversion after reset)
+    // D and DF (rising edge that starts cycle 15, from the second conversion after reset, not in calibration)
     logic [10:0] d_q;
     logic [11:0] df_q;
     logic        clk_code;
 
-    outsar_clock_gate gate_code (.CLK(CLK), .EN(at[14] && !first), .GCLK(clk_code));
+    outsar_clock_gate gate_code (.CLK(CLK), .EN(at[14] && !first && !busy), .GCLK(clk_code));
 
     always_ff @(posedge clk_code or negedge rst_n)
         if (!rst_n) begin
@@ -305,11 +450,13 @@ module outsar_sar (
     assign SMP    = smp_q & rst_n;
     assign CMPCLK = CLK & cmp_en & rst_n;
     assign VALID  = valid_q & rst_n;
+    assign BUSY   = busy & rst_n;
     assign D      = d_q & {11{rst_n}};
     assign DF     = df_q & {12{rst_n}};
     assign DP     = rst_n ? ~bp : ~DAC_RST;
     assign DN     = rst_n ? ~bn : ~DAC_RST;
     assign DPU    = rst_n ? ~bpu : 1'b1;
+    assign DPQ    = rst_n ? ~bpq : 1'b1;
     assign DNU    = rst_n ? ~bnu : 1'b1;
 
 endmodule

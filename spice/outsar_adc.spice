@@ -11,8 +11,8 @@ XMN2 Y YB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XMP2 Y YB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=1
 .ends outsar_buf
 
-.subckt outsar_adc VINP VINN VREFP VREFN CLK RST_N RANGE D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
-+ DF11 DF10 DF9 DF8 DF7 DF6 DF5 DF4 DF3 DF2 DF1 DF0 VALID VDD VSS
+.subckt outsar_adc VINP VINN VREFP VREFN CLK RST_N RANGE CAL D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
++ DF11 DF10 DF9 DF8 DF7 DF6 DF5 DF4 DF3 DF2 DF1 DF0 VALID BUSY VDD VSS
 
 * --- sampling switches, one a side (outsar_bootstrap) ---
 XSWP VINP TOPP SMPB VDD VSS outsar_bootstrap
@@ -20,7 +20,7 @@ XSWN VINN TOPN SMPB VDD VSS outsar_bootstrap
 
 * --- capacitor arrays, both sides (outsar_cdac) ---
 XDAC TOPP TOPN BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VREFN BPU BNU
-+ outsar_cdac
++ BPQ BNQ outsar_cdac
 
 * --- wire loads of the undrawn array (estimates; replaced by extraction once the array is drawn) ---
 * top plate: metal4 over a 90 um x 90 um array of units, shielded from the substrate by the metal3 bottom
@@ -50,30 +50,34 @@ CWBN1 BN1 VSS 5f
 CWBN0 BN0 VSS 5f
 CWBPU BPU VSS 5f
 CWBNU BNU VSS 5f
+CWBPQ BPQ VSS 5f
+CWBNQ BNQ VSS 5f
 
 * --- DAC drivers, one bank a side (outsar_dac_driver); inputs DP = ~BP from the logic through buffers ---
+* The N side's quarter cell is not switched: its driver's input is tied to VDD, so it holds BNQ at VREFN.
 XDRVP DPB9 DPB8 DPB7 DPB6 DPB5 DPB4 DPB3 DPB2 DPB1 DPB0 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
-+ VREFP VREFN VDD VSS DPBU BPU outsar_dac_driver
++ VREFP VREFN VDD VSS DPBU BPU DPBQ BPQ outsar_dac_driver
 XDRVN DNB9 DNB8 DNB7 DNB6 DNB5 DNB4 DNB3 DNB2 DNB1 DNB0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
-+ VREFP VREFN VDD VSS DNBU BNU outsar_dac_driver
++ VREFP VREFN VDD VSS DNBU BNU VDD BNQ outsar_dac_driver
 
 * --- comparator with output SR latch (outsar_comparator) ---
 XCMP TOPP TOPN CMPCLKB CMPP CMPN VDD VSS outsar_comparator
 
 * --- SAR logic (rtl/outsar_sar.sv) in d_cosim, built by Verilator (make cosim) ---
 * The bridges take their levels from the global .param vdd, which the including deck must set.
-* input vector, most significant bit first: CLK RST_N COMP_EN CMPP CMPN; RANGE drives COMP_EN
-ASARIN [CLK RST_N RANGE CMPP CMPN] [LCLK LRSTN LCOMP LCMPP LCMPN] outsar_sar_in
-ASAR [LCLK LRSTN LCOMP LCMPP LCMPN]
-+ [LSMP LCMPCLK LDP9 LDP8 LDP7 LDP6 LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDPU LDN9 LDN8 LDN7 LDN6 LDN5 LDN4 LDN3 LDN2 LDN1 LDN0
+* input vector, most significant bit first: CLK RST_N COMP_EN CAL CMPP CMPN; RANGE drives COMP_EN
+ASARIN [CLK RST_N RANGE CAL CMPP CMPN] [LCLK LRSTN LCOMP LCAL LCMPP LCMPN] outsar_sar_in
+ASAR [LCLK LRSTN LCOMP LCAL LCMPP LCMPN]
++ [LSMP LCMPCLK LDP9 LDP8 LDP7 LDP6 LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDPU LDPQ LDN9 LDN8 LDN7 LDN6 LDN5 LDN4 LDN3 LDN2 LDN1 LDN0
 +  LDNU LD10 LD9 LD8 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 LVALID
-+  LDF11 LDF10 LDF9 LDF8 LDF7 LDF6 LDF5 LDF4 LDF3 LDF2 LDF1 LDF0] null outsar_sar_logic
-ASAROUT [LSMP LCMPCLK LDP9 LDP8 LDP7 LDP6 LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDPU
++  LDF11 LDF10 LDF9 LDF8 LDF7 LDF6 LDF5 LDF4 LDF3 LDF2 LDF1 LDF0 LBUSY] null outsar_sar_logic
+ASAROUT [LSMP LCMPCLK LDP9 LDP8 LDP7 LDP6 LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDPU LDPQ
 +  LDN9 LDN8 LDN7 LDN6 LDN5 LDN4 LDN3 LDN2 LDN1 LDN0 LDNU]
-+ [SMPL CMPCLKL DPL9 DPL8 DPL7 DPL6 DPL5 DPL4 DPL3 DPL2 DPL1 DPL0 DPLU
++ [SMPL CMPCLKL DPL9 DPL8 DPL7 DPL6 DPL5 DPL4 DPL3 DPL2 DPL1 DPL0 DPLU DPLQ
 +  DNL9 DNL8 DNL7 DNL6 DNL5 DNL4 DNL3 DNL2 DNL1 DNL0 DNLU]
 + outsar_sar_out
-ADOUT [LD10 LD9 LD8 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 LVALID] [D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID] outsar_sar_out
+ADOUT [LD10 LD9 LD8 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 LVALID LBUSY] [D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID BUSY]
++ outsar_sar_out
 ADFOUT [LDF11 LDF10 LDF9 LDF8 LDF7 LDF6 LDF5 LDF4 LDF3 LDF2 LDF1 LDF0]
 + [DF11 DF10 DF9 DF8 DF7 DF6 DF5 DF4 DF3 DF2 DF1 DF0] outsar_sar_out
 * bridges: explicit thresholds, delays and edges (XSPICE defaults to 1 ns otherwise)
@@ -96,6 +100,7 @@ XBP2 DPL2 DPB2 VDD VSS outsar_buf
 XBP1 DPL1 DPB1 VDD VSS outsar_buf
 XBP0 DPL0 DPB0 VDD VSS outsar_buf
 XBPU DPLU DPBU VDD VSS outsar_buf
+XBPQ DPLQ DPBQ VDD VSS outsar_buf
 XBN9 DNL9 DNB9 VDD VSS outsar_buf
 XBN8 DNL8 DNB8 VDD VSS outsar_buf
 XBN7 DNL7 DNB7 VDD VSS outsar_buf

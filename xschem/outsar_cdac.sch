@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-N 0 0 2030 0 {}
-N 0 380 2030 380 {}
+N 0 0 2200 0 {}
+N 0 380 2200 380 {}
 N 120 0 120 10 {}
 N 120 70 120 110 {}
 N 120 380 120 390 {}
@@ -61,7 +61,7 @@ C {devices/ipin.sym} 100 660 0 0 {name=p4 lab=BN[9:0]}
 C {devices/iopin.sym} 60 780 0 1 {name=p5 lab=VREFN}
 C {devices/ipin.sym} 100 700 0 0 {name=p6 lab=BPU}
 C {devices/ipin.sym} 100 740 0 0 {name=p7 lab=BNU}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 40 0 0 {name=CPT model=cap_mim_m3_1 W=2.65 L=2.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 40 0 0 {name=CPT model=cap_mim_m3_1 W=2.27 L=2.27 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 290 40 0 0 {name=CP9 model=cap_mim_m3_1 W=2.65 L=2.65 MF=128 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 40 0 0 {name=CP8 model=cap_mim_m3_1 W=2.65 L=2.65 MF=128 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 630 40 0 0 {name=CP7 model=cap_mim_m3_1 W=2.65 L=2.65 MF=128 spiceprefix=X}
@@ -72,7 +72,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1310 40 0 0 {name=CP3 model=cap_mim_m3_1 W=2.6
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 40 0 0 {name=CP2 model=cap_mim_m3_1 W=2.65 L=2.65 MF=4 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 40 0 0 {name=CP1 model=cap_mim_m3_1 W=2.65 L=2.65 MF=2 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 40 0 0 {name=CP0 model=cap_mim_m3_1 W=2.65 L=2.65 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 420 0 0 {name=CNT model=cap_mim_m3_1 W=2.65 L=2.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 420 0 0 {name=CNT model=cap_mim_m3_1 W=2.27 L=2.27 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 290 420 0 0 {name=CN9 model=cap_mim_m3_1 W=2.65 L=2.65 MF=128 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 420 0 0 {name=CN8 model=cap_mim_m3_1 W=2.65 L=2.65 MF=128 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 630 420 0 0 {name=CN7 model=cap_mim_m3_1 W=2.65 L=2.65 MF=128 spiceprefix=X}
@@ -87,8 +87,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1990 40 0 0 {name=CPU model=cap_mim_m3_1 W=1.8
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1990 420 0 0 {name=CNU model=cap_mim_m3_1 W=1.83 L=1.83 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 110 0 1 {name=l1 sig_type=std_logic lab=VREFN}
 C {devices/lab_pin.sym} 120 490 0 1 {name=l2 sig_type=std_logic lab=VREFN}
-T {term 2u: ends the
-binary series} 80 140 0 0 0.3 0.3 {}
+T {term 1.5u: with the
+quarter cell it ends
+the binary series} 80 140 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 290 110 0 1 {name=l3 sig_type=std_logic lab=BP[9]}
 C {devices/lab_pin.sym} 290 490 0 1 {name=l4 sig_type=std_logic lab=BN[9]}
 T {MSBH 256u:
@@ -131,8 +132,22 @@ cells and counts} 80 520 0 0 0.3 0.3 {}
 T {Both capacitor arrays, top-plate sampling, on cap_mim_m3_1 (2.0 fF/um2). Every capacitor is a count (MF) of one cell, 2.65 x 2.65 um drawn
 (2.8 x 2.8 um with the kit's 0.15 um edge growth): 15.7 fF = 2u, so u = 7.84 fF and C_T = 1024u = 8.0 pF a side. C_T is set by the gain spread:
 Cp (about 59 fF extracted) is fixed while the MIM moves -18 to +20 % over the corners, so alpha = C_T/(C_T + Cp) spreads by 0.2 Cp/C_T, and
-8 pF keeps that within 1.2 LSB at +-0.88 V. kT/C is 23 uV rms a side, and a cell matches to 0.47 %/sqrt(7.8 um2) = 0.17 % (sigma).
+8 pF keeps that within 1.2 LSB at +-0.88 V. kT/C is 23 uV rms a side, and a cell matches to 2.8 %/sqrt(7.8 um2) = 1.0 % (sigma).
 Because ratios are counts of one cell, the edge growth and the corner spread of the capacitance cancel in every ratio.} 0 -330 0 0 0.35 0.35 {}
 T {The shift unit (BPU, BNU) switches only with the pre-set: with bits 4 and 3 it adds 24.5 LSB to the Vref/2 range shift, so the search reaches
 past +-0.9 V and its thresholds sit half a LSB off zero. The top plate (capm, c0) faces the comparator and the bottom plate (metal3, c1), with
-the larger parasitic to the substrate, is charged by the drivers. The array is not drawn in this release: its wiring is a wire load in the top netlist.} 0 -160 0 0 0.3 0.3 {}
+the larger parasitic to the substrate, is charged by the drivers. The array is not drawn in this release: its wiring is a wire load in the top netlist.
+The quarter cell (BPQ, half a unit) is the calibration's quarter-LSB dither. The N side has the same cell and driver (BNQ), held at VREFN by the top, so the arrays stay alike.} 0 -160 0 0 0.3 0.3 {}
+N 2160 0 2160 10 {}
+N 2160 70 2160 110 {}
+N 2160 380 2160 390 {}
+N 2160 450 2160 490 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 40 0 0 {name=CPQ model=cap_mim_m3_1 W=1.25 L=1.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 420 0 0 {name=CNQ model=cap_mim_m3_1 W=1.25 L=1.25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2160 110 0 1 {name=l25 sig_type=std_logic lab=BPQ}
+C {devices/lab_pin.sym} 2160 490 0 1 {name=l26 sig_type=std_logic lab=BNQ}
+C {devices/ipin.sym} 100 820 0 0 {name=p8 lab=BPQ}
+C {devices/ipin.sym} 100 860 0 0 {name=p9 lab=BNQ}
+T {quarter cell 0.5u:
+1.25 um (1.4 um
+effective)} 2120 140 0 0 0.3 0.3 {}

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-N 0 0 3220 0 {}
-N 0 360 3220 360 {}
+N 0 0 3520 0 {}
+N 0 360 3520 360 {}
 N 180 70 180 0 {}
 N 180 290 180 360 {}
 N 140 100 140 180 {}
@@ -273,3 +273,28 @@ minimum sizes} 2800 400 0 0 0.3 0.3 {}
 T {shift unit: 1 unit
 (6 fF), minimum
 sizes} 3100 400 0 0 0.3 0.3 {}
+N 3480 70 3480 0 {}
+N 3480 290 3480 360 {}
+N 3440 100 3440 180 {}
+N 3440 180 3440 260 {}
+N 3400 180 3440 180 {}
+N 3480 130 3480 180 {}
+N 3480 180 3480 230 {}
+N 3480 180 3540 180 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3460 100 0 0 {name=MPQ L=0.35 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3460 260 0 0 {name=MNQ L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3480 100 0 1 {name=l45 sig_type=std_logic lab=VREFP}
+C {devices/lab_pin.sym} 3480 260 0 1 {name=l46 sig_type=std_logic lab=VREFN}
+C {devices/lab_pin.sym} 3400 180 0 0 {name=l47 sig_type=std_logic lab=INQ}
+C {devices/lab_pin.sym} 3540 180 0 1 {name=l48 sig_type=std_logic lab=OUTQ}
+C {devices/ipin.sym} 20 280 0 0 {name=p9 lab=INQ}
+C {devices/opin.sym} 3300 280 0 0 {name=p10 lab=OUTQ}
+T {quarter cell: half a
+unit (4 fF), minimum
+sizes} 3400 400 0 0 0.3 0.3 {}

@@ -19,6 +19,10 @@ L 7 100 -20 80 -20 {}
 T {OUT[9:0]} 75 -26 0 1 0.2 0.2 {}
 L 7 100 0 80 0 {}
 T {OUTU} 75 -6 0 1 0.2 0.2 {}
+L 7 -100 20 -80 20 {}
+T {INQ} -75 14 0 0 0.2 0.2 {}
+L 7 100 20 80 20 {}
+T {OUTQ} 75 14 0 1 0.2 0.2 {}
 L 7 -20 -60 -20 -40 {}
 T {VREFP} -16 -38 0 0 0.2 0.2 {}
 L 7 20 -60 20 -40 {}
@@ -35,5 +39,7 @@ B 5 17.5 -62.5 22.5 -57.5 {name=VDD dir=inout}
 B 5 17.5 57.5 22.5 62.5 {name=VSS dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=INU dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=OUTU dir=out}
+B 5 -102.5 17.5 -97.5 22.5 {name=INQ dir=in}
+B 5 97.5 17.5 102.5 22.5 {name=OUTQ dir=out}
 T {@symname} -80 84 0 0 0.25 0.25 {}
 T {@name} -80 -84 0 0 0.25 0.25 {}

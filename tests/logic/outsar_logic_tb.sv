@@ -44,14 +44,15 @@ module outsar_logic_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic range_pin = 1'b1;
-    logic smp, cmpclk, valid;
+    logic cal_pin = 1'b0;
+    logic smp, cmpclk, valid, busy;
     logic [10:0] d;
     logic [11:0] df;
 
     outsar_adc_model adc (
         .VINP(vinp), .VINN(vinn), .VREFP(VREFP), .VREFN(VREFN),
-        .CLK(clk), .RST_N(rst_n), .RANGE(range_pin),
-        .SMP(smp), .CMPCLK(cmpclk), .D(d), .DF(df), .VALID(valid)
+        .CLK(clk), .RST_N(rst_n), .RANGE(range_pin), .CAL(cal_pin),
+        .SMP(smp), .CMPCLK(cmpclk), .D(d), .DF(df), .VALID(valid), .BUSY(busy)
     );
 
     always #(T_HALF) clk = !clk;

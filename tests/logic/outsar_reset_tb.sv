@@ -9,14 +9,16 @@ module outsar_reset_tb;
     logic rst_n = 1'b0;
     logic comp_en = 1'b1;
     logic cmpp = 1'b0;
-    logic smp, cmpclk, dpu, dnu, valid;
+    logic cal = 1'b0;
+    logic smp, cmpclk, dpu, dpq, dnu, valid, busy;
     logic [9:0]  dp, dn;
     logic [10:0] d;
     logic [11:0] df;
 
     outsar_sar dut (
-        .CLK(clk), .RST_N(rst_n), .COMP_EN(comp_en), .CMPP(cmpp), .CMPN(!cmpp),
-        .SMP(smp), .CMPCLK(cmpclk), .DP(dp), .DPU(dpu), .DN(dn), .DNU(dnu), .D(d), .DF(df), .VALID(valid)
+        .CLK(clk), .RST_N(rst_n), .COMP_EN(comp_en), .CAL(cal), .CMPP(cmpp), .CMPN(!cmpp),
+        .SMP(smp), .CMPCLK(cmpclk), .DP(dp), .DPU(dpu), .DPQ(dpq), .DN(dn), .DNU(dnu), .D(d), .DF(df), .VALID(valid),
+        .BUSY(busy)
     );
 
     always #(T_CLK / 2) clk = !clk;
