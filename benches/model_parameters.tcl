@@ -23,36 +23,67 @@ foreach side {P N} {
         lappend lines $side$bit
     }
 }
-set array_old "XDAC TOPP TOPN BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VREFN BPU BNU"
-set array_new ""
-foreach line $lines {
-    append array_new "VW$line W$line B$line DC 0 AC 0\n"
-}
-append array_new "XDAC TOPP TOPN [join [lmap line [lrange $lines 0 9] {string cat W $line}]]"
-append array_new " [join [lmap line [lrange $lines 11 20] {string cat W $line}]] VREFN WPU WNU"
-set runs {}
-foreach line [string tolower $lines] {
-    lappend runs "alter @v.xadc.vw$line\[acmag\] = 1" "ac lin 1 1meg 1meg" "let wp = real(v(xadc.topp))" \
-        "let wn = real(v(xadc.topn))" "echo \"weight $line \$&wp \$&wn\"" "alter @v.xadc.vw$line\[acmag\] = 0"
-}
-set edits [list [list $array_old $array_new] [list WEIGHT_RUNS [join $runs \n]]]
-set deck [bench::write_deck benches/model_weights.sp weights.sp $edits]
-if {[string first "VWP9" [bench::read_file [file join $run_dir outsar_adc.spice]]] < 0} {
-    bench::fail "the array instance was not found in the top: no weight sources were placed"
-}
-set log [bench::run $deck weights.log]
-set c_top [bench::figure [bench::figures $log] c_top weights]
-set weights [dict create]
-foreach line [split $log \n] {
-    if {[regexp {^weight (\S+) (\S+) (\S+)} $line -> name wp wn]} {
-        dict set weights [string toupper $name] [list $wp $wn]
+
+# Returns c_top and each line's {wp wn}. A seed draws the kit's mismatch: the run's header is the corner's with
+# its seed line replaced, because ngspice keeps the first .option seed and ignores a later one, and with the
+# mismatch switch set after the models.
+proc dac_weights {{seed {}}} {
+    set lines $::lines
+    set run_dir $bench::run_dir
+    set name [expr {$seed eq "" ? "weights" : "weights_$seed"}]
+
+    set array_old "XDAC TOPP TOPN BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VREFN BPU BNU"
+    set array_new ""
+    foreach line $lines {
+        append array_new "VW$line W$line B$line DC 0 AC 0\n"
     }
-}
-foreach line $lines {
-    if {![dict exists $weights $line]} {
-        bench::fail "the weights run printed no weight for line $line"
+    append array_new "XDAC TOPP TOPN [join [lmap line [lrange $lines 0 9] {string cat W $line}]]"
+    append array_new " [join [lmap line [lrange $lines 11 20] {string cat W $line}]] VREFN WPU WNU"
+    set runs {}
+    foreach line [string tolower $lines] {
+        lappend runs "alter @v.xadc.vw$line\[acmag\] = 1" "ac lin 1 1meg 1meg" "let wp = real(v(xadc.topp))" \
+            "let wn = real(v(xadc.topn))" "echo \"weight $line \$&wp \$&wn\"" "alter @v.xadc.vw$line\[acmag\] = 0"
     }
+    set edits [list [list $array_old $array_new] [list WEIGHT_RUNS [join $runs \n]]]
+    set deck [bench::write_deck benches/model_weights.sp $name.sp $edits]
+    if {[string first "VWP9" [bench::read_file [file join $run_dir outsar_adc.spice]]] < 0} {
+        bench::fail "the array instance was not found in the top: no weight sources were placed"
+    }
+
+    if {$seed ne ""} {
+        set header [bench::read_file [bench::env SIGNOFF_HEADER]]
+        if {[regsub -all -line -nocase {^\.option\s+seed\s*=\s*\S+\s*$} $header ".option seed=$seed" header] != 1} {
+            bench::fail "the corner's header has no single .option seed line to replace"
+        }
+        set header_copy [file join $run_dir header_$seed.spice]
+        bench::write_file $header_copy "$header\n.param mc_mm_switch=1\n"
+        set text [bench::read_file $deck]
+        set include ".include [bench::env SIGNOFF_HEADER]\n"
+        if {[string first $include $text] < 0} {
+            bench::fail "the header's include was not found in $deck"
+        }
+        bench::write_file $deck [string map [list $include ".include $header_copy\n"] $text]
+    }
+
+    set log [bench::run $deck $name.log]
+    set c_top [bench::figure [bench::figures $log] c_top $name]
+    set weights [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^weight (\S+) (\S+) (\S+)} $line -> line_name wp wn]} {
+            dict set weights [string toupper $line_name] [list $wp $wn]
+        }
+    }
+    foreach line $lines {
+        if {![dict exists $weights $line]} {
+            bench::fail "the $name run printed no weight for line $line"
+        }
+    }
+    return [dict create c_top $c_top weights $weights]
 }
+
+set nominal [dac_weights]
+set c_top [dict get $nominal c_top]
+set weights [dict get $nominal weights]
 
 # Comparator noise and offset without mismatch
 set noise_mv [bench::figure [bench::figures [bench::run [bench::write_deck benches/cmp_noise.sp noise.sp] noise.log]] vn_mv noise]
@@ -100,9 +131,7 @@ foreach {k vin error} [lrange $held 0 29] {
 set values [dict create c_top $c_top temp_c $temp noise_rms [expr {$noise_mv * 1e-3}] \
     offset [expr {-$offset_mv * 1e-3}] residue_ratio $residue_ratio seed [dict get $sine seed] switch $switch_points]
 write_params [file join $run_dir params.txt] $weights $lines $values
-dict set values c_top 0
-dict set values noise_rms 0
-write_params [file join $run_dir params_static.txt] $weights $lines $values
+write_params [file join $run_dir params_static.txt] $weights $lines [dict replace $values c_top 0 noise_rms 0]
 
 # Model build and runs (Icarus)
 set sources [concat [lmap file {model/outsar_model_tb.sv model/outsar_adc_model.sv} {file join $root $file}] \
