@@ -1,4 +1,5 @@
-# Model over fixed-seed arrays with the kit's MIM mismatch: SNDR and SFDR of D and DF/2 before calibration
+# Model over fixed-seed arrays with the kit's MIM mismatch: SNDR and SFDR of D and DF/2 before and after the
+# logic's foreground calibration
 source [file join [file dirname [info script]] ngspice_run.tcl]
 source [file join [file dirname [info script]] spectrum.tcl]
 bench::init model_cal
@@ -7,6 +8,10 @@ source [file join [file dirname [info script]] model_parameters.tcl]
 
 set seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
 set shown_lines {P9 N9 P8 N8 P7 N7 P6 N6}
+set word_names {e_p6 e_n6 e_p7 e_n7 e1p e1n}
+
+# The calibration's 12 288 conversions take Icarus about half a minute an array, Verilator under a second
+set model_command [model_verilated verilated]
 
 # A side's weight in LSB of D: its step moves TOPP - TOPN by w x Vref, and the LSB is 2 Vref/1024
 proc side_lsb {weights line} {
@@ -14,25 +19,77 @@ proc side_lsb {weights line} {
     expr {512.0 * [lindex [dict get $weights $line] $index]}
 }
 
-# One array: its weights drawn at the seed, the model's sine on them, and its figures
+# The words that an exact calibration of these weights would write (doc/sar_logic.md, Foreground
+# calibration), in LSB of the low bits' own scale
+proc known_words {weights} {
+    foreach line {P9 P8 P7 P6 N9 N8 N7 N6} {
+        set w($line) [side_lsb $weights $line]
+    }
+    set low_p [::tcl::mathop::+ {*}[lmap bit {5 4 3 2 1 0} {side_lsb $weights P$bit}]]
+    set low_n [::tcl::mathop::+ {*}[lmap bit {5 4 3 2 1 0} {side_lsb $weights N$bit}]]
+    set unit [expr {($low_p + $low_n) / 126.0}]
+    set e_p6 [expr {($w(P6) - $low_p) / $unit - 1}]
+    set e_n6 [expr {($w(N6) - $low_n) / $unit - 1}]
+    set e_p7 [expr {($w(P7) - $w(P6) - $low_p) / $unit - 1 + $e_p6}]
+    set e_n7 [expr {($w(N7) - $w(N6) - $low_n) / $unit - 1 + $e_n6}]
+    set e1p [expr {($w(P9) + $w(N8) - $w(P7) - $w(N7)) / $unit + $e_p7 + $e_n7}]
+    set e1n [expr {($w(P8) + $w(N9) - $w(P7) - $w(N7)) / $unit + $e_p7 + $e_n7}]
+    return [dict create e_p6 $e_p6 e_n6 $e_n6 e_p7 $e_p7 e_n7 $e_n7 e1p $e1p e1n $e1n]
+}
+
+proc read_words {path} {
+    set words [dict create]
+    foreach line [split [string trim [bench::read_file $path]] \n] {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            bench::fail "unreadable line in $path: $line"
+        }
+        dict set words {*}$line
+    }
+    foreach name $::word_names {
+        if {![dict exists $words $name]} {
+            bench::fail "$path gives no word $name"
+        }
+    }
+    return $words
+}
+
+proc sine_figures {seed name codes fine_codes} {
+    if {[catch {
+        set coarse [spectrum::measure [spectrum::read_codes $codes $::samples] $::cycles]
+        set fine [spectrum::measure [spectrum::read_fine_codes $fine_codes $::samples] $::cycles]
+    } message]} {
+        bench::fail "array of seed $seed, $name: $message"
+    }
+    return [list $coarse $fine]
+}
+
+# One array: its weights drawn at the seed, the model's sine on them before and after a calibration, the
+# words against the known ones, and its figures
 proc array_figures {seed} {
     set run_dir $bench::run_dir
     set array [dac_weights $seed]
     set params [file join $run_dir params_$seed.txt]
     write_params $params [dict get $array weights] $::lines [dict replace $::values c_top [dict get $array c_top]]
 
+    set sine [list +mode=sine +samples=$::samples +cycles=$::cycles +amplitude=$::amplitude +range=1 \
+        +outsar_params=$params]
     set fine_codes [file join $run_dir sine_$seed.fine]
-    set codes [run_model sine_$seed +mode=sine +samples=$::samples +cycles=$::cycles +amplitude=$::amplitude \
-        +range=1 +outsar_params=$params +fine=$fine_codes]
-    if {[catch {
-        set coarse [spectrum::measure [spectrum::read_codes $codes $::samples] $::cycles]
-        set fine [spectrum::measure [spectrum::read_fine_codes $fine_codes $::samples] $::cycles]
-    } message]} {
-        bench::fail "array of seed $seed: $message"
-    }
-    return [dict create weights [dict get $array weights] \
+    set codes [run_model sine_$seed {*}$sine +fine=$fine_codes]
+    lassign [sine_figures $seed before $codes $fine_codes] coarse fine
+
+    set words_path [file join $run_dir words_$seed.txt]
+    set cal_fine_codes [file join $run_dir cal_$seed.fine]
+    set cal_codes [run_model cal_$seed {*}$sine +fine=$cal_fine_codes +calibrate=1 +words=$words_path]
+    lassign [sine_figures $seed after $cal_codes $cal_fine_codes] cal_coarse cal_fine
+    set words [read_words $words_path]
+    set known [known_words [dict get $array weights]]
+    set word_errors [dict map {name value} $words {expr {$value - [dict get $known $name]}}]
+
+    return [dict create weights [dict get $array weights] word_errors $word_errors \
         sndr_db [dict get $coarse sndr_db] sfdr_db [dict get $coarse sfdr_db] \
-        sndr_fine_db [dict get $fine sndr_db] sfdr_fine_db [dict get $fine sfdr_db]]
+        sndr_fine_db [dict get $fine sndr_db] sfdr_fine_db [dict get $fine sfdr_db] \
+        cal_sndr_coarse_db [dict get $cal_coarse sndr_db] cal_sfdr_coarse_db [dict get $cal_coarse sfdr_db] \
+        cal_sndr_db [dict get $cal_fine sndr_db] cal_sfdr_db [dict get $cal_fine sfdr_db]]
 }
 
 # Arrays
@@ -49,8 +106,12 @@ foreach seed $seeds {
         }
     }
     dict set arrays $seed $result
-    puts [format "array %2d: D %.2f dB SNDR, %.2f dB SFDR; DF/2 %.2f dB SNDR, %.2f dB SFDR" $seed \
+    puts [format "array %2d before: D %.2f dB SNDR, %.2f dB SFDR; DF/2 %.2f dB SNDR, %.2f dB SFDR" $seed \
         [dict get $result sndr_db] [dict get $result sfdr_db] [dict get $result sndr_fine_db] [dict get $result sfdr_fine_db]]
+    puts [format "array %2d after:  D %.2f dB SNDR, %.2f dB SFDR; DF/2 %.2f dB SNDR, %.2f dB SFDR" $seed \
+        [dict get $result cal_sndr_coarse_db] [dict get $result cal_sfdr_coarse_db] \
+        [dict get $result cal_sndr_db] [dict get $result cal_sfdr_db]]
+    puts "array [format %2d $seed] word errors (LSB): [dict map {name value} [dict get $result word_errors] {format %+.3f $value}]"
 }
 
 # Weight spread against the nominal array, each side on its own
@@ -67,8 +128,18 @@ foreach line $shown_lines {
         $line $nominal_lsb [expr {sqrt($square / [llength $seeds])}] $largest [llength $seeds]]
 }
 
+# Calibration words against the known ones, over the arrays
+foreach name $word_names {
+    set errors [lmap seed $seeds {dict get $arrays $seed word_errors $name}]
+    set square [::tcl::mathop::+ {*}[lmap error $errors {expr {$error ** 2}}]]
+    puts [format "word %s error: rms %.3f LSB, largest %.3f LSB over %d arrays" $name \
+        [expr {sqrt($square / [llength $errors])}] [::tcl::mathfunc::max {*}[lmap error $errors {expr {abs($error)}}]] \
+        [llength $errors]]
+}
+
 # Figures: the worst array of each
-foreach figure {sndr_db sfdr_db sndr_fine_db sfdr_fine_db} name {sndr_mm_db sfdr_mm_db sndr_fine_mm_db sfdr_fine_mm_db} {
+foreach figure {sndr_db sfdr_db sndr_fine_db sfdr_fine_db cal_sndr_coarse_db cal_sfdr_coarse_db cal_sndr_db cal_sfdr_db} \
+        name {sndr_mm_db sfdr_mm_db sndr_fine_mm_db sfdr_fine_mm_db cal_sndr_coarse_db cal_sfdr_coarse_db cal_sndr_db cal_sfdr_db} {
     set worst_seed [lindex $seeds 0]
     foreach seed $seeds {
         if {[dict get $arrays $seed $figure] < [dict get $arrays $worst_seed $figure]} {

@@ -134,24 +134,34 @@ set values [dict create c_top $c_top temp_c $temp noise_rms [expr {$noise_mv * 1
 write_params [file join $run_dir params.txt] $weights $lines $values
 write_params [file join $run_dir params_static.txt] $weights $lines [dict replace $values c_top 0 noise_rms 0]
 
-# Model build and runs (Icarus)
+# Model build and runs: Icarus by default; a bench that runs long calibrations builds a Verilator binary of the
+# same sources (model_verilated) and runs it with run_model's options through ::model_command.
 set sources [concat [lmap file {model/outsar_model_tb.sv model/outsar_adc_model.sv} {file join $root $file}] \
     [lsort [glob -directory [file join $root rtl] *.sv]]]
 if {[catch {exec iverilog -g2012 -o [file join $run_dir model.vvp] {*}$sources 2>@1} message]} {
     bench::fail "iverilog failed: $message"
+}
+set model_command [list vvp -n [file join $run_dir model.vvp]]
+
+proc model_verilated {name args} {
+    set dir [file join $bench::run_dir $name]
+    if {[catch {exec verilator --binary --timing -j 1 -Wno-fatal --Mdir $dir --top-module outsar_model_tb \
+            -o model_tb {*}$args {*}$::sources > [file join $bench::run_dir $name.build.log] 2>@1} message]} {
+        bench::fail "the Verilator build of the model ($name) failed: see $name.build.log"
+    }
+    return [list [file join $dir model_tb]]
 }
 
 proc run_model {name args} {
     set run_dir $bench::run_dir
     set codes [file join $run_dir $name.codes]
     set common [list +vrefp=$::vrefp +vrefn=$::vrefn +vcm=$::vcm +codes=$codes]
-    if {[catch {exec vvp -n [file join $run_dir model.vvp] {*}$common {*}$args > [file join $run_dir $name.log] 2>@1} message]} {
+    if {[catch {exec {*}$::model_command {*}$common {*}$args > [file join $run_dir $name.log] 2>@1} message]} {
         bench::fail "the model run $name failed: $message"
     }
     set text [bench::read_file [file join $run_dir $name.log]]
-    if {[regexp -line {^(FATAL|ERROR|VVP ERROR).*$} $text line]} {
+    if {[regexp -line {^(FATAL|ERROR|VVP ERROR|%Error).*$} $text line]} {
         bench::fail "the model run $name: $line"
     }
     return $codes
 }
-
