@@ -4,14 +4,14 @@ export HOME ?= /tmp
 PDK_ROOT ?= /opt/pdk
 LEAVES  := outsar_bootstrap outsar_comparator outsar_dac_driver outsar_cdac
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
-COSIM   := build/cosim/outsar_sar.so
+COSIM   := build/cosim/outsar_sar.so build/cosim/outsar_sar_repeat1.so
 include rtl/Makefile.inc
 include xschem/Makefile.inc
 include flow/Makefile.inc
 .DEFAULT_GOAL := all
 XSCHEM  := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschem/xschemrc
 
-.PHONY: all netlists cosim layout layout-plots plots demo check test crossings clean
+.PHONY: all netlists cosim layout layout-plots plots demo check test crossings cal-transistors clean
 all: netlists cosim build/rtl_gain.spice layout flow
 netlists: $(NETLIST)
 cosim: $(COSIM)
@@ -69,6 +69,7 @@ demo: all
 check:
 	tclsh tests/scurve_fit_test.tcl
 	tclsh tests/spectrum_test.tcl
+	tclsh tests/calibration_test.tcl
 
 # The tests: the project's own checks, signoff run, whole, on each configuration; then the pending list
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -82,3 +83,9 @@ crossings: all
 	-signoff run crossings/outsar_crossings.toml --only spec
 	tclsh crossings/table.tcl build/signoff/outsar_crossings/spec/values.csv build/signoff/outsar_crossings/spec/table.md \
 	  > doc/crossings_table.md
+
+# The calibration on transistors with the comparator's noise (benches/cal_noisy.tcl), outside CI: the repeat
+# count is tests/cases/cal_noisy.txt's; at tt about 15 s of one core a conversion, 12 conversions a repeat
+CAL_NOISY_REPEAT_LOG2 = $(shell sed -n 's/^repeat_log2 *\([0-9]*\).*/\1/p' tests/cases/cal_noisy.txt)
+cal-transistors: all build/cosim/outsar_sar_repeat$(CAL_NOISY_REPEAT_LOG2).so
+	signoff run records/outsar_records.toml --only spec

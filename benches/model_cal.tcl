@@ -5,53 +5,13 @@ source [file join [file dirname [info script]] spectrum.tcl]
 bench::init model_cal
 set start_ms [clock milliseconds]
 source [file join [file dirname [info script]] model_parameters.tcl]
+source [file join [file dirname [info script]] calibration.tcl]
 
 set seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
 set shown_lines {P9 N9 P8 N8 P7 N7 P6 N6}
-set word_names {e_p6 e_n6 e_p7 e_n7 e1p e1n}
 
 # The calibration's 12 288 conversions take Icarus about half a minute an array, Verilator under a second
 set model_command [model_verilated verilated]
-
-# A side's weight in LSB of D: its step moves TOPP - TOPN by w x Vref, and the LSB is 2 Vref/1024
-proc side_lsb {weights line} {
-    set index [expr {[string index $line 0] eq "P" ? 0 : 1}]
-    expr {512.0 * [lindex [dict get $weights $line] $index]}
-}
-
-# The words that an exact calibration of these weights would write (doc/sar_logic.md, Foreground
-# calibration), in LSB of the low bits' own scale
-proc known_words {weights} {
-    foreach line {P9 P8 P7 P6 N9 N8 N7 N6} {
-        set w($line) [side_lsb $weights $line]
-    }
-    set low_p [::tcl::mathop::+ {*}[lmap bit {5 4 3 2 1 0} {side_lsb $weights P$bit}]]
-    set low_n [::tcl::mathop::+ {*}[lmap bit {5 4 3 2 1 0} {side_lsb $weights N$bit}]]
-    set unit [expr {($low_p + $low_n) / 126.0}]
-    set e_p6 [expr {($w(P6) - $low_p) / $unit - 1}]
-    set e_n6 [expr {($w(N6) - $low_n) / $unit - 1}]
-    set e_p7 [expr {($w(P7) - $w(P6) - $low_p) / $unit - 1 + $e_p6}]
-    set e_n7 [expr {($w(N7) - $w(N6) - $low_n) / $unit - 1 + $e_n6}]
-    set e1p [expr {($w(P9) + $w(N8) - $w(P7) - $w(N7)) / $unit + $e_p7 + $e_n7}]
-    set e1n [expr {($w(P8) + $w(N9) - $w(P7) - $w(N7)) / $unit + $e_p7 + $e_n7}]
-    return [dict create e_p6 $e_p6 e_n6 $e_n6 e_p7 $e_p7 e_n7 $e_n7 e1p $e1p e1n $e1n]
-}
-
-proc read_words {path} {
-    set words [dict create]
-    foreach line [split [string trim [bench::read_file $path]] \n] {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            bench::fail "unreadable line in $path: $line"
-        }
-        dict set words {*}$line
-    }
-    foreach name $::word_names {
-        if {![dict exists $words $name]} {
-            bench::fail "$path gives no word $name"
-        }
-    }
-    return $words
-}
 
 proc sine_figures {seed name codes fine_codes} {
     if {[catch {
@@ -129,7 +89,7 @@ foreach line $shown_lines {
 }
 
 # Calibration words against the known ones, over the arrays
-foreach name $word_names {
+foreach name $calibration::word_names {
     set errors [lmap seed $seeds {dict get $arrays $seed word_errors $name}]
     set square [::tcl::mathop::+ {*}[lmap error $errors {expr {$error ** 2}}]]
     puts [format "word %s error: rms %.3f LSB, largest %.3f LSB over %d arrays" $name \

@@ -25,9 +25,28 @@ foreach side {P N} {
 }
 lappend lines PQ
 
-# Returns c_top and each line's {wp wn}. A seed draws the kit's mismatch: the run's header is the corner's with
-# its seed line replaced, because ngspice keeps the first .option seed and ignores a later one, and with the
-# mismatch switch set after the models.
+# Point a written deck at a copy of the corner's header that draws the kit's mismatch at this seed: ngspice
+# keeps the first .option seed and ignores a later one, so the seed line is replaced, and the mismatch switch
+# is set after the models.
+proc seeded_deck {deck seed} {
+    set run_dir $bench::run_dir
+    set header_copy [file join $run_dir header_$seed.spice]
+    if {![file exists $header_copy]} {
+        set header [bench::read_file [bench::env SIGNOFF_HEADER]]
+        if {[regsub -all -line -nocase {^\.option\s+seed\s*=\s*\S+\s*$} $header ".option seed=$seed" header] != 1} {
+            bench::fail "the corner's header has no single .option seed line to replace"
+        }
+        bench::write_file $header_copy "$header\n.param mc_mm_switch=1\n"
+    }
+    set text [bench::read_file $deck]
+    set include ".include [bench::env SIGNOFF_HEADER]\n"
+    if {[string first $include $text] < 0} {
+        bench::fail "the header's include was not found in $deck"
+    }
+    bench::write_file $deck [string map [list $include ".include $header_copy\n"] $text]
+}
+
+# Returns c_top and each line's {wp wn}; a seed draws the kit's mismatch.
 proc dac_weights {{seed {}}} {
     set lines $::lines
     set run_dir $bench::run_dir
@@ -52,18 +71,7 @@ proc dac_weights {{seed {}}} {
     }
 
     if {$seed ne ""} {
-        set header [bench::read_file [bench::env SIGNOFF_HEADER]]
-        if {[regsub -all -line -nocase {^\.option\s+seed\s*=\s*\S+\s*$} $header ".option seed=$seed" header] != 1} {
-            bench::fail "the corner's header has no single .option seed line to replace"
-        }
-        set header_copy [file join $run_dir header_$seed.spice]
-        bench::write_file $header_copy "$header\n.param mc_mm_switch=1\n"
-        set text [bench::read_file $deck]
-        set include ".include [bench::env SIGNOFF_HEADER]\n"
-        if {[string first $include $text] < 0} {
-            bench::fail "the header's include was not found in $deck"
-        }
-        bench::write_file $deck [string map [list $include ".include $header_copy\n"] $text]
+        seeded_deck $deck $seed
     }
 
     set log [bench::run $deck $name.log]

@@ -28,7 +28,7 @@ module outsar_model_tb #(
     // settings
     string mode, inputs_path, codes_path, fine_path, words_path, cal_codes_path;
     int    samples, cycles, range_pin, out, fine, count, calibrate, cal_codes;
-    real   amplitude, frequency, vd;
+    real   amplitude, frequency, vd, cal_input;
     real   inputs [$];
 
     initial begin
@@ -41,6 +41,7 @@ module outsar_model_tb #(
         range_x15 = (range_pin != 0);
         vd = 0.0;
         if (!$value$plusargs("calibrate=%d", calibrate)) calibrate = 0;
+        if (!$value$plusargs("cal_input=%f", cal_input)) cal_input = 0.0;
         cal = (calibrate != 0);
         cal_codes = 0;
         if (cal && $value$plusargs("cal_codes=%s", cal_codes_path)) begin
@@ -89,9 +90,9 @@ module outsar_model_tb #(
         vinn = vcm - vd / 2.0;
     end
 
-    // sine: the input follows the sine at every clock edge, and rests at zero during a calibration
+    // sine: the input follows the sine at every clock edge, and rests at +cal_input during a calibration
     always @(clk) if (mode == "sine") begin
-        vd = cal ? 0.0 : amplitude * $sin(2.0 * PI * frequency * $realtime);
+        vd = cal ? cal_input : amplitude * $sin(2.0 * PI * frequency * $realtime);
         vinp = vcm + vd / 2.0;
         vinn = vcm - vd / 2.0;
     end
@@ -99,7 +100,7 @@ module outsar_model_tb #(
     // Calibration: CAL is high from reset, so one calibration starts after the first conversion. Each
     // calibration conversion's code c7 and, once BUSY falls, the six words (in LSB) are written out.
     always @(posedge adc.sar.clk_cal)
-        if (cal_codes != 0) $fdisplay(cal_codes, "%0d", adc.sar.copy_c[6:0]);
+        if (cal_codes != 0 && busy === 1'b1) $fdisplay(cal_codes, "%0d", adc.sar.copy_c[6:0]);
 
     always @(negedge busy) if (cal) begin
         int fd;

@@ -281,20 +281,31 @@ module outsar_sar #(
     // the arithmetic switches once a conversion. A positive decision raises the N side, so decisions 1 to 9
     // are read from BN[9] and BN[7:0].
     logic [9:0] copy_c;
-    logic       copy_p, copy_comp;
     logic       clk_copy;
 
     outsar_clock_gate gate_copy (.CLK(CLK), .EN(at[14]), .GCLK(clk_copy));
 
     always_ff @(negedge clk_copy or negedge rst_n)
+        if (!rst_n) copy_c <= '0;
+        else        copy_c <= {bn[9], bn[7:0], CMPP};
+
+    // Head of the conversion for the calibration's correction: decisions 1 to 3, the polarity and the range,
+    // loaded at the rise that starts cycle 8, so that the correction's product settles over seven cycles
+    logic [2:0] head_d;
+    logic       head_p, head_comp;
+    logic       clk_head;
+
+    outsar_clock_gate gate_head (.CLK(CLK), .EN(at[7]), .GCLK(clk_head));
+
+    always_ff @(posedge clk_head or negedge rst_n)
         if (!rst_n) begin
-            copy_c    <= '0;
-            copy_p    <= 1'b0;
-            copy_comp <= 1'b1;
+            head_d    <= '0;
+            head_p    <= 1'b0;
+            head_comp <= 1'b1;
         end else begin
-            copy_c    <= {bn[9], bn[7:0], CMPP};
-            copy_p    <= p;
-            copy_comp <= comp;
+            head_d    <= {bn[9], bn[7], bn[6]};
+            head_p    <= p;
+            head_comp <= comp;
         end
 
     // Calibration: accumulator, counters and words (rising edge that starts cycle 15 of every calibration
@@ -382,36 +393,55 @@ module outsar_sar #(
     assign e1n  = words[5];
 
     // Output code: D = 768 + G x and DF = 1536 + 2 G x, rounded half up, where x is the middle of the held
-    // input's raw bin plus the calibration's correction. x256 = 256 x: m2 = 2 (c - middle) in half LSBs,
-    // and the correction of decisions 1 to 3 and of the x1.5 shift in 1/256 LSB.
-    localparam int SHIFT_BITS = 12;
+    // input's raw bin plus the calibration's correction. In 1/256 LSB, 256 x = 128 (2 c + shift) + corr, with
+    // shift = -1023 + the range shift in half LSBs, and G = GAIN_Q / 2^15, so with GAIN_C = 2^15 - GAIN_Q
+    //     D  = 768 + c + floor((T - 2^8 GAIN_C c) / 2^23),   T = 2^7 GAIN_Q shift + GAIN_Q corr + 2^22
+    // and DF the same with 2c, 2^22 and T - 2^21. T depends on the head register and the words alone, so
+    // its product has from cycle 8 to settle; its top bits add to c and its low bits meet GAIN_C c, the only
+    // product after decision 10, in a difference of a few bits as in release 4's arithmetic.
+    localparam int GAIN_C     = (1 << GAIN_FRAC) - GAIN_Q;
     localparam int CORR_BITS  = WORD_BITS + 3;
+    localparam int T_BITS     = 38;
+    localparam int SCALE      = GAIN_FRAC + WORD_FRAC;
 
-    logic signed [SHIFT_BITS-1:0] m2;
-    logic signed [CORR_BITS-1:0]  correction;
+    typedef logic signed [T_BITS-1:0] t_t;
+
+    logic signed [CORR_BITS-1:0] correction;
+    int                          shift;
 
     always_comb begin
-        if (!copy_comp)  m2 = SHIFT_BITS'(2 * int'(copy_c) - 1023 + SHIFT2_X1);
-        else if (copy_p) m2 = SHIFT_BITS'(2 * int'(copy_c) - 1023 + SHIFT2);
-        else             m2 = SHIFT_BITS'(2 * int'(copy_c) - 1023 - SHIFT2);
+        if (!head_comp)  shift = SHIFT2_X1 - 1023;
+        else if (head_p) shift = SHIFT2 - 1023;
+        else             shift = -SHIFT2 - 1023;
 
-        correction = (copy_c[9] ? CORR_BITS'(e1p)  : -CORR_BITS'(e1n))
-                   + (copy_c[8] ? CORR_BITS'(e_n7) : -CORR_BITS'(e_p7))
-                   + (copy_c[7] ? CORR_BITS'(e_n6) : -CORR_BITS'(e_p6));
-        if (copy_comp)
-            correction += copy_p ? CORR_BITS'(e1n) : -CORR_BITS'(e1p);
+        correction = (head_d[2] ? CORR_BITS'(e1p)  : -CORR_BITS'(e1n))
+                   + (head_d[1] ? CORR_BITS'(e_n7) : -CORR_BITS'(e_p7))
+                   + (head_d[0] ? CORR_BITS'(e_n6) : -CORR_BITS'(e_p6));
+        if (head_comp)
+            correction += head_p ? CORR_BITS'(e1n) : -CORR_BITS'(e1p);
     end
 
-    localparam int SCALE = GAIN_FRAC + WORD_FRAC;
+    wire t_t t_coarse = t_t'(GAIN_Q) * (t_t'(shift) <<< (WORD_FRAC - 1)) + t_t'(GAIN_Q) * t_t'(correction)
+                        + (t_t'(1) <<< (SCALE - 1));
+    wire t_t t_fine   = t_coarse - (t_t'(1) <<< (SCALE - 2));
 
-    wire signed [20:0] x256   = (21'(m2) <<< (WORD_FRAC - 1)) + 21'(correction);
-    wire signed [37:0] scaled = 38'(x256) * 38'(GAIN_Q);
-    wire signed [13:0] y      = 14'sd768 + 14'((scaled + (38'sd1 <<< (SCALE - 1))) >>> SCALE);
-    wire signed [13:0] y_fine = 14'sd1536 + 14'((scaled + (38'sd1 <<< (SCALE - 2))) >>> (SCALE - 1));
+    // top bits with the constant, and the low bits above 2^8 (below it no bit meets 2^8 GAIN_C c)
+    wire signed [13:0] base      = 14'sd768 + 14'(t_coarse >>> SCALE);
+    wire signed [13:0] base_fine = 14'sd1536 + 14'(t_fine >>> (SCALE - 1));
+    wire        [14:0] low       = t_coarse[SCALE-1:WORD_FRAC];
+    wire        [13:0] low_fine  = t_fine[SCALE-2:WORD_FRAC];
+
+    wire        [18:0] c_scaled  = 19'(GAIN_C) * 19'(copy_c);
+    wire signed [19:0] gap       = 20'(low) - 20'(c_scaled);
+    wire signed [19:0] gap_fine  = 20'(low_fine) - 20'(c_scaled);
+    wire signed [5:0]  q         = 6'(gap >>> GAIN_FRAC);
+    wire signed [5:0]  q_fine    = 6'(gap_fine >>> (GAIN_FRAC - 1));
+    wire signed [13:0] y         = base + 14'(copy_c) + 14'(q);
+    wire signed [13:0] y_fine    = base_fine + 14'({copy_c, 1'b0}) + 14'(q_fine);
 
     // x1.5 saturation before scaling; in x1 the ends are the arithmetic's own values
-    wire sat_lo = copy_comp && !copy_p && (copy_c == 10'd0);
-    wire sat_hi = copy_comp &&  copy_p && (copy_c == 10'd1023);
+    wire sat_lo = head_comp && !head_p && (copy_c == 10'd0);
+    wire sat_hi = head_comp &&  head_p && (copy_c == 10'd1023);
 
     logic [10:0] d_new;
     logic [11:0] df_new;

@@ -302,8 +302,8 @@ module outsar_logic_tb;
         if (high) begin
             if (int'(adc.sar.copy_c) != r.c)
                 fail($sformatf("%s: decisions %b, expected %b", text, adc.sar.copy_c, 10'(r.c)));
-            if (adc.sar.copy_p != r.p)
-                fail($sformatf("%s: polarity %b, expected %b", text, adc.sar.copy_p, r.p));
+            if (adc.sar.head_p != r.p)
+                fail($sformatf("%s: polarity %b, expected %b", text, adc.sar.head_p, r.p));
             for (int i = 0; i < 10; i++)
                 covered[r.comp][r.p][i][(r.c >> i) & 1]++;
             if (n >= 1 && r.fixed >= 0 && d != 11'(r.fixed))
