@@ -406,13 +406,18 @@ module outsar_sar #(
 
     typedef logic signed [T_BITS-1:0] t_t;
 
+    // the range's share of T, one constant a range and polarity, so that no product follows the head's p
+    function automatic t_t shift_term(input int shift);
+        return t_t'(GAIN_Q) * (t_t'(shift) - t_t'(1023)) * t_t'(1 << (WORD_FRAC - 1)) + (t_t'(1) <<< (SCALE - 1));
+    endfunction
+
     logic signed [CORR_BITS-1:0] correction;
-    int                          shift;
+    t_t                          shift_part;
 
     always_comb begin
-        if (!head_comp)  shift = SHIFT2_X1 - 1023;
-        else if (head_p) shift = SHIFT2 - 1023;
-        else             shift = -SHIFT2 - 1023;
+        if (!head_comp)  shift_part = shift_term(SHIFT2_X1);
+        else if (head_p) shift_part = shift_term(SHIFT2);
+        else             shift_part = shift_term(-SHIFT2);
 
         correction = (head_d[2] ? CORR_BITS'(e1p)  : -CORR_BITS'(e1n))
                    + (head_d[1] ? CORR_BITS'(e_n7) : -CORR_BITS'(e_p7))
@@ -421,8 +426,7 @@ module outsar_sar #(
             correction += head_p ? CORR_BITS'(e1n) : -CORR_BITS'(e1p);
     end
 
-    wire t_t t_coarse = t_t'(GAIN_Q) * (t_t'(shift) <<< (WORD_FRAC - 1)) + t_t'(GAIN_Q) * t_t'(correction)
-                        + (t_t'(1) <<< (SCALE - 1));
+    wire t_t t_coarse = shift_part + t_t'(GAIN_Q) * t_t'(correction);
     wire t_t t_fine   = t_coarse - (t_t'(1) <<< (SCALE - 2));
 
     // top bits with the constant, and the low bits above 2^8 (below it no bit meets 2^8 GAIN_C c)

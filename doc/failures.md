@@ -387,3 +387,43 @@
 - Cause: a 28-bit signed product and its rounding adders, whose carry chains glitch once a conversion.
 - Fix: D and DF formed as c plus a constant plus a small rounding term taken from one unsigned 19-bit
   difference (doc/sar_logic.md), 32.8 uW; with OR gates for every group, 32.1 uW (doc/attempts/logic_power_4.md).
+
+## outsar_sar: the calibrated arithmetic as one product missed setup by 3.7 ns
+- What failed: the first calibrated output arithmetic multiplied the whole corrected middle (21 bits, in
+  1/256 LSB) by GAIN_Q after decision 10. The flow bench read setup slack -3.66 ns at ss_100C_1v60, and the
+  power bench 75.8 uW of logic at tt (32.1 uW before).
+- Cause: the product sat in the half cycle from the copy register (fall of cycle 14) to D and DF (the rise
+  that starts cycle 15), and its carry chains glitched through every conversion.
+- Fix: the correction's share T, which depends on decisions 1 to 3, the polarity, the range and the words
+  only, is formed from a head register loaded at the rise that starts cycle 8, and the range's share of it
+  is one of three constants. After decision 10 only GAIN_C c meets T's low bits, as in release 4
+  (doc/sar_logic.md, Output code and G). The codes of the model over the 20 arrays did not change.
+
+## Calibration bench on transistors: the model's comparator offset was another draw
+- What failed: cal_agreement's first run read its codes 3 to 4 LSB above the model's in every conversion.
+- Cause: the comparator's offset at the seed came from the stand-alone offset bench (+1.83 mV flip point),
+  while the kit's mismatch is drawn instance by instance in the order of the netlist, so the comparator inside
+  the whole top is another draw (-1.77 mV).
+- Fix: benches/cal_offset.sp measures the comparator's flip point and the switch pair's held offset in a
+  copy of the whole top whose added sources draw nothing. The codes then agree within 1 LSB (conversion 1
+  alone differs by 1).
+
+## Model: the pre-set's unsettled kick was applied to the calibration's configurations
+- What failed: over 20 noise seeds on one array, E1p and E1n read +0.024 and +0.037 LSB high on average.
+- Cause: the model left residue_ratio of any DAC change from the reset state unsettled at sampling, the
+  share measured for the pre-set 31 ns before the end of sampling. The calibration sets its configuration A
+  three cycles earlier (review finding C5).
+- Fix: the model leaves the kick unsettled only when the DAC moved within the last cycle before sampling;
+  the means fell to +0.013 and +0.008 LSB, inside the spread of 20 seeds.
+
+## Array: the kit's MIM model reads mult, not MF
+- What: the fixed-seed arrays of model_cal spread wider than a per-area mismatch predicts: an MSB half
+  0.18 LSB rms a side over 20 arrays at tt.
+- Cause: the array's capacitors are netlisted with MF = m = count, and sky130_fd_pr__cap_mim_m3_1 scales its
+  mismatch as sw_mm_cmim/sqrt(w l mult) with sw_mm_cmim = 0.0047 (0.47 % for 1 um^2) and mult = 1. Each bit
+  is therefore one draw with the sigma of a single 7.84 um^2 cell (0.17 %), copied m times: 0.21 LSB for an
+  MSB half. With mult = MF a bit would draw with the sigma of its whole area, about 0.02 LSB. The figure of
+  2.8 %/sqrt(um^2) that the review of releases 2 and 3 (G1) gives for the kit is not what the kit's model
+  files hold; the wider draw as netlisted happens to sit near the spread that G1 assumed.
+- Not changed: the calibration and its rows are held on the draw as netlisted, the harder case. The array's
+  own layout (release 6) decides how its cells match; the note stands until then.

@@ -5,11 +5,13 @@ one side of the DAC, resets that shift after sampling, makes ten comparisons and
 (to a LSB) and DF (to half a LSB), both the raw code scaled by a fixed digital gain G. In x1.5 the shift is
 the MSB half and a little more, on the side that a polarity comparison picks. In x1 it is the P side's unit
 alone, half a LSB. Every register group except the cycle counter is clocked through a gate only in the
-cycles where one of its bits can change.
+cycles where one of its bits can change. CAL starts a foreground calibration of the array's six largest steps,
+whose words the output arithmetic adds once a conversion.
 
 Sources: `rtl/outsar_sar.sv` (the logic and its clock gate, synthesisable SystemVerilog),
 `rtl/outsar_sar_cosim.v` (d_cosim wrapper for Verilator), `rtl/Makefile.inc` (builds
-`build/cosim/outsar_sar.so` with `ngspice -b vlnggen`).
+`build/cosim/outsar_sar.so` with `ngspice -b vlnggen`, and copies with fewer calibration repeats for the
+calibration benches on transistors).
 
 ## Ports
 
@@ -18,18 +20,22 @@ Sources: `rtl/outsar_sar.sv` (the logic and its clock gate, synthesisable System
 | CLK | in | 16 MHz clock |
 | RST_N | in | active-low reset, asynchronous assert, synchronous release |
 | COMP_EN | in | range: high for x1.5, low for x1; the top's RANGE pin drives it |
+| CAL | in | starts a foreground calibration (Foreground calibration, below) |
 | CMPP, CMPN | in | comparator decision (CMPN is its complement and is not used) |
 | SMP | out | sampling switch on while high |
 | CMPCLK | out | comparator clock |
-| DP[9:0], DPU | out | P side's DAC drivers, DP = ~BP, DPU = ~BPU |
+| DP[9:0], DPU, DPQ | out | P side's DAC drivers, DP = ~BP, DPU = ~BPU, DPQ = ~BPQ |
 | DN[9:0], DNU | out | N side's DAC drivers, DN = ~BN, DNU = ~BNU |
 | D[10:0] | out | output code, offset binary, 0 to 1535 |
 | DF[11:0] | out | fine output code in half LSBs, 0 to 3070 |
-| VALID | out | high for cycle 15 of every conversion but the first after reset |
+| VALID | out | high for cycle 15 of every conversion but the first after reset and those of a calibration |
+| BUSY | out | high while a calibration runs |
 
 Inside the logic the DAC words are bottom-plate levels BP and BN (1 = VREFP). The drivers invert, so the
 outputs are their complements. Bit order on a side: [9] MSBH 256u, [8] MSBL 256u, [7:0] 256u, 128u, ...,
-2u. DPU and DNU drive the 1u shift unit of each side, which moves only with the pre-set.
+2u. DPU and DNU drive the 1u shift unit of each side, which moves only with the pre-set. DPQ drives the P
+side's 0.5u quarter cell, which moves only in calibration; the N side's quarter cell is held at VREFN in
+the top.
 
 ## Cycle table as built
 
@@ -85,13 +91,16 @@ is not merged into the decode. Verilator and Icarus read the same function in pl
 | gate cell | kit cell | registers | edge | enabled in cycles |
 |---|---|---|---|---|
 | gate_sync.gate | or2_1 | rst_sync[1:0] | rise | while rst_sync[1] is 0 (from RST_N low until two edges after release) |
-| gate_sequence.gate | or2_1 | smp_q, valid_q, first, comp | rise | 3, 14, 15 |
+| gate_sequence.gate | or2_1 | smp_q, valid_q, first, comp, cal_seen, busy | rise | 3, 14, 15 |
 | gate_code.gate | or2_1 | d_q[10:0], df_q[11:0] | rise | 14 (not in the first conversion) |
-| gate_cmp_en.gate | or2_1 | cmp_en | fall | 2, 3, 4, 14 |
-| gate_msb.gate | or2_1 | BP[9:8], BN[9:8] | fall | 3 and 4 in x1.5, 5, 15 |
-| bit_pair[i].gate.gate (i = 7..0) | or2_1 | BP[i], BN[i] | fall | 13 - i, 15, and for i = 4, 3 also 3 and 4 in x1.5 |
-| gate_unit.gate | or2_1 | BPU, BNU, p | fall | 3, 4 |
-| gate_copy.gate | or2_1 | copy_c[9:0], copy_p, copy_comp | fall | 14 |
+| gate_cmp_en.gate | or2_1 | cmp_en | fall | 2, 3, 4, 14; 7 in calibration |
+| gate_msb.gate | or2_1 | BP[9:8], BN[9:8] | fall | 3 and 4 in x1.5, 5, 15; in calibration 0, 4 and 15 |
+| bit_pair[i].gate.gate (i = 7..0) | or2_1 | BP[i], BN[i] | fall | 13 - i (not for i = 7, 6 in calibration), 15, for i = 4, 3 also 3 and 4 in x1.5; in calibration also 0 and 4 |
+| gate_unit.gate | or2_1 | BPU, BNU, BPQ, p | fall | 3, 4; in calibration 0 and 4 |
+| gate_copy.gate | or2_1 | copy_c[9:0] | fall | 14 |
+| gate_head.gate | or2_1 | head_d[2:0], head_p, head_comp | rise | 7 |
+| gate_cal.gate | or2_1 | acc, cal_count | rise | 14 in calibration |
+| cal_word[k].gate.gate (k = 0..5) | or2_1 | one word | rise | 14 of the last conversion of step k |
 
 "Enabled in cycle k" means the enable is high in cycle k, so that the gate passes the falling edge of cycle
 k and the rising edge that starts cycle k+1. The counter k[3:0] is the only register on CLK itself. It
@@ -229,19 +238,22 @@ G sits in the middle of that spread, so every corner and crossing stays within 1
 row gain_spread, 1.2 LSB). Release 2 centred G on C_T/(C_T + Cp) and left out the unit, which put every
 corner 0.1% (0.73 LSB at full scale) off; the model bench's per-bit weights showed it.
 
-The RTL works from m2 = 2 m = 2 c - 1023 + shift in half LSBs, with shift = +-561 in x1.5 and +1 in x1, and
-rounds one scaled value twice: D = 768 + floor(G m2 / 2 + 1/2) and DF = 1536 + floor(G m2 + 1/2). With
-GAIN_C = 2^15 - GAIN_Q = 279 and m = c - middle (middle = 231, 792 or 511), these are
+The RTL works from m2 = 2 m = 2 c - 1023 + shift in half LSBs, with shift = +-561 in x1.5 and +1 in x1,
+and the calibration's correction corr in 1/256 LSB (zero until a calibration has run). It rounds one scaled
+value twice: D = 768 + floor(G x + 1/2) and DF = 1536 + floor(2 G x + 1/2), with x = m2/2 + corr/256. With
+GAIN_C = 2^15 - GAIN_Q = 279 and G = 1 - GAIN_C/2^15 this is
 
-    D  = 768 + m + floor((2^14 - GAIN_C m) / 2^15)
-    DF = 1536 + 2 m + floor((2^13 - GAIN_C m) / 2^14)
+    D  = 768 + c + floor((T - 2^8 GAIN_C c) / 2^23),   T  = 2^7 GAIN_Q (shift - 1023) + GAIN_Q corr + 2^22
+    DF = 1536 + 2 c + floor((T' - 2^8 GAIN_C c) / 2^22),  T' = T - 2^21
 
-Both rounding terms follow from q = floor((2^13 - GAIN_C m) / 2^13), as floor((q + 1)/4) and floor(q/2).
-The logic forms q + 29 as the top six bits of the unsigned 19-bit difference 30 2^13 + GAIN_C middle -
-GAIN_C c, so the only product is GAIN_C c on the 10-bit code, and then adds c (or 2 c), a constant and a
-rounding term under 16. The bias 29 keeps the difference positive over the whole x1.5 range and is 1 modulo
-4, so that both terms are plain shifts less a constant. An earlier form built the signed product GAIN_C m2
-28 bits wide, and its glitches cost about 7 uW more (below).
+T depends only on the range, the polarity, decisions 1 to 3 and the words. A head register takes those at the
+rise that starts cycle 8, so T's product has seven cycles to settle and switches once a conversion. The
+range's share of T is one of three constants. T's top bits add to c directly, and its bits from 2^8 up meet
+GAIN_C c, the only product formed after decision 10 (on the 10-bit code), in a difference whose top six bits
+are the rounding term. That difference is as narrow as release 4's, so the half cycle from decision 10 to
+the output register still closes at the slow corner. With the words at zero the codes are exactly release
+4's. An earlier form multiplied the whole 21-bit x by GAIN_Q after decision 10; it missed setup at the slow
+corner by 3.7 ns and drew 75.8 uW of logic power at tt (doc/failures.md).
 
 ## Expected DNL pattern
 
