@@ -4,8 +4,9 @@
 Generated files: static_error.png (code error of the eight static inputs at each corner, from the static
 bench's runs), offset.png (the comparator's offset over its 30 seeded samples at each corner, from the
 cmp_offset runs), spectrum.png (the model's sine at the corner of the lowest SNDR, from the model bench's run
-there) and sndr_amplitude.png (SNDR against amplitude, x1.5 and x1, from doc/plots/sndr_sweep.tcl with that
-corner's parameters). Run `make plots` after a signoff run; needs matplotlib (pip install matplotlib) and
+there), sndr_amplitude.png (SNDR against amplitude, x1.5 and x1, from doc/plots/sndr_sweep.tcl with that
+corner's parameters) and calibration.png (SFDR of DF/2 over the 20 fixed-seed arrays before and after the
+calibration at each corner, from the model_cal bench's runs). Run `make plots` after a signoff run; needs matplotlib (pip install matplotlib) and
 numpy. Each PNG names the run it was drawn from.
 """
 import glob
@@ -124,11 +125,38 @@ def sndr_amplitude(corner, csv):
     plt.savefig(os.path.join(OUT, "sndr_amplitude.png"))
 
 
+def calibration():
+    plt.figure(figsize=(6, 3.4), dpi=100)
+    pattern = re.compile(r"array +(\d+) (before|after): .*DF/2 (\S+) dB SNDR, (\S+) dB SFDR")
+    for i, corner in enumerate(CORNERS):
+        log = os.path.join(RUN, "model_cal", corner, "command.log")
+        points = {"before": [], "after": []}
+        for line in open(log):
+            m = pattern.match(line)
+            if m:
+                points[m.group(2)].append(float(m.group(4)))
+        if len(points["before"]) != 20 or len(points["after"]) != 20:
+            sys.exit(f"plots: {log} does not hold 20 arrays before and after calibration")
+        plt.plot([i - 0.12] * 20, points["before"], "o", ms=4, color="tab:red", alpha=0.6,
+                 label="before" if i == 0 else None)
+        plt.plot([i + 0.12] * 20, points["after"], "o", ms=4, color="tab:blue", alpha=0.6,
+                 label="after" if i == 0 else None)
+    plt.axhline(75, color="0.6", lw=0.8, ls="--", label="cal_sfdr 75 dB")
+    plt.xticks(range(len(CORNERS)), CORNERS)
+    plt.ylabel("SFDR of DF/2 (dB)")
+    plt.title("SFDR over 20 fixed-seed mismatched arrays, before and after calibration", fontsize=10)
+    plt.figtext(0.01, 0.01, "signoff run signoff/outsar.toml, bench model_cal (model)", fontsize=7)
+    plt.legend(fontsize=8, loc="lower right")
+    plt.tight_layout(rect=(0, 0.03, 1, 1))
+    plt.savefig(os.path.join(OUT, "calibration.png"))
+
+
 if sys.argv[1:] == ["--worst"]:
     print(worst_model_corner())
     sys.exit(0)
 static_error()
 offset()
+calibration()
 spectrum(worst_model_corner())
 if len(sys.argv) == 3 and sys.argv[1] == "--sweep":
     sndr_amplitude(worst_model_corner(), sys.argv[2])
