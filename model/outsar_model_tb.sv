@@ -20,11 +20,21 @@ module outsar_model_tb;
         .SMP(smp), .CMPCLK(cmpclk), .D(d), .DF(df), .VALID(valid)
     );
 
-    always #(T_CLK / 2) clk = !clk;
+    // Clock and reset as a transistor deck drives them (+clock_start, the first CLK rise, and +reset_release,
+    // in ns), so that its conversions sample at the same instants; by default the first rise is at T_CLK / 2
+    real clock_start, reset_release;
+
+    initial begin
+        if (!$value$plusargs("clock_start=%f", clock_start)) clock_start = T_CLK / 2;
+        if (!$value$plusargs("reset_release=%f", reset_release)) reset_release = 3.3 * T_CLK;
+        if (clock_start < T_CLK / 2) $fatal(1, "tb: +clock_start below %0.2f ns", T_CLK / 2);
+        #(clock_start - T_CLK / 2);
+        forever #(T_CLK / 2) clk = !clk;
+    end
 
     // settings
     string mode, inputs_path, codes_path, fine_path;
-    int    samples, cycles, range_pin, out, fine, count;
+    int    samples, cycles, conversions, range_pin, out, fine, count;
     real   amplitude, frequency, vd;
     real   inputs [$];
 
@@ -56,6 +66,10 @@ module outsar_model_tb;
         end else
             $fatal(1, "tb: unknown mode %s", mode);
 
+        // +conversions stops after the first N codes of the record
+        if (!$value$plusargs("conversions=%d", conversions)) conversions = samples;
+        if (conversions < 1) $fatal(1, "tb: +conversions below 1");
+
         out = $fopen(codes_path, "w");
         if (out == 0) $fatal(1, "tb: cannot write %s", codes_path);
         fine = 0;
@@ -66,7 +80,7 @@ module outsar_model_tb;
         count = 0;
         vinp = vcm;
         vinn = vcm;
-        #(3.3 * T_CLK) rst_n = 1'b1;
+        #(reset_release) rst_n = 1'b1;
     end
 
     // static: the next input from the start of each track after the first conversion
@@ -90,7 +104,7 @@ module outsar_model_tb;
         $fdisplay(out, "%0d", d);
         if (fine != 0) $fdisplay(fine, "%0d", df);
         count++;
-        if (count == samples) begin
+        if (count == conversions) begin
             $fclose(out);
             if (fine != 0) $fclose(fine);
             $finish;
