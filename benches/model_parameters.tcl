@@ -72,6 +72,25 @@ if {[llength $held] != 36} {
 set kick [expr {($vrefp - $vrefn) * 2.0 / 8.1}]
 set residue_ratio [expr {([lindex $held 32] - [lindex $held 35]) / (2.0 * $kick)}]
 
+# Switch aperture, from the CLK edge that ends the track to the instant the held value is taken, on ramps of
+# the sine's largest slope a side through the top's own switch drive; lag of the bottom-plate lines
+set slope [expr {$amplitude / 2.0 * 2.0 * acos(-1) * $cycles / ($samples * 16 * 62.5e-9)}]
+set deck [bench::write_deck benches/model_aperture.sp aperture.sp [list [list APERTURE_SLOPE [format %.6e $slope]]]]
+set log [bench::run $deck aperture.log]
+set timing [bench::figures $log]
+if {abs([bench::figure $timing clock_edge_ns aperture] - 500.1) > 0.01} {
+    bench::fail "the aperture run's CLK edge is not at 500.1 ns, where its ramps cross their levels"
+}
+set smp_delay_ns [bench::figure $timing smp_delay_ns aperture]
+set line_tau_high [bench::figure $timing line_tau_high aperture]
+set line_tau_low [bench::figure $timing line_tau_low aperture]
+set level_low [bench::figure $timing level_low aperture]
+set level_high [bench::figure $timing level_high aperture]
+set aperture_low [expr {[bench::figure $timing aperture_low_ns aperture] * 1e-9}]
+set aperture_high [expr {[bench::figure $timing aperture_high_ns aperture] * 1e-9}]
+set aperture_per_v [expr {($aperture_high - $aperture_low) / ($level_high - $level_low)}]
+set aperture_0v [expr {$aperture_low - $aperture_per_v * $level_low}]
+
 # Parameter files: the full set, and the static one without the random terms (the transistor run has none)
 proc write_params {path weights lines values} {
     set text ""
@@ -98,7 +117,9 @@ foreach {k vin error} [lrange $held 0 29] {
     lappend switch_points $vin $error
 }
 set values [dict create c_top $c_top temp_c $temp noise_rms [expr {$noise_mv * 1e-3}] \
-    offset [expr {-$offset_mv * 1e-3}] residue_ratio $residue_ratio seed [dict get $sine seed] switch $switch_points]
+    offset [expr {-$offset_mv * 1e-3}] residue_ratio $residue_ratio aperture_0v $aperture_0v \
+    aperture_per_v $aperture_per_v line_tau_high $line_tau_high line_tau_low $line_tau_low \
+    seed [dict get $sine seed] switch $switch_points]
 write_params [file join $run_dir params.txt] $weights $lines $values
 dict set values c_top 0
 dict set values noise_rms 0

@@ -72,6 +72,11 @@ foreach instant $instants input $inputs transistor $transistor_codes model $mode
     incr k
 }
 puts "code_diff_lsb = $code_diff"
+puts [format "smp_delay_ns = %.3f" $smp_delay_ns]
+puts [format "aperture_low_ns = %.3f" [expr {$aperture_low * 1e9}]]
+puts [format "aperture_high_ns = %.3f" [expr {$aperture_high * 1e9}]]
+puts [format "line_tau_high_ns = %.3f" [expr {$line_tau_high * 1e9}]]
+puts [format "line_tau_low_ns = %.3f" [expr {$line_tau_low * 1e9}]]
 puts [format "parameters_s = %.1f" $parameters_s]
 puts [format "transistor_s = %.1f" $transistor_s]
 puts [format "model_s = %.2f" $model_s]

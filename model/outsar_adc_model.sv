@@ -1,6 +1,6 @@
 // Real-number model of the Outsar ADC around the SAR logic itself (rtl/outsar_sar.sv). The top plates follow
-// the inputs while SMP is high and hold them, with the switch's error, kT/C noise and the pre-set residue,
-// when it falls. Every later bottom-plate step moves a top plate by its bit's weight times Vref, and the
+// the inputs while SMP is high and hold them, with the switch's error and aperture, kT/C noise and the pre-set
+// residue, when it falls. Every later bottom-plate step moves a top plate by its bit's weight times Vref, and the
 // comparator decides on the difference plus its offset and Gaussian noise, with parameters from the model bench.
 `timescale 1ns/1ps
 module outsar_adc_model (
@@ -21,6 +21,7 @@ module outsar_adc_model (
     localparam int  SWITCH_POINTS = 16;
     localparam real K_BOLTZMANN   = 1.380649e-23;
     localparam real T_DECISION    = 3.0;       // ns; any delay inside the CMPCLK pulse gives the same codes
+    localparam real T_AT_REST     = 62.5;      // ns; an input unchanged for longer has no slope
 
     // the shared logic
     logic       cmpp;
@@ -47,6 +48,10 @@ module outsar_adc_model (
     real noise_rms;             // comparator input noise
     real offset;                // comparator input offset, added to TOPP - TOPN
     real residue_ratio;         // unsettled share of the pre-set kick at the end of sampling
+    real aperture_0v;           // switch aperture from SMP's fall, ns, extrapolated to 0 V
+    real aperture_per_v;        // its change with input, ns/V
+    real line_tau_high;         // bottom-plate line time constants at VREFP and VREFN, ns
+    real line_tau_low;
     real switch_vin [SWITCH_POINTS];
     real switch_err [SWITCH_POINTS];
     int  switch_count;
@@ -59,19 +64,24 @@ module outsar_adc_model (
             weight_p[i] = alpha * units[i] / 1024.0;
             weight_n[i] = alpha * units[i] / 1024.0;
         end
-        weight_pu     = alpha / 1024.0;
-        weight_nu     = alpha / 1024.0;
-        c_top         = 0.0;
-        temp_c        = 27.0;
-        noise_rms     = 0.0;
-        offset        = 0.0;
-        residue_ratio = 0.0;
-        switch_count  = 0;
-        seed          = 1;
+        weight_pu      = alpha / 1024.0;
+        weight_nu      = alpha / 1024.0;
+        c_top          = 0.0;
+        temp_c         = 27.0;
+        noise_rms      = 0.0;
+        offset         = 0.0;
+        residue_ratio  = 0.0;
+        aperture_0v    = 0.0;
+        aperture_per_v = 0.0;
+        line_tau_high  = 0.0;
+        line_tau_low   = 0.0;
+        switch_count   = 0;
+        seed           = 1;
     endtask
 
     // Parameter file (+outsar_params=FILE), one "name value" a line. Weights are weight_p0 to weight_p9 and
     // weight_pu (the same for n), and switch points come as switch_vin and switch_err pairs, vin rising.
+    // Times are in s (aperture_per_v in s/V) and are kept in ns here.
     task automatic load(input string path);
         int    fd, count, bit_index;
         string name;
@@ -87,6 +97,10 @@ module outsar_adc_model (
             else if (name == "noise_rms")     noise_rms = value;
             else if (name == "offset")        offset = value;
             else if (name == "residue_ratio") residue_ratio = value;
+            else if (name == "aperture_0v")    aperture_0v = value * 1e9;
+            else if (name == "aperture_per_v") aperture_per_v = value * 1e9;
+            else if (name == "line_tau_high")  line_tau_high = value * 1e9;
+            else if (name == "line_tau_low")   line_tau_low = value * 1e9;
             else if (name == "seed")          seed = (value >= 1.0) ? int'(value) : 1;
             else if (name == "weight_pu")     weight_pu = value;
             else if (name == "weight_nu")     weight_nu = value;
@@ -147,11 +161,52 @@ module outsar_adc_model (
         return sum;
     endfunction
 
+    // Input slopes, in V/ns. The inputs are taken as piecewise linear between their updates. An input that
+    // has not changed for longer than T_AT_REST is still, so a step that is then held has no slope.
+    real     last_p = 0.0, last_n = 0.0, rate_p = 0.0, rate_n = 0.0;
+    realtime time_p = -1.0e9, time_n = -1.0e9;
+
+    function automatic real rate(input real change, input realtime interval);
+        return (interval > 0.0 && interval <= T_AT_REST) ? change / interval : 0.0;
+    endfunction
+
+    always @(VINP) begin
+        rate_p = rate(VINP - last_p, $realtime - time_p);
+        last_p = VINP;
+        time_p = $realtime;
+    end
+
+    always @(VINN) begin
+        rate_n = rate(VINN - last_n, $realtime - time_n);
+        last_n = VINN;
+        time_n = $realtime;
+    end
+
+    function automatic real slope(input real rate_now, input realtime updated);
+        return ($realtime - updated <= T_AT_REST) ? rate_now : 0.0;
+    endfunction
+
+    // Timing of the held value. The switch opens an aperture after SMP's fall, later for a lower input. While
+    // tracking, the top plate's current lifts each bottom plate off its rail by its line's time constant times
+    // the slope, and that charge comes back once the plates settle, so the held value is that of line_lag
+    // earlier: each bit's weight times its line's time constant at VREFP or VREFN.
+    function automatic real aperture(input real vin);
+        return aperture_0v + aperture_per_v * vin;
+    endfunction
+
+    function automatic real line_lag(input bit side, input logic [9:0] bits, input logic unit);
+        real sum = (side ? weight_nu : weight_pu) * (unit ? line_tau_high : line_tau_low);
+        for (int i = 0; i < 10; i++)
+            sum += (side ? weight_n[i] : weight_p[i]) * (bits[i] ? line_tau_high : line_tau_low);
+        return sum;
+    endfunction
+
     // sampling: the held top plates and the bottom plates they were sampled against
     real        held_p, held_n;
     logic [9:0] bp_s, bn_s;
     logic       bpu_s, bnu_s;
 
+    // A moving input is held as it was (aperture - line_lag) after SMP's fall, plus the error of a still input
     always @(negedge SMP) begin
         real kick, ktc;
         bp_s  = bp;
@@ -160,9 +215,11 @@ module outsar_adc_model (
         bnu_s = bnu;
         kick  = (VREFP - VREFN) * (dac(1'b0, bp, bpu) - dac(1'b0, 10'b10_0000_0000, 1'b0));
         ktc   = (c_top > 0.0) ? $sqrt(K_BOLTZMANN * (temp_c + 273.15) / c_top) : 0.0;
-        held_p = VINP + switch_error(VINP) + residue_ratio * kick + ktc * gauss();
+        held_p = VINP + (aperture(VINP) - line_lag(1'b0, bp, bpu)) * slope(rate_p, time_p) + switch_error(VINP)
+                 + residue_ratio * kick + ktc * gauss();
         kick  = (VREFP - VREFN) * (dac(1'b1, bn, bnu) - dac(1'b1, 10'b10_0000_0000, 1'b0));
-        held_n = VINN + switch_error(VINN) + residue_ratio * kick + ktc * gauss();
+        held_n = VINN + (aperture(VINN) - line_lag(1'b1, bn, bnu)) * slope(rate_n, time_n) + switch_error(VINN)
+                 + residue_ratio * kick + ktc * gauss();
     end
 
     // top plates: the inputs while tracking, the held values moved by the DAC while holding
