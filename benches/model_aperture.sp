@@ -1,8 +1,9 @@
 Outsar model bench: the sampling switch's aperture from the CLK edge on a moving input, and the lag of the array's bottom-plate lines
-* benches/model_parameters.tcl writes the ramps' slope, the sine's largest a side, into its copy.
+* benches/model_parameters.tcl writes the ramps' slope, the sine's largest a side, and the top plate's
+* capacitance at this corner, from the weights run, into its copy.
 .include spice/outsar_adc.spice
 
-.param slope=APERTURE_SLOPE
+.param slope=APERTURE_SLOPE c_top=APERTURE_LOAD
 * The CLK rise that ends the first track (cycle 4 of the first conversion after reset). The ramps start
 * 100 ns before it, long after the track's start transient and many RC time constants.
 .param tclk=500.1n tramp=400n
@@ -29,7 +30,7 @@ ESMP smp 0 xadc.smpb 0 1
 BSRC src 0 V = {level} + {rate}*(max(time, {tramp}) - {tclk})
 RSRC src vin 100
 XSW vin held smp vdd 0 outsar_bootstrap
-CL held 0 8.1p
+CL held 0 {c_top}
 .ends
 
 * rising (r) and falling (f) through each level

@@ -75,7 +75,8 @@ set residue_ratio [expr {([lindex $held 32] - [lindex $held 35]) / (2.0 * $kick)
 # Switch aperture, from the CLK edge that ends the track to the instant the held value is taken, on ramps of
 # the sine's largest slope a side through the top's own switch drive; lag of the bottom-plate lines
 set slope [expr {$amplitude / 2.0 * 2.0 * acos(-1) * $cycles / ($samples * 16 * 62.5e-9)}]
-set deck [bench::write_deck benches/model_aperture.sp aperture.sp [list [list APERTURE_SLOPE [format %.6e $slope]]]]
+set edits [list [list APERTURE_SLOPE [format %.6e $slope]] [list APERTURE_LOAD [format %.6e $c_top]]]
+set deck [bench::write_deck benches/model_aperture.sp aperture.sp $edits]
 set log [bench::run $deck aperture.log]
 set timing [bench::figures $log]
 if {abs([bench::figure $timing clock_edge_ns aperture] - 500.1) > 0.01} {

@@ -161,29 +161,39 @@ module outsar_adc_model (
         return sum;
     endfunction
 
-    // Input slopes, in V/ns. The inputs are taken as piecewise linear between their updates. An input that
-    // has not changed for longer than T_AT_REST is still, so a step that is then held has no slope.
-    real     last_p = 0.0, last_n = 0.0, rate_p = 0.0, rate_n = 0.0;
-    realtime time_p = -1.0e9, time_n = -1.0e9;
+    // Input slopes, in V/ns, at the latest update. The inputs are taken as smooth between their updates. The
+    // latest interval's difference quotient is the slope half an interval back, so the change from the
+    // quotient before is added in proportion (a second-order backward difference). An input that has not
+    // changed for longer than T_AT_REST is still, so a step that is then held has no slope.
+    real     last_p = 0.0, last_n = 0.0, quotient_p = 0.0, quotient_n = 0.0, slope_p = 0.0, slope_n = 0.0;
+    realtime time_p = -1.0e9, time_n = -1.0e9, interval_p = 1.0e9, interval_n = 1.0e9;
 
-    function automatic real rate(input real change, input realtime interval);
+    function automatic real quotient(input real change, input realtime interval);
         return (interval > 0.0 && interval <= T_AT_REST) ? change / interval : 0.0;
     endfunction
 
     always @(VINP) begin
-        rate_p = rate(VINP - last_p, $realtime - time_p);
-        last_p = VINP;
-        time_p = $realtime;
+        real q;
+        q          = quotient(VINP - last_p, $realtime - time_p);
+        slope_p    = q + (q - quotient_p) * ($realtime - time_p) / ($realtime - time_p + interval_p);
+        quotient_p = q;
+        interval_p = $realtime - time_p;
+        last_p     = VINP;
+        time_p     = $realtime;
     end
 
     always @(VINN) begin
-        rate_n = rate(VINN - last_n, $realtime - time_n);
-        last_n = VINN;
-        time_n = $realtime;
+        real q;
+        q          = quotient(VINN - last_n, $realtime - time_n);
+        slope_n    = q + (q - quotient_n) * ($realtime - time_n) / ($realtime - time_n + interval_n);
+        quotient_n = q;
+        interval_n = $realtime - time_n;
+        last_n     = VINN;
+        time_n     = $realtime;
     end
 
-    function automatic real slope(input real rate_now, input realtime updated);
-        return ($realtime - updated <= T_AT_REST) ? rate_now : 0.0;
+    function automatic real slope(input real slope_now, input realtime updated);
+        return ($realtime - updated <= T_AT_REST) ? slope_now : 0.0;
     endfunction
 
     // Timing of the held value. The switch opens an aperture after SMP's fall, later for a lower input. While
@@ -215,10 +225,10 @@ module outsar_adc_model (
         bnu_s = bnu;
         kick  = (VREFP - VREFN) * (dac(1'b0, bp, bpu) - dac(1'b0, 10'b10_0000_0000, 1'b0));
         ktc   = (c_top > 0.0) ? $sqrt(K_BOLTZMANN * (temp_c + 273.15) / c_top) : 0.0;
-        held_p = VINP + (aperture(VINP) - line_lag(1'b0, bp, bpu)) * slope(rate_p, time_p) + switch_error(VINP)
+        held_p = VINP + (aperture(VINP) - line_lag(1'b0, bp, bpu)) * slope(slope_p, time_p) + switch_error(VINP)
                  + residue_ratio * kick + ktc * gauss();
         kick  = (VREFP - VREFN) * (dac(1'b1, bn, bnu) - dac(1'b1, 10'b10_0000_0000, 1'b0));
-        held_n = VINN + (aperture(VINN) - line_lag(1'b1, bn, bnu)) * slope(rate_n, time_n) + switch_error(VINN)
+        held_n = VINN + (aperture(VINN) - line_lag(1'b1, bn, bnu)) * slope(slope_n, time_n) + switch_error(VINN)
                  + residue_ratio * kick + ktc * gauss();
     end
 
