@@ -238,9 +238,12 @@ from the run named in the README's table of results unless the row names another
      - The model's switch error is a DC table: the lag on a 490 kHz sine is not in it, and the model was never
        compared with transistors on a moving input.
      - minor
-     - Release 5: a stretch of the sine on transistors against the model's codes.
-     - sine_agreement row (release 5)
-     - open (release 5)
+     - 24 samples of the sine on transistors against the model's codes for the same sampling instants. The
+       first run read 5 LSB at tt: the switch opens 2.6 to 2.8 ns after the CLK edge, less 0.6 to 1.0 ns
+       that the bottom-plate lines' lag takes back. The model now holds a moving input at
+       vin + (aperture(vin) - line_lag) dvin/dt, both characterised at each corner.
+     - ``sine`` (row sine_agreement), every corner
+     - closed: 1 LSB at every corner (signoff sim of the sine bench at each corner, not yet a release run)
    * - G6
      - In x1 the saturation codes 256 and 1279 left codes 257 to 261 and 1275 to 1278 never occurring, and
        inputs from 0.595 to 0.6 V read up to 3 LSB wrong.

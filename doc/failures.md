@@ -387,3 +387,19 @@
 - Cause: a 28-bit signed product and its rounding adders, whose carry chains glitch once a conversion.
 - Fix: D and DF formed as c plus a constant plus a small rounding term taken from one unsigned 19-bit
   difference (doc/sar_logic.md), 32.8 uW; with OR gates for every group, 32.1 uW (doc/attempts/logic_power_4.md).
+
+## Model: a moving input held at its value on SMP's fall (G5)
+- What: the first sine_agreement run at tt read 5 LSB. On 24 samples of the -0.5 dBFS, 489 kHz sine the
+  transistor codes led the model's by 3 to 5 LSB where the sine is steep, with the sign of its slope, while
+  the model met model_agreement at every static input.
+- Cause: the model held each input as it was on the CLK edge that ends the track. On transistors the switch
+  opens 2.6 to 2.8 ns later at tt (1.3 ns of it the logic's output delay and the SMP buffer), which is up to
+  7 mV on the sine's 2.6 V/us. A first fix with the switch's aperture alone overshot by 0.7 ns: while tracking,
+  the array's current lifts every bottom plate off its rail by its line's time constant, and that charge comes
+  back after the track. A second slip put the slow corners 0.3 ns late: the aperture probes drove a fixed
+  8.1 pF, and the top plate is 9.64 pF there.
+- Fix: the model holds a moving input at vin + (aperture(vin) - line_lag) dvin/dt. The aperture is measured
+  at each corner from the CLK edge on ramps through the top's own switch drive, into the corner's top-plate
+  capacitance, and line_lag is the bits' weights times their lines' time constants at VREFP or VREFN, from an
+  AC run of the array and its drivers (benches/model_aperture.sp). 1 LSB at every corner, against 4 to 8
+  LSB with the model as it was.
