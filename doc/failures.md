@@ -427,3 +427,19 @@
   files hold; the wider draw as netlisted happens to sit near the spread that G1 assumed.
 - Not changed: the calibration and its rows are held on the draw as netlisted, the harder case. The array's
   own layout (release 6) decides how its cells match; the note stands until then.
+
+## Model: a moving input held at its value on SMP's fall (G5)
+- What: the first sine_agreement run at tt read 5 LSB. On 24 samples of the -0.5 dBFS, 489 kHz sine the
+  transistor codes led the model's by 3 to 5 LSB where the sine is steep, with the sign of its slope, while
+  the model met model_agreement at every static input.
+- Cause: the model held each input as it was on the CLK edge that ends the track. On transistors the switch
+  opens 2.6 to 2.8 ns later at tt (1.3 ns of it the logic's output delay and the SMP buffer), which is up to
+  7 mV on the sine's 2.6 V/us. A first fix with the switch's aperture alone overshot by 0.7 ns: while tracking,
+  the array's current lifts every bottom plate off its rail by its line's time constant, and that charge comes
+  back after the track. A second slip put the slow corners 0.3 ns late: the aperture probes drove a fixed
+  8.1 pF, and the top plate is 9.64 pF there.
+- Fix: the model holds a moving input at vin + (aperture(vin) - line_lag) dvin/dt. The aperture is measured
+  at each corner from the CLK edge on ramps through the top's own switch drive, into the corner's top-plate
+  capacitance, and line_lag is the bits' weights times their lines' time constants at VREFP or VREFN, from an
+  AC run of the array and its drivers (benches/model_aperture.sp). 1 LSB at every corner, against 4 to 8
+  LSB with the model as it was.
