@@ -32,10 +32,10 @@ module outsar_reset_tb;
         cmpp = lfsr[0];
     end
 
-    // unknown output bits, and SMP, CMPCLK or VALID high
+    // unknown output bits, and SMP, CMPCLK, VALID or BUSY high
     int unknowns = 0;
 
-    function automatic int unknown_bits(input logic [47:0] bits);
+    function automatic int unknown_bits(input logic [49:0] bits);
         int count = 0;
         foreach (bits[i])
             if (bits[i] === 1'bx || bits[i] === 1'bz) count++;
@@ -44,14 +44,16 @@ module outsar_reset_tb;
 
     task automatic sample(input string when);
         int count;
-        count = unknown_bits({smp, cmpclk, dp, dpu, dn, dnu, d, valid, df});
+        count = unknown_bits({smp, cmpclk, dp, dpu, dpq, dn, dnu, d, valid, df, busy});
         if (count != 0)
-            $display("fail: %s, %.3f ns: %0d unknown bits (SMP %b CMPCLK %b DP %b DPU %b DN %b DNU %b D %b VALID %b DF %b)",
-                     when, $realtime, count, smp, cmpclk, dp, dpu, dn, dnu, d, valid, df);
+            $display({"fail: %s, %.3f ns: %0d unknown bits ",
+                      "(SMP %b CMPCLK %b DP %b DPU %b DPQ %b DN %b DNU %b D %b VALID %b DF %b BUSY %b)"},
+                     when, $realtime, count, smp, cmpclk, dp, dpu, dpq, dn, dnu, d, valid, df, busy);
         unknowns += count;
         if (smp === 1'b1)    begin unknowns++; $display("fail: %s, %.3f ns: SMP high in reset", when, $realtime); end
         if (cmpclk === 1'b1) begin unknowns++; $display("fail: %s, %.3f ns: CMPCLK high in reset", when, $realtime); end
         if (valid === 1'b1)  begin unknowns++; $display("fail: %s, %.3f ns: VALID high in reset", when, $realtime); end
+        if (busy === 1'b1)   begin unknowns++; $display("fail: %s, %.3f ns: BUSY high in reset", when, $realtime); end
     endtask
 
     // samples at once, before the next CLK edge, after each edge and a few cycles later
@@ -111,6 +113,15 @@ module outsar_reset_tb;
         if (valid !== 1'b1) $fatal(1, "reset test: VALID is not high in cycle 15, the reset would test nothing");
         rst_n = 1'b0;
         hold_reset("reset in cycle 15 with VALID high");
+
+        // with BUSY high: CAL held through the release starts a calibration with the second conversion
+        cal = 1'b1;
+        release_reset();
+        go_to(2, 8);
+        if (busy !== 1'b1) $fatal(1, "reset test: BUSY is not high in conversion 2, the reset would test nothing");
+        rst_n = 1'b0;
+        hold_reset("reset in a calibration with BUSY high");
+        cal = 1'b0;
 
         $display("reset_unknowns = %0d", unknowns);
         $finish;

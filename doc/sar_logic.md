@@ -459,18 +459,50 @@ weights, once with alpha = G and once with alpha = 1, about 6,700 conversions a 
   14), where only the next conversion may follow it;
 - resets asserted with CMPCLK, SMP and VALID high.
 
-It reads GAIN_Q, both doubled-code lists and the x1 ends from this document and fails if they disagree
-with the RTL. The Icarus test (tests/logic/outsar_reset_tb.sv) holds RST_N low from time 0 with no clock
-edge and again in mid-conversion, and counts every output bit, DF included, that is X or Z and every one
-of SMP, CMPCLK and VALID that is not 0. The planted faults preset_unit_wrong_side (the N side's shift unit
-pre-set on the P side) and range_applied_at_once (COMP_EN read directly instead of the latched range) both
-make this bench fail.
+A third pass at alpha = G covers the foreground calibration with the model's 128 pairs a step (the bench
+reads CAL_REPEAT_LOG2 from the logic). The bench keeps its own copy of the control table and of the
+configuration table, so the half-cycle check above also covers BUSY and DPQ, and in every calibration
+conversion A with the pair's dither from the fall of cycle 0, B from the fall of cycle 4, CMPCLK in cycles
+8 to 14 only, VALID low and D and DF held. It checks:
+
+- five calibrations with BUSY high for exactly 12 REPEAT conversions: one with ideal weights, two with step
+  errors in whole quarter LSB (and the unit and quarter cell slightly off), one with arbitrary step errors
+  and one whose errors drive e_P6 and E1p to +2047 and e_N6 and E1n to -2048;
+- c7 of every calibration conversion against the code that the model's weights give, and the six words after
+  every conversion against the formulas under "Sequence and count" applied to those codes, so a word may
+  change only at the end of its own step;
+- the words against the step errors of the weights, exact for ideal weights and quarter-LSB errors and
+  otherwise within a quarter LSB for each difference in the word's chain. Without noise the codes of a pair
+  do not change with k, so the four dither phases resolve a difference to a quarter LSB and no finer;
+- D and DF against 768 + floor(G x + 1/2) and 1536 + floor(2 G x + 1/2) after each calibration, and with
+  the words forced to -2048, +2047 and mixed values over every raw bin of x1.5 and every raw code of x1.
+  With the words at -2048 the x1.5 saturation decides 24 codes whose scaled value lies inside the range;
+- CAL raised in mid-conversion, low at two boundaries and high again during a calibration, held high after
+  it and then through a reset; RANGE changed at random during the calibrations, some of the changes in
+  mid-conversion; and a reset in step P7, after which BUSY and every word are 0, the next conversions are
+  normal and the next calibration runs whole.
+
+Without noise s acc 256 / REPEAT is always a whole number, so the rounding of the words is never used. A
+second logic at the RTL's default of 1024 pairs therefore runs alongside, with 0.2 LSB of comparator noise
+and the arbitrary step errors. It is checked for the BUSY length and for its words at every step end, as
+above (four steps are rounded, one of them exactly half way), and its words must lie within four times the
+rms error given under "Sequence and count" of the step errors.
+
+The testbench reads GAIN_Q, both doubled-code lists and the x1 ends from this document and fails if they
+disagree with the RTL. The Icarus test (tests/logic/outsar_reset_tb.sv) holds RST_N low from time 0 with no
+clock edge and again in mid-conversion and in a calibration, and counts every output bit, DF, DPQ and BUSY
+included, that is X or Z and every one of SMP, CMPCLK, VALID and BUSY that is not 0. The planted faults
+preset_unit_wrong_side (the N side's shift unit pre-set on the P side) and range_applied_at_once (COMP_EN read
+directly instead of the latched range) both make this bench fail.
 
 Other checks, run by hand on this release's RTL: `verilator --lint-only -Wall` is clean; copies of the RTL
-with the MSB halves' gate made an AND gate (the H9 mistake), with the units' gate a cycle late, with bit
-6's reset left out of its gate and with DF rounded wrongly each failed the bench; and a
-d_cosim smoke test in ngspice read D = 1276 and DF = 2551 off the 48 output nodes for an x1 conversion with
-every decision positive, which shows the node order.
+with the MSB halves' gate made an AND gate (the H9 mistake), with the units' gate a cycle late, with bit 6's
+reset left out of its gate and with DF rounded wrongly each failed the bench, as did 24 copies with a
+calibration fault each (among them the ruler on the wrong side, the quarter cell on the unit's bit, A set a
+cycle late, decision 1 not skipped, VALID or D changing in a calibration, the words' rounding, saturation or
+reset left out, a word built on the wrong one, and the shift's term kept in x1); and a d_cosim smoke test in
+ngspice read D = 1276 and DF = 2551 off the 48 output nodes for an x1 conversion with every decision positive,
+which shows the node order.
 
 ## d_cosim notes
 
