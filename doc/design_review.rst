@@ -213,7 +213,8 @@ from the run named in the README's table of results unless the row names another
      - serious
      - Release 5: weights measured at fixed seeds with the kit's mismatch, and a foreground calibration.
      - the model bench over fixed-seed arrays before and after calibration (release 5)
-     - open (release 5; the calibration is listed in signoff/pending)
+     - closed: before calibration the worst of 20 arrays reads 64.2 to 64.6 dB SFDR of D; after it DF/2 reads
+       61.90 dB SNDR and 78.44 dB SFDR at the worst corner (ss_hot), rows cal_sndr and cal_sfdr
    * - G2
      - The fixed digital gain rounds a second time: 1.6 dB of SNDR and an SFDR near 73 dB from the doubled codes.
      - serious
@@ -280,15 +281,20 @@ from the run named in the README's table of results unless the row names another
    * - H4
      - The calibration's averages are pulled toward the nearest code by the small noise.
      - serious
-     - Release 5: half of each measurement with the shift's half-LSB unit set.
-     - the bias figure (release 5)
-     - open (release 5)
+     - Half of each measurement with the shift's half-LSB unit set, half with a quarter cell (C2), and a
+       stepped ruler (C1).
+     - ``cal_bias`` (row cal_bias) at ff_cold
+     - closed: bias_lsb 0.0187 LSB at ff_cold (limit 0.02), with the quarter-LSB phases and the ruler of
+       C1 and C2
    * - H5
      - A transistor calibration check has no dither, and with injected noise it does not fit in CI.
      - serious
-     - Release 5: one noiseless repeat of every calibration state against the model; the full run a make target.
-     - calibration agreement row (release 5)
-     - open (release 5)
+     - Two noiseless repeats of every calibration state against the model (C8); the run with noise a make
+       target.
+     - ``cal_agreement`` (row cal_agreement); ``make cal-transistors``
+     - closed: cal_agreement 1 LSB at tt (conversion 1 alone differs); the noisy record (make
+       cal-transistors, 8 repeats, 96 conversions, 19 minutes) has every word within 1.4 standard deviations
+       of the model's over 20 noise seeds. The full 1024 repeats (about 51 hours of one core) were not run
    * - H6
      - In x1 the raw middles fell on half codes, so 768 covered two LSB (+1.0 mV read 768 against 769).
      - minor
@@ -303,7 +309,7 @@ from the run named in the README's table of results unless the row names another
      - minor
      - The x1 ends are the arithmetic's own values (release 4); the words' part is release 5's.
      - ``static_x1`` (x1_clip); ``logic`` with words at their limits (release 5)
-     - x1 part closed as G6; the words' part open (release 5)
+     - closed: the shift's words only in x1.5; ``logic`` checks every x1 code with the words at their limits
    * - H8
      - A fine bit held low at saturation makes the fine value drop at the top clip.
      - minor
@@ -352,7 +358,7 @@ threshold. Every finding changed the design before the logic was built.
      - Each pair's X and R both set k LSB on bits 4 to 0 of the side not measured in A and clear them in B,
        k stepping 0 to 31 over the pairs, so each difference averages over 32 codes.
      - ``model_cal``: calibration on the fixed-seed arrays; the bias figure
-     - open
+     - closed: word errors over 20 arrays 0.02 to 0.05 LSB rms at tt; bias_lsb 0.0187 LSB
    * - C2
      - The half-LSB dither cancels only the first harmonic of the pull. At 0.18 mV of noise, an offset of
        -0.125 LSB and a true step of 1.25 LSB the average reads 1.296; E1p is off by up to 0.10 LSB even
@@ -361,21 +367,21 @@ threshold. Every finding changed the design before the logic was built.
      - A switched 0.5u quarter cell is taken out of the P side's 2u termination (C_T unchanged, the N side's
        stays on VREFN): the pairs step through dither offsets of 0, 1/2, 1/4 and 3/4 LSB.
      - the bias figure at the quietest corner, offset stepped in quarter LSB
-     - open
+     - closed: bias_lsb 0.0187 LSB at ff_cold with the four dither phases
    * - C3
      - At 128 repeats the noise alone leaves E1p and E1n at 0.08 to 0.10 LSB rms (five differences in the
        chain) against the 0.05 LSB that the study needed.
      - serious
      - CAL_REPEAT = 1024 pairs: 12 288 conversions, 12.3 ms.
      - ``model_cal`` over 20 arrays a corner
-     - open
+     - closed: cal_sfdr 78.44 dB and cal_sndr 61.90 dB at the worst corner over 20 arrays
    * - C4
      - Words in 1/64 LSB rounded half up bias every word up by up to 1/128 LSB, and E1p, a sum of five, by up
        to +0.039 LSB; the accumulator's width was not stated.
      - minor
      - Words in 1/256 LSB, 12 bits; the accumulator is 19 bits at 1024 repeats (stated in doc/sar_logic.md).
      - ``logic`` with words at their limits
-     - open
+     - closed: ``logic`` checks the words' rounding at 1024 pairs with noise
    * - C5
      - A set at the fall of cycle 3 leaves up to 6e-5 of its kick unsettled on X but not on R: +0.016 and
        +0.032 LSB on E1p and E1n through the chain, and the MSB halves' unequal drivers would not cancel on
@@ -384,7 +390,7 @@ threshold. Every finding changed the design before the logic was built.
      - A is set at the fall of cycle 0, three cycles before sampling ends; the model leaves a kick unsettled
        only when the DAC moved within a cycle of the end of sampling.
      - ``model_cal``; ``cal_agreement`` on transistors
-     - open
+     - closed: model word means within the spread of 20 noise seeds; cal_agreement 1 LSB
    * - C6
      - BUSY rises at the start of the first X's track: a system that shorts its inputs on BUSY samples its
        signal in the first conversions, and with +0.1 V there e_P6, e_P7 and E1p come out 0.48 LSB high with
@@ -393,7 +399,7 @@ threshold. Every finding changed the design before the logic was built.
      - The datasheet requires the inputs held together from CAL's rise until BUSY falls. No flag: the IP has
        no status output for it, and a saturated code cannot be told from a large offset in one pair.
      - none; a datasheet condition
-     - open
+     - stands as a datasheet condition
    * - C7
      - The control rules contradicted each other for CAL held high through reset, and CAL raised again
        during a calibration was not defined.
@@ -401,14 +407,14 @@ threshold. Every finding changed the design before the logic was built.
      - CAL's history flop resets to 0 and loads only from the second conversion after reset on; CAL raised
        again during a calibration is ignored.
      - ``logic``: CAL through reset, CAL during a calibration
-     - open
+     - closed: ``logic`` runs both cases
    * - C8
      - With one repeat only pair 0 runs, so the dithered states never run on transistors; and a noiseless R
        sits 0.008 LSB from a threshold, so a code-by-code match turns on microvolts.
      - minor
      - The transistor run uses two repeats (24 conversions) and a 0.35 mV differential input.
      - ``cal_agreement`` at tt
-     - open
+     - closed: cal_agreement 1 LSB at tt
    * - C9
      - "Rounded as before" was undefined: the narrow form of release 4 has no input for a fractional
        correction.
@@ -416,4 +422,4 @@ threshold. Every finding changed the design before the logic was built.
      - The arithmetic is written out: 256 x = 128 m2 + corr, scaled by GAIN_Q, rounded half up once for D
        and once for DF.
      - ``logic``: D and DF against G (m + corr) with words at their limits, both ranges
-     - open
+     - closed: ``logic`` checks D and DF against G (m + corr) for every raw bin with the words at their limits
