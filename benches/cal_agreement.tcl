@@ -58,15 +58,7 @@ set busy_conversions [bench::figure [bench::figures $log] busy_conversions trans
 if {$busy_conversions != $conversions} {
     bench::fail "BUSY lasted $busy_conversions conversions on transistors, not $conversions"
 }
-set transistor_codes {}
-foreach line [split $log \n] {
-    if {[regexp {^cal conversion (\d+): code (\d+)$} $line -> k code]} {
-        lappend transistor_codes $code
-    }
-}
-if {[llength $transistor_codes] != $conversions} {
-    bench::fail "the transistor run printed [llength $transistor_codes] calibration codes, not $conversions"
-}
+set transistor_codes [printed_codes $log $conversions]
 set transistor_words [words_from_codes $transistor_codes $repeat]
 
 # Figures

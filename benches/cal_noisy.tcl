@@ -54,15 +54,7 @@ seeded_deck $deck $seed
 set transistor_start [clock milliseconds]
 set log [bench::run $deck transistors.log]
 set transistor_seconds [expr {([clock milliseconds] - $transistor_start) / 1000.0}]
-set codes {}
-foreach line [split $log \n] {
-    if {[regexp {^cal conversion (\d+): code (\d+)$} $line -> k code]} {
-        lappend codes $code
-    }
-}
-if {[llength $codes] != $conversions} {
-    bench::fail "the transistor run printed [llength $codes] calibration codes, not $conversions"
-}
+set codes [printed_codes $log $conversions]
 set transistor_words [words_from_codes $codes $repeat]
 
 # Figures

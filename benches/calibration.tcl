@@ -94,3 +94,17 @@ proc seeded_offset {seed} {
     set comparator_mv [bench::figure $figures offset_mv offset_top_$seed]
     return [list $switch_mv $comparator_mv [expr {($switch_mv - $comparator_mv) * 1e-3}]]
 }
+
+# The calibration codes that a run of benches/cal_agreement.sp printed, one a conversion
+proc printed_codes {log conversions} {
+    set codes {}
+    foreach line [split $log \n] {
+        if {[regexp {^cal conversion (\d+): code (\d+)$} $line -> k code]} {
+            lappend codes $code
+        }
+    }
+    if {[llength $codes] != $conversions} {
+        error "the transistor run printed [llength $codes] calibration codes, not $conversions"
+    }
+    return $codes
+}

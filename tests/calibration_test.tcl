@@ -1,27 +1,7 @@
 # Known-answer tests of the calibration benches' own arithmetic (benches/calibration.tcl)
 source [file join [file dirname [info script]] .. benches calibration.tcl]
 
-set passed 0
-set failed 0
-proc check {name condition} {
-    if {[catch {uplevel 1 [list expr $condition]} held]} {
-        incr ::failed
-        puts "FAIL: $name ($held)"
-    } elseif {$held} {
-        incr ::passed
-        puts "PASS: $name"
-    } else {
-        incr ::failed
-        puts "FAIL: $name"
-    }
-}
-
-proc fails_with {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        return 0
-    }
-    return [string match -nocase $pattern $message]
-}
+source [file join [file dirname [info script]] known_answer.tcl]
 
 proc near {a b} {
     expr {abs($a - $b) < 1e-9}
@@ -82,6 +62,11 @@ check "exact array, zero known words" {[::tcl::mathfunc::max {*}[lmap {name valu
 set drawn [known_words [weights_with {P9 0.3 N7 0.2}]]
 check "P9 and N7 errors in their words" {[near [dict get $drawn e1p] 0.3] && [near [dict get $drawn e1n] 0.0] &&
     [near [dict get $drawn e_n7] 0.2] && [near [dict get $drawn e_p7] 0] && [near [dict get $drawn e_p6] 0]}
+
+# Codes printed by the transistor deck
+set printed "cal conversion 1: code 64\nnoise line\ncal conversion 2: code 127\n"
+check "printed codes read" {[printed_codes $printed 2] eq {64 127}}
+check "too few printed codes rejected" {[fails_with {printed_codes $printed 3} "*printed 2 calibration codes, not 3"]}
 
 # Word files
 set cases [file join [file dirname [info script]] cases]

@@ -1,29 +1,7 @@
 # Known-answer tests of the spectrum measurement (benches/spectrum.tcl)
 source [file join [file dirname [info script]] .. benches spectrum.tcl]
 
-set passed 0
-set failed 0
-# A condition that raises an error counts as a failure
-proc check {name condition} {
-    if {[catch {uplevel 1 [list expr $condition]} held]} {
-        incr ::failed
-        puts "FAIL: $name ($held)"
-    } elseif {$held} {
-        incr ::passed
-        puts "PASS: $name"
-    } else {
-        incr ::failed
-        puts "FAIL: $name"
-    }
-}
-
-# True when the error message of script matches pattern
-proc fails_with {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        return 0
-    }
-    return [string match -nocase $pattern $message]
-}
+source [file join [file dirname [info script]] known_answer.tcl]
 
 set pi [expr {acos(-1.0)}]
 set n 4096

@@ -9,15 +9,17 @@ VREFP - VREFN = 0.6 V the input range is +-0.9 V differential, the LSB 1.17 mV, 
 D[10:0] = 768 + Vin/LSB, 0 to 1535, at 1 MS/s from a 16 MHz clock, on a 1.55 to 1.98 V supply from -40 to
 105 C.
 
-This is release 4. A RANGE pin selects x1.5 (+-0.9 V) or x1 (+-0.593 V) once a conversion, and a fine
-output word DF[11:0] carries the same value as D rounded to half a LSB, which gives back the SNDR that the
-fixed digital gain's second rounding costs. The SAR logic is clock-gated by when each bit changes, and its
-power is read with the routed delays, so glitches count. The comparator and the sampling switches are drawn
-in Magic Tcl and every whole-ADC bench simulates them extracted; the DAC array and its drivers are still
-schematic. The real-number model runs the same logic and agrees with the transistors within 1 LSB. Three rows
-stay unmet and are listed in signoff/pending with their best figures: the comparator's energy and the
-switch's stress, both out of reach after recorded attempts, and the logic's power. The foreground calibration
-is the next release's.
+This is release 5. A foreground calibration (CAL, BUSY) measures the six largest steps of the array,
+decision 1 of each polarity (which also sets the range shift) and bits 7 and 6 of each side, against the
+smaller capacitors that nominally equal them, and the logic adds the errors in D and DF once a conversion.
+Over 20 fixed-seed arrays with the kit's MIM mismatch it lifts the worst array's SFDR of DF/2 from about
+65 dB to 78 dB and more at every corner (model). The model now follows the switch's aperture on a moving
+input and agrees with the transistors within 1 LSB on a stretch of the 489 kHz sine at every corner. A RANGE
+pin selects x1.5 (+-0.9 V) or x1 (+-0.593 V) once a conversion, and a fine output word DF[11:0] carries the
+same value as D rounded to half a LSB. The comparator and the sampling switches are drawn in Magic Tcl and
+every whole-ADC bench simulates them extracted; the DAC array and its drivers are still schematic (release
+6). Three rows stay unmet and are listed in signoff/pending with their best figures: the comparator's energy
+and the switch's stress, both out of reach after recorded attempts, and the logic's power.
 
 ## Block diagram
 
@@ -25,20 +27,20 @@ is the next release's.
 VINP -[outsar_bootstrap]- TOPP -+--------------------+
                                 |  outsar_cdac       +-[outsar_comparator]- OUTP,OUTN -+
 VINN -[outsar_bootstrap]- TOPN -+  (P and N arrays)  +        (SR-latched)             |
-            ^ SMP                 ^ BP[9:0],BPU  ^ BN[9:0],BNU             ^ CMPCLK    |
+            ^ SMP          ^ BP[9:0],BPU,BPQ  ^ BN[9:0],BNU,BNQ             ^ CMPCLK    |
             |                 [outsar_dac_driver] x2 (VREFP, VREFN rails)   |          |
-            |                         ^ DP[9:0],DPU  ^ DN[9:0],DNU          |          v
-            +------------------------ [outsar_sar, SystemVerilog] <---------+---- CLK, RST_N, RANGE
-                                                   |-> D[10:0], DF[11:0], VALID
+            |                  ^ DP[9:0],DPU,DPQ  ^ DN[9:0],DNU (BNQ held) |          v
+            +------------------------ [outsar_sar, SystemVerilog] <---------+---- CLK, RST_N, RANGE, CAL
+                                                   |-> D[10:0], DF[11:0], VALID, BUSY
 ```
 
 | block | what it is | source | view in the benches |
 |---|---|---|---|
 | outsar_bootstrap | clock-boosting NMOS sampling switch, one a side | xschem/outsar_bootstrap.sch, layout/outsar_bootstrap.tcl, notes doc/bootstrap.md | extracted (C) |
 | outsar_comparator | double-tail dynamic comparator with an output SR latch | xschem/outsar_comparator.sch, layout/outsar_comparator.tcl, notes doc/comparator.md | extracted (C) |
-| outsar_dac_driver | eleven inverters on VREFP/VREFN, one bank a side | xschem/outsar_dac_driver.sch | schematic |
-| outsar_cdac | both capacitor arrays, 1024 units of 7.84 fF a side (C_T 8.0 pF) and a 1u shift unit | xschem/outsar_cdac.sch | schematic, 20 fF top-plate wire estimate in the top |
-| outsar_sar | SAR logic, synthesisable SystemVerilog with kit clock gates, in d_cosim via Verilator | rtl/outsar_sar.sv, notes doc/sar_logic.md; flow/ for OpenROAD | RTL; routed for timing and power |
+| outsar_dac_driver | twelve inverters on VREFP/VREFN, one bank a side | xschem/outsar_dac_driver.sch | schematic |
+| outsar_cdac | both capacitor arrays, 1024 units of 7.84 fF a side (C_T 8.0 pF), a 1u shift unit and a 0.5u quarter cell (the calibration's dither) | xschem/outsar_cdac.sch | schematic, 20 fF top-plate wire estimate in the top |
+| outsar_sar | SAR logic with the foreground calibration, synthesisable SystemVerilog with kit clock gates, in d_cosim via Verilator | rtl/outsar_sar.sv, notes doc/sar_logic.md; flow/ for OpenROAD | RTL; routed for timing and power |
 | outsar_adc_model | real-number model around the same logic | model/outsar_adc_model.sv | model |
 | outsar_adc | the top, hand-written SPICE above the leaves | spice/outsar_adc.spice | |
 
@@ -173,7 +175,9 @@ Icarus, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts under $FLOW_H
 Tcl 8.6 and the sky130A kit under $PDK_ROOT.
 
 Other make targets: `make crossings` (block benches at the crossing corners, outside CI, doc/crossings.md),
-`make layout-plots` (layout pictures, Tcl in Magic), `make schematic-plots` (schematic pictures; needs
+`make cal-transistors` (the calibration on transistors with the comparator's noise injected, outside CI:
+records/outsar_records.toml, with the repeat count of tests/cases/cal_noisy.txt), `make layout-plots`
+(layout pictures, Tcl in Magic), `make schematic-plots` (schematic pictures; needs
 Debian's librsvg2-bin and pngquant), `make plots` (the datasheet's plots from the last signoff run, with an SNDR sweep
 of the model; Python with matplotlib and numpy, `pip install matplotlib`, because Tcl has no plotting library
 here).
@@ -182,7 +186,9 @@ Using the top in your own deck: include the four leaf netlists (build/netlist/ o
 `signoff extract signoff/outsar_comparator.toml outsar_comparator` and the same for the switch) and
 spice/outsar_adc.spice, set `.param vdd=<supply>` (the logic bridges take their levels from it), and replace
 `$ROOT` in the d_cosim line with the repository's path (signoff does this for its runs). Tie RANGE to VDD
-for x1.5 or to VSS for x1 (benches/range_change.sp switches it). The benches in benches/ show the hook-up.
+for x1.5 or to VSS for x1 (benches/range_change.sp switches it), and CAL to VSS or to the system's
+calibration request (benches/cal_agreement.sp raises it from the start). The benches in benches/ show the
+hook-up.
 
 ## Repository
 
@@ -194,8 +200,9 @@ for x1.5 or to VSS for x1 (benches/range_change.sp switches it). The benches in 
 | rtl/ | the SAR logic, its d_cosim wrapper and the build rule of the d_cosim library |
 | model/ | the real-number model of the ADC around the SAR logic, and its driver for the model bench |
 | flow/ | ORFS configuration, SDC and the floorplan and post-CTS hooks of the logic on sky130hd (`make flow`) |
-| benches/ | ngspice decks, the Tcl command benches (ramp, scurve, model, model_fine, logic, flow) with their shared procedures, the SNDR measurement and the logic power script |
+| benches/ | ngspice decks, the Tcl command benches (ramp, scurve, model, model_fine, model_cal, cal_bias, cal_agreement, cal_noisy, sine, logic, flow) with their shared procedures, the SNDR measurement and the logic power script |
 | signoff/ | the locked limits (outsar.limits.toml, a copy of the lock), the configurations, pending |
 | crossings/ | the crossing corners' configuration and its table script |
-| tests/ | known-answer tests of the S-curve fit and of the SNDR measurement, the logic bench and reset test (tests/logic/), test inputs in tests/cases/ (static inputs of both ranges, ramp crossings, sine settings, code files), planted faults in tests/faults/ |
+| records/ | the configuration of the records too long for CI (the calibration on transistors with noise) |
+| tests/ | known-answer tests of the S-curve fit, of the SNDR measurement and of the calibration benches' arithmetic, the logic bench and reset test (tests/logic/), test inputs in tests/cases/ (static inputs of both ranges, ramp crossings, sine settings, code files), planted faults in tests/faults/ |
 | doc/ | datasheet, design notes of the blocks, design failures, review table (design_review.rst), the records of the attempts on unmet rows (doc/attempts/), crossings, schematics |

@@ -1,4 +1,4 @@
-# Outsar datasheet (release 4)
+# Outsar datasheet (release 5)
 
 10.5-bit, 1 MS/s differential SAR ADC with a 1.5x input range, SKY130 (sky130A). Every figure below says how
 it was obtained: **extracted** (the comparator and both sampling switches extracted from their layouts,
@@ -38,9 +38,11 @@ to the supply, from which the logic bridges take their levels.
 | CLK | in | 16 MHz clock, VDD levels |
 | RST_N | in | active-low reset, VDD levels |
 | RANGE | in | input range, VDD levels: high for x1.5 (+-0.9 V), low for x1 (+-0.593 V); taken once a conversion |
+| CAL | in | starts a foreground calibration, VDD levels: taken at a conversion boundary; hold high for at least 1 us |
 | D10 to D0 | out | output code, offset binary, 768 + Vin/LSB |
 | DF11 to DF0 | out | fine output word, the same value in half LSBs: 1536 + 2 Vin/LSB |
-| VALID | out | high for one CLK cycle when D and DF hold a new code |
+| VALID | out | high for one CLK cycle when D and DF hold a new code; low during a calibration |
+| BUSY | out | high while a calibration runs |
 | VDD, VSS | supply | 1.55 to 1.98 V, ground |
 
 ## Transfer
@@ -71,6 +73,34 @@ end codes are the logic's own arithmetic at the first and last search word, D = 
 side and reset after sampling, a half-LSB shift that the arithmetic adds back, so 768 is one LSB wide in x1
 too. In x1 the doubled codes are 360, 477, 593, 710, 826, 943, 1059 and 1176.
 
+## Foreground calibration
+
+The array's capacitors are off their nominal values by a few tenths of a LSB, and the steps of the first
+decisions carry most of that into the transfer curve. A foreground calibration measures six steps (decision
+1 of each polarity, which also sets the range shift of each polarity, and bits 7 and 6 of each side) against
+the smaller capacitors that nominally equal them, resolved by the DAC's own bits 5 to 0 and averaged over
+1024 repeats with the comparator's noise, a stepped half-, quarter- and whole-LSB dither and a stepped ruler.
+The logic adds the six words in the output arithmetic once a conversion, to D and to DF alike, the shift's
+only in x1.5. RST_N clears them to zero (nominal weights). doc/sar_logic.md gives the sequence, the
+configurations and the arithmetic; doc/design_review.rst the review that shaped them (C1 to C9).
+
+Procedure:
+
+1. Hold VINP = VINN near VCM (within a few mV) from before CAL rises until BUSY falls.
+2. Raise CAL for at least 1 us. It is taken at the next conversion boundary (not in the first conversion
+   after reset), and BUSY rises there. A conversion in flight finishes with its VALID and code.
+3. Wait for BUSY to fall: 12 288 conversions, 12.288 ms at 1 MS/s. VALID stays low and D and DF hold
+   meanwhile; RANGE is ignored and the first conversion after BUSY falls uses the RANGE of its own start.
+4. CAL must be low at a boundary before another calibration can start; CAL held high through RST_N gives one
+   calibration after the reset.
+
+CAL_CAL_TABLE
+
+Mismatch in these figures is the kit's MIM mismatch as its model draws it for the array as netlisted: each
+bit is one draw with the sigma of a single cell (about 0.18 LSB rms for an MSB half a side), wider than a
+draw scaled to the bit's whole area would be (doc/failures.md). The comparator noise is that of each corner;
+the offset without mismatch.
+
 ## Timing
 
 | event | CLK cycle of 16 | time into the conversion |
@@ -82,6 +112,8 @@ too. In x1 the doubled codes are 360, 477, 593, 710, 826, 943, 1059 and 1176.
 | end of sampling | 4, rising edge | 250 ns |
 | 10 conversion decisions | 5 to 14 | 312.5 to 937.5 ns |
 | D, DF, VALID | 15 | 937.5 ns, one cycle |
+| calibration conversion: configuration A, then B after sampling | falling edges of 0 and 4 | 31.25 ns and 281.25 ns |
+| calibration conversion: 7 decisions on bits 5 to 0 | 8 to 14 | 500 to 937.5 ns |
 
 After RST_N rises, SMP rises on the third rising CLK edge (two for the synchroniser, then cycle 0).
 
