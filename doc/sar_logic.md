@@ -507,15 +507,15 @@ included, that is X or Z and every one of SMP, CMPCLK, VALID and BUSY that is no
 preset_unit_wrong_side (the N side's shift unit pre-set on the P side) and range_applied_at_once (COMP_EN read
 directly instead of the latched range) both make this bench fail.
 
-Other checks, run by hand on this release's RTL: `verilator --lint-only -Wall` is clean; copies of the RTL
-with the MSB halves' gate made an AND gate (the H9 mistake), with the units' gate a cycle late, with bit 6's
-reset left out of its gate and with DF rounded wrongly each failed the bench, as did 24 copies with a
-calibration fault each, made on the calibration's RTL before its output arithmetic took the head register
-(among them the ruler on the wrong side, the quarter cell on the unit's bit, A set a cycle late, decision 1
-not skipped, VALID or D changing in a calibration, the words' rounding, saturation or reset left out, a word
-built on the wrong one, and the shift's term kept in x1); and in release 4 a d_cosim smoke test in ngspice
-read D = 1276 and DF = 2551 off the 48 output nodes for an x1 conversion with every decision positive, which
-shows the node order.
+Other checks, run by hand: `verilator --lint-only -Wall` is clean on this release's RTL. On release 4's RTL,
+copies with the MSB halves' gate made an AND gate (the H9 mistake), with the units' gate a cycle late, with
+bit 6's reset left out of its gate and with DF rounded wrongly each failed the bench. 24 copies with a
+calibration fault each, made on the calibration's RTL before its output arithmetic took the head register,
+failed it too (among them the ruler on the wrong side, the quarter cell on the unit's bit, A set a cycle late,
+decision 1 not skipped, VALID or D changing in a calibration, the words' rounding, saturation or reset left
+out, a word built on the wrong one, and the shift's term kept in x1). In release 4 a d_cosim smoke test in
+ngspice read D = 1276 and DF = 2551 off the 48 output nodes (50 since the quarter cell and BUSY) for an x1
+conversion with every decision positive, which showed the node order.
 
 ## d_cosim notes
 
