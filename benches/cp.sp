@@ -19,7 +19,7 @@ VCAL cal 0 0
 IACP 0 xadc.topp DC 0 AC 1
 
 * lone array for C_T, every line and the termination at ground
-XARR ta tb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 outsar_cdac
+XARR ta tb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 outsar_cdac
 IACA 0 ta DC 0 AC 1
 RTA ta 0 1e12
 RTB tb 0 1e12

@@ -11,8 +11,10 @@ VTON topn 0 {vcm}
 VIN8 in8l 0 PWL(0 {vdd} 10n {vdd} 10.2n 0 60n 0 60.2n {vdd})
 XB8 in8l in8 vdd 0 outsar_buf
 * IN high puts a line at VREFN (DP = ~BP). Line 9 stays at VREFP and the others at VREFN.
-XDRV 0 in8 vdd vdd vdd vdd vdd vdd vdd vdd bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefp vrefn vdd 0 vdd bpu outsar_dac_driver
-XDAC topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn bpu vrefn outsar_cdac
+XDRV 0 in8 vdd vdd vdd vdd vdd vdd vdd vdd bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefp vrefn vdd 0 vdd bpu vdd bpq
++ outsar_dac_driver
+XDAC topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn bpu vrefn
++ bpq vrefn outsar_cdac
 VVDD nvdd 0 {vdd}
 .tran 0.02n 110n
 .control
