@@ -85,7 +85,7 @@ crossings: all
 	  > doc/crossings_table.md
 
 # The calibration on transistors with the comparator's noise (benches/cal_noisy.tcl), outside CI: the repeat
-# count is tests/cases/cal_noisy.txt's; at tt about 15 s of one core a conversion, 12 conversions a repeat
+# count is tests/cases/cal_noisy.txt's; at tt about 12 s of one core a conversion, 12 conversions a repeat
 CAL_NOISY_REPEAT_LOG2 = $(shell sed -n 's/^repeat_log2 *\([0-9]*\).*/\1/p' tests/cases/cal_noisy.txt)
 cal-transistors: all build/cosim/outsar_sar_repeat$(CAL_NOISY_REPEAT_LOG2).so
 	signoff run records/outsar_records.toml --only spec

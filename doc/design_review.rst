@@ -294,7 +294,7 @@ from the run named in the README's table of results unless the row names another
      - ``cal_agreement`` (row cal_agreement); ``make cal-transistors``
      - closed: cal_agreement 1 LSB at tt (conversion 1 alone differs); the noisy record (make
        cal-transistors, 8 repeats, 96 conversions, 19 minutes) has every word within 1.4 standard deviations
-       of the model's over 20 noise seeds. The full 1024 repeats (about 51 hours of one core) were not run
+       of the model's over 20 noise seeds. The full 1024 repeats (about 40 hours of one core) were not run
    * - H6
      - In x1 the raw middles fell on half codes, so 768 covered two LSB (+1.0 mV read 768 against 769).
      - minor

@@ -50,9 +50,9 @@ doc/plots/outsar_bootstrap_layout.png.
 
 ## Results
 
-Release 4. Every figure comes from one run, `.ci/run` on a clean clone of commit 974334a with an empty HOME
-(2026-12-24, 8 cores, 1731 s): `signoff run signoff/outsar.toml` ended SIGNOFF OPEN (spec 45 of 48 items
-passed, the three failing rows on signoff/pending; all five planted faults caught), and the two drawn cells'
+Release 5. Every figure comes from one run, `.ci/run` on a clean clone of commit e50470a with an empty HOME
+(2026-12-24, 8 cores, CI2_SECONDS s): `signoff run signoff/outsar.toml` ended SIGNOFF OPEN (spec 50 of 53 items
+passed, the three failing rows on signoff/pending; all six planted faults caught), and the two drawn cells'
 configurations ended SIGNOFF PASS. The figures are in that run's build/signoff/outsar/spec/values.csv; the
 bench is the part of the figure's name before the dot. Inputs are driven through 100 ohm a side, the largest
 source resistance allowed. Corners: tt (1.80 V, 27 C), ss_hot (1.55 V, 105 C), ss_cold (1.55 V, -40 C),
@@ -60,56 +60,61 @@ ff_hot (1.98 V, 105 C), ff_cold (1.98 V, -40 C).
 
 | row | figure (bench.figure) | limit | worst | at | spread over corners | view, status |
 |---|---|---|---|---|---|---|
-| codes_typical | static.code_error_lsb | <= 2 LSB | 1 | tt | | extracted core, met |
+| codes_typical | static.code_error_lsb | <= 2 LSB | 1 | tt |  | extracted core, met |
 | codes_corners | static.code_error_lsb | <= 4 LSB | 1 | every corner | 1 | extracted core, met |
 | residue | ramp.residue_mv | <= 600 mV | 503.3 | ss_cold | 497.4 to 503.3 | extracted core, met |
-| preset_time | ramp.tpre_pct | <= 8 % of Ts | 6.25 | every corner | 6.25 | extracted core, met |
-| comparator_noise | cmp_noise.vn_mv | <= 0.6 mV rms | 0.279 | ss_hot | | extracted, met (an estimate from .noise) |
-| comparator_offset | cmp_offset.offset_mv | <= 6 mV | 3.90 | ss_hot, sigma of 30 samples | 3.32 to 3.90 | extracted, met |
-| sndr | model.sndr_db | >= 56 dB | 60.87 | ff_hot | 60.87 to 61.73 | model on the extracted core's parameters, met |
+| preset_time | ramp.tpre_pct | <= 8 % of Ts | 6.253 | ss_hot | 6.251 to 6.253 | extracted core, met |
+| comparator_noise | cmp_noise.vn_mv | <= 0.6 mV rms | 0.2791 | ss_hot |  | extracted, met (an estimate from .noise) |
+| comparator_offset | cmp_offset.offset_mv | <= 6 mV | 3.897 | ss_hot, sigma of 30 samples | 3.325 to 3.897 | extracted, met |
+| sndr | model.sndr_db | >= 56 dB | 60.89 | ss_hot | 60.89 to 61.81 | model on the extracted core's parameters, met |
 | model_agreement | model.code_diff_lsb | <= 2 LSB | 1 | tt, ff_hot, ff_cold | 0 to 1 | model against the extracted core, met |
-| power | power.total_uw | <= 100 uW | 51.2 | tt | | analog extracted core plus routed logic, met |
-| logic_bench | logic.failures | <= 0 | 0 | tt | | RTL, met |
-| logic_reset | logic.reset_unknowns | <= 0 | 0 | tt | | RTL, met |
-| flow_violations | flow.route_violations | <= 0 | 0 | tt | | routed, met |
-| flow_setup_slow | flow.setup_slack_slow_ns | >= 0 ns | 0.437 | ss_100C_1v60 | | routed, met (after 6.35 ns of setup uncertainty) |
-| flow_hold_slow | flow.hold_slack_slow_ns | >= 0 ns | 0.958 | ss_100C_1v60 | | routed, met |
-| flow_setup_fast | flow.setup_slack_fast_ns | >= 0 ns | 2.114 | ff_n40C_1v95 | | routed, met |
-| flow_hold_fast | flow.hold_slack_fast_ns | >= 0 ns | 0.237 | ff_n40C_1v95 | | routed, met |
-| sndr_gain (stretch) | model.sndr_gain_db | >= 3 dB | 3.26 | tt | 3.26 to 3.50 | model, met |
-| sfdr (stretch) | model.sfdr_db | >= 70 dB | 72.72 | tt | 72.72 to 74.18 | model, met |
-| range_ends | static.range_ends_lsb | <= 2 LSB | 2 | tt | | extracted core, met |
-| range_ends_corners | static.range_ends_lsb | <= 4 LSB | 2 | tt, ss_hot, ss_cold | 0 to 2 | extracted core, met |
+| power | power.total_uw | <= 100 uW | 66.66 | tt |  | analog extracted core plus routed logic, met |
+| logic_bench | logic.failures | <= 0 | 0 | tt |  | RTL, met |
+| logic_reset | logic.reset_unknowns | <= 0 | 0 | tt |  | RTL, met |
+| flow_violations | flow.route_violations | <= 0 | 0 | tt |  | routed, met |
+| flow_setup_slow | flow.setup_slack_slow_ns | >= 0 ns | 0.248 | tt |  | routed, met (after 6.35 ns of setup uncertainty) |
+| flow_hold_slow | flow.hold_slack_slow_ns | >= 0 ns | 0.8534 | tt |  | routed, met |
+| flow_setup_fast | flow.setup_slack_fast_ns | >= 0 ns | 2.040 | tt |  | routed, met |
+| flow_hold_fast | flow.hold_slack_fast_ns | >= 0 ns | 0.212 | tt |  | routed, met |
+| sndr_gain (stretch) | model.sndr_gain_db | >= 3 dB | 3.290 | ff_hot | 3.290 to 3.610 | model, met |
+| sfdr (stretch) | model.sfdr_db | >= 70 dB | 72.50 | tt | 72.50 to 74.84 | model, met |
+| range_ends | static.range_ends_lsb | <= 2 LSB | 2 | tt |  | extracted core, met |
+| range_ends_corners | static.range_ends_lsb | <= 4 LSB | 2 | tt, ss_hot, ss_cold | 1 to 2 | extracted core, met |
 | overrange | static.overrange_lsb | <= 0 LSB | 0 | every corner | 0 | extracted core, met |
-| startup | startup.code_error_lsb | <= 2 LSB | 1 | tt, ss_hot, ss_cold | 1 | extracted core, met |
-| startup_valid | startup.first_valid_pulses | <= 0 | 0 | tt, ss_hot, ss_cold | 0 | extracted core, met |
-| startup_boost | startup.boost_ratio | >= 0.9 x VDD | 1.00 | tt, ss_hot, ss_cold | 1.00 | extracted core, met |
-| analog_power | power.analog_uw | <= 65 uW | 19.1 | tt | | extracted core, met |
-| logic_power | power.logic_uw | <= 25 uW | 32.1 | tt | | routed with SDF activity, missed: unmet after four recorded attempts |
-| driver_tau | driver.tau_ns | <= 3 ns | 2.53 | ss_hot | 1.07 to 2.53 | schematic, met |
-| gain_spread | cp.gain_error_lsb | <= 1.2 LSB | 0.995 | ss_cold | 0.200 to 0.995 | extracted core, met |
+| startup | startup.code_error_lsb | <= 2 LSB | 1 | every corner | 1 | extracted core, met |
+| startup_valid | startup.first_valid_pulses | <= 0 | 0 | every corner | 0 | extracted core, met |
+| startup_boost | startup.boost_ratio | >= 0.9 x VDD | 1 | ss_hot | 1 to 1 | extracted core, met |
+| analog_power | power.analog_uw | <= 65 uW | 19.14 | tt |  | extracted core, met |
+| logic_power | power.logic_uw | <= 25 uW | 47.52 | tt |  | routed with SDF activity, missed: four recorded attempts, and the calibration's arithmetic |
+| driver_tau | driver.tau_ns | <= 3 ns | 2.526 | ss_hot | 1.070 to 2.526 | schematic, met |
+| gain_spread | cp.gain_error_lsb | <= 1.2 LSB | 0.9951 | ss_cold | 0.2001 to 0.9951 | extracted core, met |
 | reach | cp.reach_lsb | >= 776 LSB | 784.8 | ff_hot | 784.8 to 786.8 | extracted core, met |
-| static_x1 | static_x1.code_error_lsb | <= 2 LSB | 1 | tt | | extracted core, met |
+| static_x1 | static_x1.code_error_lsb | <= 2 LSB | 1 | tt |  | extracted core, met |
 | static_x1_corners | static_x1.code_error_lsb | <= 4 LSB | 1 | every corner | 1 | extracted core, met |
-| x1_ends | static_x1.range_ends_lsb | <= 2 LSB | 0 | tt | | extracted core, met |
+| x1_ends | static_x1.range_ends_lsb | <= 2 LSB | 0 | tt |  | extracted core, met |
 | x1_ends_corners | static_x1.range_ends_lsb | <= 4 LSB | 1 | ss_hot, ss_cold, ff_hot, ff_cold | 0 to 1 | extracted core, met |
 | x1_clip | static_x1.clip_lsb | <= 0 LSB | 0 | every corner | 0 | extracted core, met |
-| range_change | range_change.code_error_lsb | <= 2 LSB | 0 | tt | | extracted core, met |
-| range_change_corners | range_change.code_error_lsb | <= 4 LSB | 1 | ss_hot, ss_cold, ff_hot, ff_cold | 0 to 1 | extracted core, met |
+| range_change | range_change.code_error_lsb | <= 2 LSB | 0 | tt |  | extracted core, met |
+| range_change_corners | range_change.code_error_lsb | <= 4 LSB | 1 | ss_hot, ss_cold, ff_cold | 0 to 1 | extracted core, met |
 | range_change_wrong | range_change.wrong_range | <= 0 | 0 | every corner | 0 | extracted core, met |
-| sndr_fine | model_fine.sndr_fine_db | >= 61.5 dB | 62.07 | ff_hot | 62.07 to 63.24 | model on the extracted core's parameters, met |
-| sfdr_fine (stretch) | model_fine.sfdr_fine_db | >= 78 dB | 80.63 | tt | 80.63 to 82.57 | model, met |
-| cmp_decision | cmp_speed.t_dec_ns | <= 10 ns | 7.55 | ss_cold | 3.89 to 7.55 | extracted, met |
+| sndr_fine | model_fine.sndr_fine_db | >= 61.5 dB | 61.95 | ss_hot | 61.95 to 63.34 | model on the extracted core's parameters, met |
+| sfdr_fine (stretch) | model_fine.sfdr_fine_db | >= 78 dB | 80.30 | ff_cold | 80.30 to 81.71 | model, met |
+| sine_agreement | sine.code_diff_lsb | <= 2 LSB | 1 | every corner | 1 | model against the extracted core on a moving input, met |
+| cal_sndr | model_cal.cal_sndr_db | >= 61.0 dB | 61.86 | ss_hot | 61.86 to 62.96 | model on the extracted core's parameters, 20 mismatched arrays, met |
+| cal_sfdr | model_cal.cal_sfdr_db | >= 75 dB | 77.80 | ss_hot | 77.80 to 80.66 | model, 20 mismatched arrays, met |
+| cal_bias | cal_bias.bias_lsb | <= 0.02 LSB | 0.0187 | ff_cold |  | model, met |
+| cal_agreement | cal_agreement.code_diff_lsb | <= 1 LSB | 1 | tt |  | model against the extracted core, met |
+| cmp_decision | cmp_speed.t_dec_ns | <= 10 ns | 7.553 | ss_cold | 3.894 to 7.553 | extracted, met |
 | cmp_large_inputs | cmp_speed.errors | <= 0 | 0 | every corner | 0 | extracted, met |
-| cmp_energy | cmp_speed.e_pj | <= 0.5 pJ | 0.882 | tt | | extracted, missed: out of reach after five recorded attempts |
-| comparator_offset_cm | cmp_offset.offset_mv | <= 6 mV | 4.82 | ss_cold at 1.1 V common mode, sigma of 30 samples | 3.20 to 4.82 | extracted, met |
-| noise_method | scurve.ratio | 0.8 to 1.25 | 0.959 | ss_hot | | extracted, met |
-| switch_ron | switch.ron_ohm | <= 240 ohm | 97.4 | ss_hot | 29.8 to 97.4 | extracted, met |
-| switch_vgs | switch.vgs_end | >= 1.395 V | 1.456 | ss_hot | | extracted, met |
-| switch_vgs_low_supply | switch.vgs_end | >= 1.395 V | 1.415 | ff_hot at 1.55 V | | extracted, met (a crossing kept as a row) |
-| switch_off | switch.toff_ns | <= 5 ns | 4.99 | ss_cold | 2.24 to 4.99 | extracted, met |
-| switch_leakage | switch.leak_uv | <= 60 uV | 1.22 | ff_hot | | extracted, met |
-| switch_kick | switch.kick_mv | <= 0.06 mV | 0.0042 | ss_hot | 0.0003 to 0.0042 | extracted, met |
+| cmp_energy | cmp_speed.e_pj | <= 0.5 pJ | 0.8816 | tt |  | extracted, missed: out of reach after five recorded attempts |
+| comparator_offset_cm | cmp_offset.offset_mv | <= 6 mV | 4.823 | ss_cold at 1.1 V common mode, sigma of 30 samples | 3.202 to 4.823 | extracted, met |
+| noise_method | scurve.ratio | 0.8 to 1.25 | 0.959 | ss_hot |  | extracted, met |
+| switch_ron | switch.ron_ohm | <= 240 ohm | 97.44 | ss_hot | 29.76 to 97.44 | extracted, met |
+| switch_vgs | switch.vgs_end | >= 1.395 V | 1.456 | ss_hot |  | extracted, met |
+| switch_vgs_low_supply | switch.vgs_end | >= 1.395 V | 1.415 | ff_hot at 1.55 V |  | extracted, met (a crossing kept as a row) |
+| switch_off | switch.toff_ns | <= 5 ns | 4.986 | ss_cold | 2.240 to 4.986 | extracted, met |
+| switch_leakage | switch.leak_uv | <= 60 uV | 1.220 | ff_hot |  | extracted, met |
+| switch_kick | switch.kick_mv | <= 0.06 mV | 0.004243 | ss_hot | 0.0003277 to 0.004243 | extracted, met |
 | switch_stress | stress.vmax_v | <= 1.98 V | 2.000 | ff_hot | 1.999 to 2.000 | extracted, missed: out of reach after three recorded attempts |
 
 Rows codes_typical to sfdr are the specification's (locked); range_ends and the rows after it are the
@@ -118,14 +123,18 @@ their layouts (capacitance only) in a top whose array and drivers are schematic;
 such a run "met on the schematic", because not every cell of the bench is drawn. The model's parameters come
 from block simulations of that same top at each corner, and its SNDR is taken at the corner's own
 comparator noise. The comparator's offset is untrimmed. The static_x1 and range_change rows run with the
-RANGE pin low or switching; every other whole-ADC row runs with it high (x1.5). The block rows of release 3
-held at the eight crossing corners (doc/crossings.md); the comparator of this release was not rerun there.
+RANGE pin low or switching; every other whole-ADC row runs with it high (x1.5). The calibration rows
+(cal_sndr, cal_sfdr) are over 20 fixed-seed arrays drawn with the kit's MIM mismatch as its model draws it
+for the array as netlisted, which is wider than a per-area draw would be (doc/failures.md). The block rows of
+release 3 held at the eight crossing corners (doc/crossings.md); the comparator of release 4 and this
+release's array change were not rerun there.
 
 Three rows stand unmet in signoff/pending with their best figures. cmp_energy and switch_stress carry
 out_of_reach with their records (doc/attempts/): the comparator's 0.882 pJ is the price of the offset at
 1.1 V common mode and of the noise that the fine word's SNDR needs, and the switch's limit equals VDD at the
-fast corners. logic_power (32.1 uW against 25 uW) is listed with four recorded attempts; the total power row
-is met with 49 uW to spare.
+fast corners. logic_power (47.5 uW against 25 uW; 32.1 uW before the calibration) is listed with four
+recorded attempts; the calibration's correction evaluates the output arithmetic a second time a conversion
+(doc/datasheet.md, Power). The total power row is met with 33 uW to spare.
 
 The planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 
@@ -136,6 +145,7 @@ The planted faults, each a patch in tests/faults/ that signoff applies to a copy
 | first_conversion_valid | the logic flags the first conversion after reset VALID | startup_valid (startup) |
 | preset_unit_wrong_side | the logic pre-sets the P side's shift unit for a negative polarity | logic_bench (logic) |
 | range_applied_at_once | the logic reads RANGE directly instead of the value latched at the start of the conversion | range_change (range_change), at tt |
+| cal_word_sign | the output arithmetic adds the bit-7 calibration words with the wrong sign | cal_sfdr (model_cal) |
 | comparator_latch_crossed | a via of the latch's cross-coupling dropped onto the inverter's own drain track, in the comparator layout | lvs (signoff/outsar_comparator.toml) |
 
 The drawn cells have their own sign-off configurations, each with the lock's tt, ss_hot and ff_cold corners:
@@ -145,15 +155,20 @@ The drawn cells have their own sign-off configurations, each with the lock's tt,
 | signoff/outsar_comparator.toml | no violation | match | cmp_decision_drawn, t_dec_ns <= 10 | 6.35 ns (ss_hot) | comparator_latch_crossed, caught by lvs |
 | signoff/outsar_bootstrap.toml | no violation | match | switch_ron_drawn, ron_ohm <= 240 | 97.4 ohm (ss_hot) | none: the layout fault is the comparator's |
 
-The comparator is 732 um2, the switch 4418 um2. The routed logic has 733 cells (65 flops, 15 clock gates),
-not counting fill, tap and decap cells, in 5722 um2 of synthesised cells.
+The comparator is 732 um2, the switch 4418 um2. The synthesised logic has 2447 cells (178 flops, 23 clock
+gates) in 20 800 um2; release 4's had 733 cells, and the calibration's words, accumulator, counters and
+correction make the difference.
 
-CI's total time is 1731 s, within the 30-minute aim (.ci/run on a clean clone of 974334a with an empty HOME,
-8 cores: build with the OpenROAD flow, the project's tests, `signoff run` on the three configurations with
-their planted faults, pending list). The model bench was split for this release: the fine word's SNDR and
-the array fault run on model_fine (parameters and model runs, under a minute a corner at tt), while the model
-bench keeps the locked rows, whose model_agreement needs the transistor comparison. Commits after 974334a change
-only text and plots.
+CI's total time is CI2_SECONDS s (CI2_MINUTES minutes), over the specification's aim of 30 minutes (.ci/run on a clean clone
+of e50470a with an empty HOME, 8 cores). Of it, the build took about 9 minutes, most of it the OpenROAD flow
+of the larger logic on one job; `signoff run signoff/outsar.toml` about 30 minutes for its rows, whose runs
+add up to about 200 core-minutes (the comparator's offset samples 60, the new sine bench 30, the ramp 20,
+static_x1 18, model 14, static 12, model_cal 10, cal_agreement 7), and about 10 minutes for its six planted
+faults, which it runs one after another; the two drawn cells' configurations about 2 minutes. Its runs
+start in the order of the rows, so the S-curve and the calibration on transistors, whose rows come late,
+start late and end the run nearly alone. Bringing CI
+back to 30 minutes (simulator time, the flow beside the benches) is part of release 6.
+Commits after e50470a change only text, comments and plots.
 
 ## Use
 

@@ -94,7 +94,24 @@ Procedure:
 4. CAL must be low at a boundary before another calibration can start; CAL held high through RST_N gives one
    calibration after the reset.
 
-CAL_CAL_TABLE
+| figure | value | view | bench, corner |
+|---|---|---|---|
+| calibration time | 12 288 conversions, 12.288 ms at 1 MS/s (1024 repeats of 12 conversions a step, six steps) | RTL | logic |
+| SNDR of DF/2 over 20 fixed-seed arrays, worst array, before calibration | 58.87 dB (ff_hot); 58.87 to 59.65 dB over the corners | model | model_cal, five corners |
+| the same after calibration (row cal_sndr, 61.0 dB) | 61.86 dB (ss_hot); 61.86 to 62.96 dB | model | model_cal, five corners |
+| SFDR of DF/2, worst array, before calibration | 64.35 dB (ff_cold); 64.35 to 64.90 dB | model | model_cal, five corners |
+| the same after calibration (row cal_sfdr, 75 dB) | 77.80 dB (ss_hot); 77.80 to 80.66 dB | model | model_cal, five corners |
+| SNDR of D, worst array, before and after | 58.20 to 58.92 dB before, 60.36 to 61.05 dB after | model | model_cal, five corners |
+| SFDR of D, worst array, before and after | 63.93 to 64.49 dB before, 71.74 to 73.21 dB after (D's own doubled codes cap it near 73 dB) | model | model_cal, five corners |
+| word error against the array's known steps, rms over 20 arrays | 0.020 (e_P6) to 0.048 LSB (e_N7, E1p) at tt | model | model_cal, tt |
+| bias of the words, offset stepped over a LSB in quarter steps, 65 536 repeats (row cal_bias, 0.02 LSB) | 0.0187 LSB | model | cal_bias, ff_cold (the quietest, 0.177 mV of noise) |
+| codes of every calibration state on transistors against the model, one array and comparator drawn at seed 1, two repeats, 0.35 mV input (row cal_agreement, 1 LSB) | 1 LSB (one of 24 conversions differs by 1) | extracted core against model | cal_agreement, tt |
+| calibration on transistors with the comparator's noise injected, 8 repeats (96 conversions): each word against the model's over 20 noise seeds | within 1.4 standard deviations (row of the record: 3); 19.1 minutes of one core for the transistor run | extracted core against model | `make cal-transistors`, tt |
+
+The transistor run with noise was made with 8 repeats a step, not the product's 1024: at about 12 s of one
+core a conversion at tt the full 12 288 conversions would take about 41 hours, and were not run. Its figures
+come from a run of records/outsar_records.toml at this release's design, outside CI (tests/cases/cal_noisy.txt
+holds the repeat count).
 
 Mismatch in these figures is the kit's MIM mismatch as its model draws it for the array as netlisted: each
 bit is one draw with the sigma of a single cell (about 0.18 LSB rms for an MSB half a side), wider than a
@@ -123,17 +140,23 @@ The model (model/outsar_adc_model.sv) runs the SAR logic itself and takes its pa
 simulations at the same corner, all through the whole top with the extracted core: the per-bit DAC weights of
 both sides with Cp (AC runs in the hold state), the comparator's noise (the cmp_noise method) and offset
 without mismatch, the switch's held value over 0.35 to 1.25 V, and the share of the pre-set kick left at the
-end of sampling. Noise is seeded (seed 1). The sine is coherent: 4096 samples, 2003 cycles, 489.0 kHz.
+end of sampling. On a moving input the model also holds each side at vin + (aperture(vin) - line_lag) dvin/dt:
+the switch opens an aperture after the CLK edge (2.6 to 2.8 ns at tt, measured on ramps through the top's own
+switch drive), and the bottom-plate lines give part of it back (their time constants from an AC run of the
+array and drivers). Noise is seeded (seed 1). The sine is coherent: 4096 samples, 2003 cycles, 489.0 kHz.
+The mismatched arrays of the calibration section are drawn in the same weight runs with the kit's mismatch
+at fixed seeds.
 
 | figure | value | view | bench, corner |
 |---|---|---|---|
-| SNDR of D at -0.5 dBFS of +-0.9 V | 60.87 dB worst (ff_hot); 60.87 to 61.73 dB over the corners | model | model, five corners |
-| SFDR of D, same sine (stretch row, 70 dB) | 72.72 dB worst (tt) | model | model, five corners |
-| SNDR of DF/2, same sine | 62.07 dB worst (ff_hot); 62.07 to 63.24 dB over the corners | model | model_fine, five corners |
-| SFDR of DF/2, same sine (stretch row, 78 dB) | 80.63 dB worst (tt) | model | model_fine, five corners |
-| SNDR of D and of DF/2 at -40 dBFS | 22.9 to 24.3 dB, the same for both (DF is 2 D near mid-scale) | model | model_fine, five corners |
-| SNDR gain over x1 (-0.5 dBFS of +-0.6 V, RANGE low, same noise; stretch row, 3 dB) | 3.26 dB worst (tt) | model | model, five corners |
+| SNDR of D at -0.5 dBFS of +-0.9 V, nominal array | 60.89 dB worst (ss_hot); 60.89 to 61.81 dB over the corners | model | model, five corners |
+| SFDR of D, same sine (stretch row, 70 dB) | 72.50 dB worst (tt) | model | model, five corners |
+| SNDR of DF/2, same sine | 61.95 dB worst (ss_hot); 61.95 to 63.34 dB over the corners | model | model_fine, five corners |
+| SFDR of DF/2, same sine (stretch row, 78 dB) | 80.30 dB worst (ff_cold) | model | model_fine, five corners |
+| SNDR of D and of DF/2 at -40 dBFS | 22.95 to 24.26 dB, the same for both (DF is 2 D near mid-scale) | model | model_fine, five corners |
+| SNDR gain over x1 (-0.5 dBFS of +-0.6 V, RANGE low, same noise; stretch row, 3 dB) | 3.29 dB worst (ff_hot) | model | model, five corners |
 | model codes against the whole ADC on transistors, eight static inputs | 1 LSB at most | model and extracted | model, five corners |
+| model codes against the whole ADC on transistors, 24 samples of the same sine (row sine_agreement, 2 LSB) | 1 LSB at every corner | model and extracted | sine, five corners |
 
 ## Static and block figures
 
@@ -175,8 +198,8 @@ voff term; doc/comparator.md gives the hand estimate with it).
 | part | at tt, 1.8 V, 1 MS/s, RANGE high | view | how |
 |---|---|---|---|
 | analog blocks | 19.1 uW: VDD 11.9 uW, VREFP 7.3 uW at 6.6 uA; VREFN absorbs 6.6 uA and is counted as zero | extracted | power deck, the whole ADC over varied codes |
-| SAR logic | 32.1 uW: sequential 10.5, combinational 14.3, clock 7.3 | routed | OpenSTA on the routed netlist with its SPEF, SDF activity |
-| total | 51.2 uW (limit 100) | | power bench, total_uw |
+| SAR logic | 47.5 uW: sequential 11.7, combinational 26.6, clock 9.2 | routed | OpenSTA on the routed netlist with its SPEF, SDF activity |
+| total | 66.7 uW (limit 100) | | power bench, total_uw |
 
 The logic's activity comes from an Icarus run of the routed netlist (benches/logic_power_tb.sv) with the
 kit's timing cell models and the routed delays written by OpenSTA as SDF, at 1 MS/s: 40 conversions in x1.5
@@ -190,21 +213,25 @@ analog share, so no driver is counted twice.
 The logic is clock-gated by when each bit changes (doc/sar_logic.md): only the Gray-coded cycle counter and
 the three-buffer clock tree run at 16 MHz, the DAC bits are clocked only at the pre-set, their own decision
 and the resets, and D and DF once a conversion from a copy of the decisions. That took the logic from 76.1 uW
-(release 3, zero-delay activity) to 32.1 uW with glitches counted. It is still over the 25 uW row, which
-stands in signoff/pending with four recorded attempts (doc/attempts/). What remains is the counter and its
-hold buffers, the clock tree and gates, and the DAC output drivers. The comparator's energy of 0.882 pJ a
-decision is inside the analog share.
+(release 3, zero-delay activity) to 32.1 uW with glitches counted in release 4. The calibration brought it
+to 47.5 uW: its output correction is formed from decisions 1 to 3 and the words at cycle 8 and meets the
+code again after decision 10, so the arithmetic evaluates twice a conversion (about 16 uW in the cones of
+the head and copy registers together, against 7.8 uW for release 4's arithmetic). The calibration's own
+registers are clocked only while BUSY is high. The activity run converts with the words at zero; calibrated
+words change the correction's value, not how often it is evaluated. The row stands in signoff/pending. The
+comparator's energy of 0.882 pJ a decision is inside the analog share.
 
 ## Logic
 
 | figure | value | view | bench |
 |---|---|---|---|
-| self-checking bench around the model with ideal weights, both ranges, DF | 0 failures | RTL | logic |
-| outputs unknown after reset (Icarus, RST_N low from time 0 and in mid-conversion) | 0 | RTL | logic |
-| routed on sky130hd | 733 cells (65 flops, 15 clock gates), no route violation | routed | flow |
-| setup and hold slack, ss_100C_1v60 with a 5% derate | 0.437 ns and 0.958 ns, after a setup uncertainty of 6.35 ns | routed | flow |
-| setup and hold slack, ff_n40C_1v95 with a 5% derate | 2.114 ns and 0.237 ns | routed | flow |
-| clock gates' setup and hold slack | 19.75 and 1.381 ns at ss_100C_1v60, 23.09 and 0.250 ns at ff_n40C_1v95 | routed | flow |
+| self-checking bench around the model, both ranges, DF, the calibration's sequence, words, arithmetic and control | 0 failures | RTL | logic |
+| outputs unknown after reset (Icarus, RST_N low from time 0, in mid-conversion and in a calibration) | 0 | RTL | logic |
+| synthesised for sky130hd | 2447 cells (178 flops, 23 clock gates), 20 800 um^2 | routed | flow |
+| routed | no route violation | routed | flow |
+| setup and hold slack, ss_100C_1v60 with a 5% derate | 0.248 ns and 0.853 ns, after a setup uncertainty of 6.35 ns | routed | flow |
+| setup and hold slack, ff_n40C_1v95 with a 5% derate | 2.040 ns and 0.212 ns | routed | flow |
+| clock gates' setup and hold slack | 17.00 and 1.236 ns at ss_100C_1v60, 22.23 and 0.213 ns at ff_n40C_1v95 | routed | flow |
 
 The slow Liberty is at 1.60 V while the supply goes down to 1.55 V, so the SDC adds 10% of the period to the
 setup uncertainty: a setup slack of 0 ns at ss_100C_1v60 is 6.35 ns of margin there. The comparator loop is
@@ -227,9 +254,9 @@ constrained with the least and most decision times that cmp_speed measures (2.33
 | quantisation | 0.338 mV | D: 0.46 mV, because the digital gain rounds a second time (the ideal converter with alpha = G reads 62.3 dB, the model with ideal weights, a run by hand of release 3); DF/2 rounds to half a LSB, which the model_fine bench shows as 1.2 to 1.5 dB more SNDR than D at every corner |
 | comparator noise | 0.45 mV | 0.177 to 0.282 mV, the cmp_noise estimate at each corner (0.282 mV at ff_hot, 0.279 mV at ss_hot); the fine word's SNDR row needs it at or below about 0.33 mV |
 | kT/C | below 0.06 mV | 0.04 mV at most, from the measured top-plate capacitance (6.7 to 9.6 pF a side) |
-| switch distortion | below 0.24 mV | the held value's error moves by at most 0.19 mV over a side's 0.9 V swing, nearly a gain term; the ideal converter's SFDR is already 72.9 dB from the doubled codes, and the model reads 72.7 to 74.2 dB for D and 80.6 to 82.6 dB for DF/2 |
+| switch distortion | below 0.24 mV | the held value's error moves by at most 0.19 mV over a side's 0.9 V swing, nearly a gain term; the ideal converter's SFDR is already 72.9 dB from the doubled codes, and the model reads 72.5 to 74.8 dB for D and 80.3 to 81.7 dB for DF/2 |
 | pre-set residue and settling | below 0.1 mV | at most 6.2e-5 of a 180 mV kick: below 11 uV |
-| total | 0.62 mV, 59.7 dB | SNDR of D 60.87 to 61.73 dB, of DF/2 62.07 to 63.24 dB (model, five corners) |
+| total | 0.62 mV, 59.7 dB | SNDR of D 60.89 to 61.81 dB, of DF/2 61.95 to 63.34 dB (model, five corners), nominal array |
 
 The second rounding is the price of a fixed digital gain on an 11-bit output: each raw bin is alpha LSB wide
 and its middle is rounded to a code, which adds a second uniform error of about the same size. It costs
@@ -255,7 +282,9 @@ out_of_reach and its five records (doc/attempts/, doc/comparator.md), as does sw
 
 ![comparator offset](plots/offset.png)
 
-All four are drawn by doc/plots/plots.py (`make plots`) from the run named in the README (generated files);
+![SFDR over the mismatched arrays before and after calibration](plots/calibration.png)
+
+All five are drawn by doc/plots/plots.py (`make plots`) from the run named in the README (generated files);
 the SNDR sweep runs the model (doc/plots/sndr_sweep.tcl) with the parameters that the model bench measured at
 the corner of the lowest SNDR.
 
