@@ -51,7 +51,7 @@ doc/plots/outsar_bootstrap_layout.png.
 ## Results
 
 Release 5. Every figure comes from one run, `.ci/run` on a clean clone of commit e50470a with an empty HOME
-(2026-12-24, 8 cores, CI2_SECONDS s): `signoff run signoff/outsar.toml` ended SIGNOFF OPEN (spec 50 of 53 items
+(2026-12-24, 8 cores, 2945 s): `signoff run signoff/outsar.toml` ended SIGNOFF OPEN (spec 50 of 53 items
 passed, the three failing rows on signoff/pending; all six planted faults caught), and the two drawn cells'
 configurations ended SIGNOFF PASS. The figures are in that run's build/signoff/outsar/spec/values.csv; the
 bench is the part of the figure's name before the dot. Inputs are driven through 100 ohm a side, the largest
@@ -159,15 +159,15 @@ The comparator is 732 um2, the switch 4418 um2. The synthesised logic has 2447 c
 gates) in 20 800 um2; release 4's had 733 cells, and the calibration's words, accumulator, counters and
 correction make the difference.
 
-CI's total time is CI2_SECONDS s (CI2_MINUTES minutes), over the specification's aim of 30 minutes (.ci/run on a clean clone
-of e50470a with an empty HOME, 8 cores). Of it, the build took about 9 minutes, most of it the OpenROAD flow
-of the larger logic on one job; `signoff run signoff/outsar.toml` about 30 minutes for its rows, whose runs
-add up to about 200 core-minutes (the comparator's offset samples 60, the new sine bench 30, the ramp 20,
-static_x1 18, model 14, static 12, model_cal 10, cal_agreement 7), and about 10 minutes for its six planted
-faults, which it runs one after another; the two drawn cells' configurations about 2 minutes. Its runs
-start in the order of the rows, so the S-curve and the calibration on transistors, whose rows come late,
-start late and end the run nearly alone. Bringing CI
-back to 30 minutes (simulator time, the flow beside the benches) is part of release 6.
+CI's total time is 2945 s (49 minutes), over the specification's aim of 30 minutes (.ci/run on a clean clone
+of e50470a with an empty HOME, 8 cores). Of it, `signoff run signoff/outsar.toml` took 1876 s for its rows and
+654 s for its six planted faults; the build, with the OpenROAD flow of the larger logic on one job, the
+known-answer tests and the two drawn cells' configurations took the remaining 7 minutes. In the clean-clone
+run before it the rows' runs added up to about 200 core-minutes (the comparator's offset samples 60, the new
+sine bench 30, the ramp 20, static_x1 18, model 14, static 12, model_cal 10, cal_agreement 7). The runs start
+in the order of the rows, so the S-curve and the calibration on transistors, whose rows come late, start late
+and end the run nearly alone. Bringing CI back to 30 minutes (simulator time, the flow beside the benches) is
+part of release 6.
 Commits after e50470a change only text, comments and plots.
 
 ## Use
