@@ -10,7 +10,8 @@ source [file join [file dirname [info script]] calibration.tcl]
 set seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
 set shown_lines {P9 N9 P8 N8 P7 N7 P6 N6}
 
-# The calibration's 12 288 conversions take Icarus about half a minute an array, Verilator under a second
+# The model's calibration (its default of 128 repeats, 1536 conversions) takes Icarus seconds an array, Verilator
+# a fraction of one
 set model_command [model_verilated verilated]
 
 proc sine_figures {seed name codes fine_codes} {

@@ -124,7 +124,8 @@ such a run "met on the schematic", because not every cell of the bench is drawn.
 from block simulations of that same top at each corner, and its SNDR is taken at the corner's own
 comparator noise. The comparator's offset is untrimmed. The static_x1 and range_change rows run with the
 RANGE pin low or switching; every other whole-ADC row runs with it high (x1.5). The calibration rows
-(cal_sndr, cal_sfdr) are over 20 fixed-seed arrays drawn with the kit's MIM mismatch as its model draws it
+(cal_sndr, cal_sfdr) run the model's calibration with 128 repeats a step (the model's default; the
+product's logic uses 1024), over 20 fixed-seed arrays drawn with the kit's MIM mismatch as its model draws it
 for the array as netlisted, which is wider than a per-area draw would be (doc/failures.md). The block rows of
 release 3 held at the eight crossing corners (doc/crossings.md); the comparator of release 4 and this
 release's array change were not rerun there.
