@@ -214,7 +214,8 @@ from the run named in the README's table of results unless the row names another
      - Release 5: weights measured at fixed seeds with the kit's mismatch, and a foreground calibration.
      - the model bench over fixed-seed arrays before and after calibration (release 5)
      - closed: before calibration the worst of 20 arrays reads 64.2 to 64.6 dB SFDR of D; after it DF/2 reads
-       61.90 dB SNDR and 78.44 dB SFDR at the worst corner (ss_hot), rows cal_sndr and cal_sfdr
+       61.86 dB SNDR and 77.80 dB SFDR at the worst corner (ss_hot), rows cal_sndr and cal_sfdr, with the model's
+       128 repeats
    * - G2
      - The fixed digital gain rounds a second time: 1.6 dB of SNDR and an SFDR near 73 dB from the doubled codes.
      - serious
@@ -374,7 +375,8 @@ threshold. Every finding changed the design before the logic was built.
      - serious
      - CAL_REPEAT = 1024 pairs: 12 288 conversions, 12.3 ms.
      - ``model_cal`` over 20 arrays a corner
-     - closed: cal_sfdr 78.44 dB and cal_sndr 61.90 dB at the worst corner over 20 arrays
+     - closed in the logic (1024 repeats); model_cal calibrates with the model's default of 128 repeats and still
+       meets cal_sfdr (77.80 dB) and cal_sndr (61.86 dB) at the worst corner
    * - C4
      - Words in 1/64 LSB rounded half up bias every word up by up to 1/128 LSB, and E1p, a sum of five, by up
        to +0.039 LSB; the accumulator's width was not stated.
