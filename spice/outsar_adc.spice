@@ -11,6 +11,33 @@ XMN2 Y YB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XMP2 Y YB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=1
 .ends outsar_buf
 
+* The SAR logic (rtl/outsar_sar.sv) in d_cosim, built by Verilator (make cosim), with its bridges: the logic as
+* the top sees it, a block of its own so that a bench can run it without the analog blocks.
+.subckt outsar_logic CLK RST_N COMP_EN CAL CMPP CMPN SMPL CMPCLKL DPL9 DPL8 DPL7 DPL6 DPL5 DPL4 DPL3 DPL2 DPL1 DPL0
++ DPLU DPLQ DNL9 DNL8 DNL7 DNL6 DNL5 DNL4 DNL3 DNL2 DNL1 DNL0 DNLU D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID BUSY
++ DF11 DF10 DF9 DF8 DF7 DF6 DF5 DF4 DF3 DF2 DF1 DF0
+* The bridges take their levels from the global .param vdd, which the including deck must set.
+* input vector, most significant bit first: CLK RST_N COMP_EN CAL CMPP CMPN
+ASARIN [CLK RST_N COMP_EN CAL CMPP CMPN] [LCLK LRSTN LCOMP LCAL LCMPP LCMPN] outsar_sar_in
+ASAR [LCLK LRSTN LCOMP LCAL LCMPP LCMPN]
++ [LSMP LCMPCLK LDP9 LDP8 LDP7 LDP6 LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDPU LDPQ LDN9 LDN8 LDN7 LDN6 LDN5 LDN4 LDN3 LDN2 LDN1 LDN0
++  LDNU LD10 LD9 LD8 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 LVALID
++  LDF11 LDF10 LDF9 LDF8 LDF7 LDF6 LDF5 LDF4 LDF3 LDF2 LDF1 LDF0 LBUSY] null outsar_sar_logic
+ASAROUT [LSMP LCMPCLK LDP9 LDP8 LDP7 LDP6 LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDPU LDPQ
++  LDN9 LDN8 LDN7 LDN6 LDN5 LDN4 LDN3 LDN2 LDN1 LDN0 LDNU]
++ [SMPL CMPCLKL DPL9 DPL8 DPL7 DPL6 DPL5 DPL4 DPL3 DPL2 DPL1 DPL0 DPLU DPLQ
++  DNL9 DNL8 DNL7 DNL6 DNL5 DNL4 DNL3 DNL2 DNL1 DNL0 DNLU]
++ outsar_sar_out
+ADOUT [LD10 LD9 LD8 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 LVALID LBUSY] [D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID BUSY]
++ outsar_sar_out
+ADFOUT [LDF11 LDF10 LDF9 LDF8 LDF7 LDF6 LDF5 LDF4 LDF3 LDF2 LDF1 LDF0]
++ [DF11 DF10 DF9 DF8 DF7 DF6 DF5 DF4 DF3 DF2 DF1 DF0] outsar_sar_out
+* bridges: explicit thresholds, delays and edges (XSPICE defaults to 1 ns otherwise)
+.model outsar_sar_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model outsar_sar_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.2n t_fall=0.2n)
+.model outsar_sar_logic d_cosim simulation="$ROOT/build/cosim/outsar_sar.so"
+.ends outsar_logic
+
 .subckt outsar_adc VINP VINN VREFP VREFN CLK RST_N RANGE CAL D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
 + DF11 DF10 DF9 DF8 DF7 DF6 DF5 DF4 DF3 DF2 DF1 DF0 VALID BUSY VDD VSS
 
@@ -63,27 +90,10 @@ XDRVN DNB9 DNB8 DNB7 DNB6 DNB5 DNB4 DNB3 DNB2 DNB1 DNB0 BN9 BN8 BN7 BN6 BN5 BN4 
 * --- comparator with output SR latch (outsar_comparator) ---
 XCMP TOPP TOPN CMPCLKB CMPP CMPN VDD VSS outsar_comparator
 
-* --- SAR logic (rtl/outsar_sar.sv) in d_cosim, built by Verilator (make cosim) ---
-* The bridges take their levels from the global .param vdd, which the including deck must set.
-* input vector, most significant bit first: CLK RST_N COMP_EN CAL CMPP CMPN; RANGE drives COMP_EN
-ASARIN [CLK RST_N RANGE CAL CMPP CMPN] [LCLK LRSTN LCOMP LCAL LCMPP LCMPN] outsar_sar_in
-ASAR [LCLK LRSTN LCOMP LCAL LCMPP LCMPN]
-+ [LSMP LCMPCLK LDP9 LDP8 LDP7 LDP6 LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDPU LDPQ LDN9 LDN8 LDN7 LDN6 LDN5 LDN4 LDN3 LDN2 LDN1 LDN0
-+  LDNU LD10 LD9 LD8 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 LVALID
-+  LDF11 LDF10 LDF9 LDF8 LDF7 LDF6 LDF5 LDF4 LDF3 LDF2 LDF1 LDF0 LBUSY] null outsar_sar_logic
-ASAROUT [LSMP LCMPCLK LDP9 LDP8 LDP7 LDP6 LDP5 LDP4 LDP3 LDP2 LDP1 LDP0 LDPU LDPQ
-+  LDN9 LDN8 LDN7 LDN6 LDN5 LDN4 LDN3 LDN2 LDN1 LDN0 LDNU]
-+ [SMPL CMPCLKL DPL9 DPL8 DPL7 DPL6 DPL5 DPL4 DPL3 DPL2 DPL1 DPL0 DPLU DPLQ
-+  DNL9 DNL8 DNL7 DNL6 DNL5 DNL4 DNL3 DNL2 DNL1 DNL0 DNLU]
-+ outsar_sar_out
-ADOUT [LD10 LD9 LD8 LD7 LD6 LD5 LD4 LD3 LD2 LD1 LD0 LVALID LBUSY] [D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID BUSY]
-+ outsar_sar_out
-ADFOUT [LDF11 LDF10 LDF9 LDF8 LDF7 LDF6 LDF5 LDF4 LDF3 LDF2 LDF1 LDF0]
-+ [DF11 DF10 DF9 DF8 DF7 DF6 DF5 DF4 DF3 DF2 DF1 DF0] outsar_sar_out
-* bridges: explicit thresholds, delays and edges (XSPICE defaults to 1 ns otherwise)
-.model outsar_sar_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model outsar_sar_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.2n t_fall=0.2n)
-.model outsar_sar_logic d_cosim simulation="$ROOT/build/cosim/outsar_sar.so"
+* --- SAR logic (outsar_logic, above); RANGE drives the logic's COMP_EN ---
+XSAR CLK RST_N RANGE CAL CMPP CMPN SMPL CMPCLKL DPL9 DPL8 DPL7 DPL6 DPL5 DPL4 DPL3 DPL2 DPL1 DPL0 DPLU DPLQ
++ DNL9 DNL8 DNL7 DNL6 DNL5 DNL4 DNL3 DNL2 DNL1 DNL0 DNLU D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID BUSY
++ DF11 DF10 DF9 DF8 DF7 DF6 DF5 DF4 DF3 DF2 DF1 DF0 outsar_logic
 
 * --- logic output buffers ---
 * They stand in for the logic's output cells, so that CMPCLK, SMP and the DAC inputs have real edges.
