@@ -3,10 +3,10 @@ Design review
 
 Every finding of the plan's design review (R1 to R13), of the second review of the plan (cases 1 to 3), of
 the review of release 1 (F1 to F7), of the review of the revised plan (P1 to P5), of the review of releases 2
-and 3 (G1 to G6), of the review of the plan for releases 4 to 6 (H1 to H10) and of the review of the
-calibration's design (C1 to C9), with the failing case, its severity, what was done and the test or run that
-answers it. Figures quoted in the status column come
-from the run named in the README's table of results unless the row names another.
+and 3 (G1 to G6), of the review of the plan for releases 4 to 6 (H1 to H10), of the review of the
+calibration's design (C1 to C9) and filed against release 5 (S1 on), with the failing case, its severity,
+what was done and the test or run that answers it. Figures quoted in the status column come from the run
+named in the README's table of results unless the row names another.
 
 .. list-table::
    :header-rows: 1
@@ -425,3 +425,23 @@ threshold. Every finding changed the design before the logic was built.
        and once for DF.
      - ``logic``: D and DF against G (m + corr) with words at their limits, both ranges
      - closed: ``logic`` checks D and DF against G (m + corr) for every raw bin with the words at their limits
+
+Findings filed against release 5
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 22 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - status
+   * - S1
+     - The top's d_cosim logic calibrated with 128 repeats: BUSY lasted 1536 conversions, not 12 288.
+     - minor
+     - The wrapper takes outsar_sar's own repeat count.
+     - ``cal_busy`` (row cal_busy_conversions)
+     - closed: 12 288 at tt

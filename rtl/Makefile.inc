@@ -1,5 +1,6 @@
-# d_cosim libraries of the SAR logic for ngspice: the product, and copies with 2^N calibration repeats for the
-# transistor calibration benches (outsar_sar_repeatN.so; N = 1 for cal_agreement)
+# d_cosim libraries of the SAR logic for ngspice: the product, with outsar_sar's own calibration repeat count,
+# and copies with 2^N repeats for the transistor calibration benches (outsar_sar_repeatN.so; N = 1 for
+# cal_agreement)
 # vlnggen names the library after the first .v file and exits 0 even when Verilator or the compiler fails, so
 # each rule runs it in a folder of its own, checks that the library was written and renames it.
 COSIM_SRC := rtl/outsar_sar_cosim.v rtl/outsar_sar.sv
@@ -15,5 +16,5 @@ build/cosim/outsar_sar.so: $(COSIM_SRC) rtl/Makefile.inc
 	mv build/cosim/product/outsar_sar_cosim.so $@
 
 build/cosim/outsar_sar_repeat%.so: $(COSIM_SRC) rtl/Makefile.inc
-	$(call vlnggen,build/cosim/repeat$*,-GCAL_REPEAT_LOG2=$*)
+	$(call vlnggen,build/cosim/repeat$*,-DOUTSAR_CAL_REPEAT_LOG2=$*)
 	mv build/cosim/repeat$*/outsar_sar_cosim.so $@

@@ -28,10 +28,12 @@
 // d_cosim's output delay defaults to 1 ns: set it. A relative simulation path is looked up under ngspice's
 // library directory first; an absolute path is safest. A library that fails to load is only a warning:
 // ngspice runs on with the outputs held at 0, so a bench must check its log.
+//
+// The logic takes outsar_sar's own calibration repeat count, so that this library is the chip's logic. The
+// copies with fewer repeats for the calibration benches are built with OUTSAR_CAL_REPEAT_LOG2 defined
+// (verilator -DOUTSAR_CAL_REPEAT_LOG2=N, rtl/Makefile.inc).
 `timescale 1ns/1ps
-module outsar_sar_cosim #(
-    parameter int CAL_REPEAT_LOG2 = 7
-) (
+module outsar_sar_cosim (
     input  wire [5:0] ins,
     output wire [9:0] outa,
     output wire [9:0] outb,
@@ -43,7 +45,11 @@ module outsar_sar_cosim #(
 
     assign {outa, outb, outc, outd, oute} = outs;
 
-    outsar_sar #(.CAL_REPEAT_LOG2(CAL_REPEAT_LOG2)) u_sar (
+`ifdef OUTSAR_CAL_REPEAT_LOG2
+    outsar_sar #(.CAL_REPEAT_LOG2(`OUTSAR_CAL_REPEAT_LOG2)) u_sar (
+`else
+    outsar_sar u_sar (
+`endif
         .CLK    (ins[5]),
         .RST_N  (ins[4]),
         .COMP_EN(ins[3]),

@@ -42,7 +42,7 @@ VINN -[outsar_bootstrap]- TOPN -+  (P and N arrays)  +        (SR-latched)      
 | outsar_cdac | both capacitor arrays, 1024 units of 7.84 fF a side (C_T 8.0 pF), a 1u shift unit and a 0.5u quarter cell (the calibration's dither) | xschem/outsar_cdac.sch | schematic, 20 fF top-plate wire estimate in the top |
 | outsar_sar | SAR logic with the foreground calibration, synthesisable SystemVerilog with kit clock gates, in d_cosim via Verilator | rtl/outsar_sar.sv, notes doc/sar_logic.md; flow/ for OpenROAD | RTL; routed for timing and power |
 | outsar_adc_model | real-number model around the same logic | model/outsar_adc_model.sv | model |
-| outsar_adc | the top, hand-written SPICE above the leaves | spice/outsar_adc.spice | |
+| outsar_adc | the top, hand-written SPICE above the leaves; the logic in d_cosim with its bridges is its block outsar_logic | spice/outsar_adc.spice | |
 
 Schematic pictures, with the netgen comparison that shows the redrawn leaves net for net equal to release 1's,
 are in doc/schematics.md; the layouts are doc/plots/outsar_comparator_layout.png and

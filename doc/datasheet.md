@@ -96,7 +96,7 @@ Procedure:
 
 | figure | value | view | bench, corner |
 |---|---|---|---|
-| calibration time | 12 288 conversions, 12.288 ms at 1 MS/s (1024 repeats of 12 conversions a step, six steps) | RTL | logic |
+| calibration time (row cal_busy_conversions, exactly 12 288) | 12 288 conversions, 12.288 ms at 1 MS/s (1024 repeats of 12 conversions a step, six steps), BUSY read with CAL raised once | RTL; the top's d_cosim logic with its bridges | logic; cal_busy, tt |
 | repeats in the model's calibration below (model_cal) | 128 a step, the model's default, not the product's 1024: the words carry about 2.8 times the product's noise, so the rows are held on the noisier calibration | model | model_cal |
 | SNDR of DF/2 over 20 fixed-seed arrays, worst array, before calibration | 58.87 dB (ff_hot); 58.87 to 59.65 dB over the corners | model | model_cal, five corners |
 | the same after calibration (row cal_sndr, 61.0 dB) | 61.86 dB (ss_hot); 61.86 to 62.96 dB | model | model_cal, five corners |

@@ -443,3 +443,13 @@
   capacitance, and line_lag is the bits' weights times their lines' time constants at VREFP or VREFN, from an
   AC run of the array and its drivers (benches/model_aperture.sp). 1 LSB at every corner, against 4 to 8
   LSB with the model as it was.
+
+## outsar_sar: the top's logic library calibrated with 128 repeats, not the chip's 1024
+- What failed: with CAL raised once, BUSY from build/cosim/outsar_sar.so (the top's d_cosim view) lasted
+  1536 conversions at tt, not the 12 288 of the datasheet and of the routed logic (row
+  cal_busy_conversions, bench cal_busy).
+- Cause: the d_cosim wrapper declared its own CAL_REPEAT_LOG2 = 7 and passed it to outsar_sar, whose default
+  is 10; the product rule passed no value. No bench read BUSY from the product library: the calibration
+  benches swap in their own repeat copies.
+- Fix: the wrapper instantiates outsar_sar with its own default; only the repeat copies set the count
+  (OUTSAR_CAL_REPEAT_LOG2). cal_busy reads 12 288 conversions at tt.

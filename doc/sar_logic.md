@@ -10,8 +10,8 @@ whose words the output arithmetic adds once a conversion.
 
 Sources: `rtl/outsar_sar.sv` (the logic and its clock gate, synthesisable SystemVerilog),
 `rtl/outsar_sar_cosim.v` (d_cosim wrapper for Verilator), `rtl/Makefile.inc` (builds
-`build/cosim/outsar_sar.so` with `ngspice -b vlnggen`, and copies with fewer calibration repeats for the
-calibration benches on transistors).
+`build/cosim/outsar_sar.so` with `ngspice -b vlnggen`, with outsar_sar's own 1024 calibration repeats, and
+copies with fewer repeats for the calibration benches on transistors).
 
 ## Ports
 
@@ -520,7 +520,6 @@ conversion with every decision positive, which showed the node order.
 ## d_cosim notes
 
 - Output vectors wider than 32 bits do not work with the shim of ngspice 45 (int shift `1 << i`): the
-  wrapper has one 5-bit input and three 16-bit outputs. Node order in the instance: CLK RST_N COMP_EN CMPP
-  CMPN, then SMP CMPCLK DP9..DP0 DPU DN9..DN0 DNU D10..D0 VALID DF11..DF0, first node = MSB.
+  wrapper has one 6-bit input and five 10-bit outputs; its header gives the node order of the instance.
 - d_cosim's own `delay` defaults to 1 ns, like the bridges: set it.
 - A library that fails to load is a warning only; ngspice runs on with the outputs at 0 and exits 0.
