@@ -445,3 +445,10 @@ Findings filed against release 5
      - The wrapper takes outsar_sar's own repeat count.
      - ``cal_busy`` (row cal_busy_conversions)
      - closed: 12 288 at tt
+   * - S2
+     - Documents gave 1 LSB static error at every corner; a filed run read 2 LSB at the fast corners, not
+       rerun.
+     - minor
+     - Narrowed to the eight inputs converted once; gain and rounding can add 2 LSB.
+     - none: documents only
+     - closed

@@ -61,7 +61,7 @@ ff_hot (1.98 V, 105 C), ff_cold (1.98 V, -40 C).
 | row | figure (bench.figure) | limit | worst | at | spread over corners | view, status |
 |---|---|---|---|---|---|---|
 | codes_typical | static.code_error_lsb | <= 2 LSB | 1 | tt |  | extracted core, met |
-| codes_corners | static.code_error_lsb | <= 4 LSB | 1 | every corner | 1 | extracted core, met |
+| codes_corners | static.code_error_lsb | <= 4 LSB | 1 | every corner | 1 | extracted core, met: 1 LSB at the static bench's eight inputs, each converted once in its sequence; the gain after G (up to 1.00 LSB at +-0.88 V) and the rounding of an input between codes can add up to 2 LSB |
 | residue | ramp.residue_mv | <= 600 mV | 503.3 | ss_cold | 497.4 to 503.3 | extracted core, met |
 | preset_time | ramp.tpre_pct | <= 8 % of Ts | 6.253 | ss_hot | 6.251 to 6.253 | extracted core, met |
 | comparator_noise | cmp_noise.vn_mv | <= 0.6 mV rms | 0.2791 | ss_hot |  | extracted, met (an estimate from .noise) |

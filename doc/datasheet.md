@@ -164,7 +164,7 @@ at fixed seeds.
 | figure | value | view | bench, corner |
 |---|---|---|---|
 | resolution, range | 10.5 bits: 1536 codes over +-0.9 V differential, LSB 1.172 mV | design | |
-| static code error, eight inputs over +-0.88 V | 1 LSB at every corner | extracted | static, five corners |
+| static code error, eight inputs over +-0.88 V | 1 LSB at the static bench's eight inputs, each converted once in its sequence; the gain after G (up to 1.00 LSB at +-0.88 V) and the rounding of an input between codes can add up to 2 LSB | extracted | static, five corners |
 | range ends, -763 and +763 LSB | 2 LSB worst (tt, ss_hot, ss_cold) | extracted | static, five corners |
 | x1 static code error, eight inputs over +-0.58 V and six within 1.5 LSB of zero | 1 LSB at every corner | extracted | static_x1, five corners |
 | x1 range ends, -505 and +505 LSB | 0 LSB at tt; 1 LSB worst | extracted | static_x1, five corners |
@@ -248,7 +248,7 @@ constrained with the least and most decision times that cmp_speed measures (2.33
 | pre-set residue and settling | 0.3 (0.5) | the model bench's residue share, at most 6.2e-5 of the kick, and the driver row (2.53 ns, settled to 0.25 mV in 12.6 ns of the 29 ns), extracted switch, schematic driver |
 | hold leakage | 0.1 (0.5) | switch_leakage row: 1.2 uV, extracted |
 | switch sampling error | 0.2 (0.3) | the model bench's held value: -2.1 to -3.9 mV on each side, common to both; 0.02 to 0.19 mV of it differential at full scale (0.16 LSB at most, ss_hot) |
-| total | 1.7 (3.5) | static bench: 1 LSB at every corner (codes_typical and codes_corners rows), extracted core |
+| total | 1.7 (3.5) | static bench (codes_typical and codes_corners rows), extracted core: 1 LSB at the static bench's eight inputs, each converted once in its sequence; the gain after G (up to 1.00 LSB at +-0.88 V) and the rounding of an input between codes can add up to 2 LSB |
 
 | contribution to SNDR at -0.5 dBFS (0.601 V rms), rms at the input | budget | measured, and how |
 |---|---|---|
