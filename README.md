@@ -50,8 +50,8 @@ doc/plots/outsar_bootstrap_layout.png.
 
 ## Results
 
-Release 5. Every figure comes from one run, `.ci/run` on a clean clone of commit e50470a with an empty HOME
-(2026-12-24, 8 cores, 2945 s): `signoff run signoff/outsar.toml` ended SIGNOFF OPEN (spec 50 of 53 items
+Release 5. Every figure comes from one run, `.ci/run` on a clean clone of commit 2915128 with an empty HOME
+(2026-12-25, 8 cores, 2220 s): `signoff run signoff/outsar.toml` ended SIGNOFF OPEN (spec 51 of 54 items
 passed, the three failing rows on signoff/pending; all six planted faults caught), and the two drawn cells'
 configurations ended SIGNOFF PASS. The figures are in that run's build/signoff/outsar/spec/values.csv; the
 bench is the part of the figure's name before the dot. Inputs are driven through 100 ohm a side, the largest
@@ -104,6 +104,7 @@ ff_hot (1.98 V, 105 C), ff_cold (1.98 V, -40 C).
 | cal_sfdr | model_cal.cal_sfdr_db | >= 75 dB | 77.80 | ss_hot | 77.80 to 80.66 | model, 20 mismatched arrays, met |
 | cal_bias | cal_bias.bias_lsb | <= 0.02 LSB | 0.0187 | ff_cold |  | model, met |
 | cal_agreement | cal_agreement.code_diff_lsb | <= 1 LSB | 1 | tt |  | model against the extracted core, met |
+| cal_busy_conversions | cal_busy.busy_conversions | = 12 288 | 12 288 | tt |  | the top's d_cosim logic with its bridges, met |
 | cmp_decision | cmp_speed.t_dec_ns | <= 10 ns | 7.553 | ss_cold | 3.894 to 7.553 | extracted, met |
 | cmp_large_inputs | cmp_speed.errors | <= 0 | 0 | every corner | 0 | extracted, met |
 | cmp_energy | cmp_speed.e_pj | <= 0.5 pJ | 0.8816 | tt |  | extracted, missed: out of reach after five recorded attempts |
@@ -160,16 +161,17 @@ The comparator is 732 um2, the switch 4418 um2. The synthesised logic has 2447 c
 gates) in 20 800 um2; release 4's had 733 cells, and the calibration's words, accumulator, counters and
 correction make the difference.
 
-CI's total time is 2945 s (49 minutes), over the specification's aim of 30 minutes (.ci/run on a clean clone
-of e50470a with an empty HOME, 8 cores). Of it, `signoff run signoff/outsar.toml` took 1876 s for its rows and
-654 s for its six planted faults; the build, with the OpenROAD flow of the larger logic on one job, the
-known-answer tests and the two drawn cells' configurations took the remaining 7 minutes. In the clean-clone
-run before it the rows' runs added up to about 200 core-minutes (the comparator's offset samples 60, the new
-sine bench 30, the ramp 20, static_x1 18, model 14, static 12, model_cal 10, cal_agreement 7). The runs start
-in the order of the rows, so the S-curve and the calibration on transistors, whose rows come late, start late
-and end the run nearly alone. Bringing CI back to 30 minutes (simulator time, the flow beside the benches) is
-part of release 6.
-Commits after e50470a change only text, comments and plots.
+CI's total time is 2220 s (37 minutes), over the specification's aim of 30 minutes (.ci/run on a clean clone
+of 2915128 with an empty HOME, 8 cores). Of it, `signoff run signoff/outsar.toml` took 1478 s for its rows and
+428 s for its six planted faults; the build, with the OpenROAD flow of the larger logic on one job, the
+known-answer tests and the two drawn cells' configurations took the remaining 5 minutes. The clean-clone CI of
+e50470a, a day earlier with one bench fewer, took 2945 s; the difference was not traced to a change. In the
+clean-clone run of af3343f the rows' runs added up to about 200 core-minutes (the comparator's offset samples
+60, the new sine bench 30, the ramp 20, static_x1 18, model 14, static 12, model_cal 10, cal_agreement 7). The
+runs start in the order of the rows, so the S-curve and the calibration on transistors, whose rows come late,
+start late and end the run nearly alone. Bringing CI back to 30 minutes (simulator time, the flow beside the
+benches) is part of release 6.
+Commits after 2915128 change only text.
 
 ## Use
 
