@@ -5,8 +5,6 @@ Outsar calibration length: BUSY from the product's logic library with the top's 
 * conversions, which the comparator's decisions do not change. The comparator outputs toggle every 125 ns so
 * that the calibration's decisions are not all one way.
 .param tclk = 62.5n
-* a conversion is 16 CLK cycles
-.param tconv = {16*tclk}
 
 VCLK clk 0 PULSE(0 {vdd} {tclk} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 VRST rst_n 0 PWL(0 0 50n 0 50.2n {vdd})
@@ -19,20 +17,19 @@ XSAR clk rst_n range cal cmpp cmpn smpl cmpclkl dpl9 dpl8 dpl7 dpl6 dpl5 dpl4 dp
 + dnl9 dnl8 dnl7 dnl6 dnl5 dnl4 dnl3 dnl2 dnl1 dnl0 dnlu d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid busy
 + df11 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0 outsar_logic
 VVDD nvdd 0 {vdd}
-VTC ntc 0 {tconv}
 
 * 12 288 conversions of the product's calibration and 0.3 ms more: a longer BUSY leaves busy_fall unmeasured,
 * which voids the run
 .tran 10n 12.6m
 .control
 set num_threads=1
-save v(busy) v(nvdd) v(ntc)
+save v(busy) v(nvdd)
 run
 let half = v(nvdd)[0]/2
-let tc = v(ntc)[0]
 meas tran busy_rise when v(busy)=$&half rise=1
 meas tran busy_fall when v(busy)=$&half fall=1
-let busy_conversions = floor((busy_fall - busy_rise)/tc + 0.5)
+* a conversion is 16 CLK cycles, 1 us
+let busy_conversions = floor((busy_fall - busy_rise)/1u + 0.5)
 let busy_start_us = busy_rise*1e6
 echo "busy_start_us = $&busy_start_us"
 echo "busy_conversions = $&busy_conversions"
