@@ -50,8 +50,8 @@ doc/plots/outsar_bootstrap_layout.png.
 
 ## Results
 
-Release 5. Every figure comes from one run, `.ci/run` on a clean clone of commit 2915128 with an empty HOME
-(2026-12-25, 8 cores, 2220 s): `signoff run signoff/outsar.toml` ended SIGNOFF OPEN (spec 51 of 54 items
+Release 5. Every figure comes from one run, `.ci/run` on a clean clone of commit 97e8354 with an empty HOME
+(2026-12-25, 8 cores, 2227 s): `signoff run signoff/outsar.toml` ended SIGNOFF OPEN (spec 51 of 54 items
 passed, the three failing rows on signoff/pending; all six planted faults caught), and the two drawn cells'
 configurations ended SIGNOFF PASS. The figures are in that run's build/signoff/outsar/spec/values.csv; the
 bench is the part of the figure's name before the dot. Inputs are driven through 100 ohm a side, the largest
@@ -161,9 +161,9 @@ The comparator is 732 um2, the switch 4418 um2. The synthesised logic has 2447 c
 gates) in 20 800 um2; release 4's had 733 cells, and the calibration's words, accumulator, counters and
 correction make the difference.
 
-CI's total time is 2220 s (37 minutes), over the specification's aim of 30 minutes (.ci/run on a clean clone
-of 2915128 with an empty HOME, 8 cores). Of it, `signoff run signoff/outsar.toml` took 1478 s for its rows and
-428 s for its six planted faults; the build, with the OpenROAD flow of the larger logic on one job, the
+CI's total time is 2227 s (37 minutes), over the specification's aim of 30 minutes (.ci/run on a clean clone
+of 97e8354 with an empty HOME, 8 cores). Of it, `signoff run signoff/outsar.toml` took 1511 s for its rows and
+421 s for its six planted faults; the build, with the OpenROAD flow of the larger logic on one job, the
 known-answer tests and the two drawn cells' configurations took the remaining 5 minutes. The clean-clone CI of
 e50470a, a day earlier with one bench fewer, took 2945 s; the difference was not traced to a change. In the
 clean-clone run of af3343f the rows' runs added up to about 200 core-minutes (the comparator's offset samples
@@ -171,7 +171,7 @@ clean-clone run of af3343f the rows' runs added up to about 200 core-minutes (th
 runs start in the order of the rows, so the S-curve and the calibration on transistors, whose rows come late,
 start late and end the run nearly alone. Bringing CI back to 30 minutes (simulator time, the flow beside the
 benches) is part of release 6.
-Commits after 2915128 change only text.
+Commits after 97e8354 change only text.
 
 ## Use
 
